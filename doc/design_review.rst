@@ -1,0 +1,232 @@
+.. =====================================================================
+.. design_review.rst    Design review findings and the runs covering them
+.. =====================================================================
+
+===================
+LYSRO design review
+===================
+
+1 Review
+========
+
+The first plan of lysro_rosc, the supply-regulated ring-oscillator clock on
+SKY130, was read by three reviewers who had no part in writing it. They had the
+requirements, the full plan, the locked specification files and the manual of
+signoff. Each reviewer was given a single kind of failure and searched the
+whole design for it (normal operation, limits and mode changes, or budgets).
+The work was done by reading alone, and each reviewer returned up to five
+faults, every one with a case that fails.
+
+The reports were merged into eleven findings, DR1 to DR11, and each fix was
+taken into the plan. The findings are recorded in Design review of the first
+plan, and the plan as amended is LYSRO architecture. Five findings are of high
+severity and six of medium severity.
+
+A later second reading of the plan was filed as an issue and raised two more
+cases, R2.1 and R2.2. Nothing was simulated for them. They are given in
+section 3.
+
+2 Findings
+==========
+
+Table 1 gives each finding with its severity, the case that fails, the fix in
+the plan and the test or run that covers it in this release. Each row
+condenses the finding of the same number in Design review of the first plan.
+In this release DR9 is covered, DR6, DR8 and DR11 are covered in part, and the
+other rows wait for parts that are not built yet.
+
+.. list-table:: Table 1  Findings of the first review
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - DR1
+     - high
+     - In the loop case without the ring only the 2 uA divider current passes
+       through the follower, which limits its conductance to 52 uS at 125 C.
+       Against 11.15 pF on VREG the pole lands at 0.72 to 0.83 MHz at ss_hot
+       and sf_hot, leaving about 42 degrees at a unity gain of 1 MHz.
+     - A standing current of 15 uA or more flows in the follower at all
+       corners, supplied by the divider and a VREG sink mirrored off the bias.
+       The loop bench retains the case without the ring, and pm_deg reports
+       the lower of the two margins (LYSRO architecture, section 6 Budgets).
+     - Not built yet: the regulator and its loop bench at all nine corners.
+   * - DR2
+     - high
+     - A bias independent of VIN is self-biased and has a second operating
+       point at zero current. Every bench started with VIN already at its
+       final value, and the DC solution could be the dead one, with VREG near
+       0.1 V or drifting up to VIN.
+     - A start-up branch is added to the bias and switches off when the bias
+       current is established. The osc and mc benches raise VIN from 0 over
+       100 ns with the ring's .ic kept, and a test strips the branch from a
+       copy and runs osc at ss_cold (LYSRO architecture, section 9
+       Verification).
+     - Not built yet: the bias start-up of the regulator, the osc and mc
+       benches and the start-up removal test. R2.1 in section 3 adds a slow
+       ramp to this row.
+   * - DR3
+     - high
+     - A set of 37 samples at f and three at 1.2 f passes both locked rows,
+       although only 37 of the 40 fall inside 15 % of the mean. One stalled
+       sample prints freq_mhz as 0, which fails mc_spread, and a measure that
+       fails voids the whole run.
+     - A count written by the project gates CI. It requires 38 or more of the
+       40 samples to oscillate within 15 % of the mean taken over the
+       oscillating samples. The mc bench reports freq_mhz only when the sample
+       oscillates, through a measure that may fail (LYSRO architecture,
+       section 9 Verification).
+     - Not built yet: the mc bench, the Monte Carlo count and its tests at 37
+       and 38 of 40.
+   * - DR4
+     - high
+     - A 10 kHz sine has a period of 100 us. With the 10 ps step that the ring
+       requires, each corner of the extracted block needs about 75 minutes,
+       well past the 30 minutes signoff allows a run. Shortened to 1 us, the
+       run catches 11 mV of the 0.18 V sine and fdev_pct passes regardless of
+       rejection.
+     - The ripple bench works in two steps. The extracted lysro_ldo is run
+       over two sine periods at 5 ns, with the ring modelled by the average
+       current and capacitance of the corner's osc run, and two short runs of
+       the extracted ring turn the VREG minimum and maximum into frequency.
+       Outside CI a make target checks the result once at TT against a full
+       transient of the block (LYSRO architecture, section 6 Budgets).
+     - Not built yet: the ripple bench and its comparison target.
+   * - DR5
+     - high
+     - When the ramp climbs one LSB per clock, the comparator's delay of about
+       20 ns (five clocks) swallows codes 0 to 4. A 230 MHz ring still passes
+       freq_tt but hits full scale at count 235, and no code above 240
+       appears.
+     - The ramp begins below the lowest input with a margin larger than the
+       offset plus the slope multiplied by the worst comparator delay. The ramp
+       current is chosen for the slowest clock that freq_tt admits (5 ns), the
+       counter stops at 255, and the conversion bench covers every code
+       (LYSRO architecture, section 10 Converter).
+     - Not built yet: the converter lysro_adc, its sizing and the conversion
+       bench.
+   * - DR6
+     - medium
+     - On the schematic the first cut runs at 263 MHz. Wiring, drain junctions
+       and the balance gate of the buffer add about 8 fF to each stage, which
+       pulls TT down to about 183 MHz, and the 25 % accuracy allowed to the
+       sizer is wider than the ±20 % window.
+     - The sizer counts the balance gate and an allowance for wiring in the
+       stage load. Once the first extraction exists, the stage load in the
+       design file is corrected from the measured TT frequency, with the change
+       recorded, to place the extracted TT frequency within 5 % of 250 MHz
+       (LYSRO architecture, section 6 Budgets).
+     - The ring bench (benches/ring.sp) prints the frequency and current of
+       the extracted ring at all nine corners. Not built yet: the sizer step
+       that sets the stage load from the extracted TT frequency.
+   * - DR7
+     - medium
+     - Every signoff row is judged on the extracted netlist, and a cell without
+       a layout fails its rows. With no converter layout in the plan,
+       adc_convert had no way off the pending list.
+     - The project's drawers lay out the analog cell of the converter in this
+       release (ramp source, reset switch, ramp capacitor, comparator). In the
+       bench the counter remains an XSPICE model (LYSRO architecture,
+       section 10 Converter).
+     - Not built yet: the converter placer and the layout of lysro_adc.
+   * - DR8
+     - medium
+     - When a patch changed the design file, the netlists and GDS in signoff's
+       copy stayed stale, and the line bench would simulate a pass device that
+       had not been cut. A fresh CI checkout starts with an empty build/, and
+       each check of drawn layout fails for lack of a file.
+     - The whole build chain is a dependency of ``make test``. Each fault
+       carries a build command that restarts the chain at the stage its patch
+       changes (LYSRO architecture, section 7 Software and section 9
+       Verification).
+     - ``make test`` pulls in the full chain from the design file to the
+       netlists, GDS and views, and .ci/run calls it on a fresh clone. For
+       guard_ring_removed a build command redraws the layout in signoff's copy
+       ahead of the project's guard ring check. Not built yet: the rebuild
+       from sizing onward for pass_w_cut (regulator).
+   * - DR9
+     - medium
+     - The leaf relied on the ring's guard ring as its only substrate tie.
+       When lysro_inv is extracted alone its nfet body lands on a floating
+       node, and netgen reports a mismatch.
+     - Each leaf has substrate and well tap strips of its own, which
+       neighbouring leaves share where they abut. The guard ring is kept, and
+       the project's guard ring check catches a layout without it (LYSRO
+       architecture, section 8 Layout).
+     - lysro_inv contains a substrate tap strip under VSS and an n-well tap
+       strip under VDD, both shared with the next stage by abutment. The lvs
+       and drc items of lysro_inv in ``signoff run signoff/rosc.toml`` cover
+       it, and CI runs that command. ``make check-guard`` checks the guard
+       ring, and the fault guard_ring_removed makes that check fail on a tiler
+       that leaves the ring out.
+   * - DR10
+     - medium
+     - When freq_corners passes after extraction, its row has to leave the
+       pending list. A crossing that fails afterwards can then not be listed,
+       since the locked list accepts no new rows.
+     - The crossings are run on the extracted netlists in the same landing
+       that would remove a row. Any failing crossing becomes a project corner
+       in that landing, which holds the row open until the fault is mended
+       (LYSRO architecture, section 5 Corners).
+     - Not built yet: the crossing runs on the extracted block, held by the
+       pending row lysro:crossings:closed. R2.2 in section 3 widens this row.
+   * - DR11
+     - medium
+     - A bench load of 35 minutes on 8 cores may amount to 280 core-minutes,
+       or 140 minutes on a machine with 2 cores.
+     - Benches and fault reruns may use no more than 90 core-minutes, and
+       .ci/run reports how long each stage takes (LYSRO architecture,
+       section 6 Budgets).
+     - Stage times are printed by .ci/run. The 90 core-minute budget is not
+       reached yet, because the ring bench is the only bench so far. It is
+       tracked as benches are added.
+
+3 Second reading
+================
+
+Both cases of the second reading hold for the plan as written, and both concern
+parts that are not built yet. Table 2 gives each case with the rule that the
+part must meet and its status.
+
+.. list-table:: Table 2  Cases from the second reading
+   :header-rows: 1
+   :widths: 6 34 34 26
+
+   * - No.
+     - Failing case
+     - Rule for the part
+     - Status
+   * - R2.1
+     - The only start-up test uses a VIN ramp of 100 ns, and that edge can
+       start a self-biased source through stray capacitance (about 0.3 uA from
+       20 fF at 16 V/us, against 32 pA for a 1 ms ramp). A start-up branch
+       that is weak, or that works only through a capacitor, would then pass
+       every bench and the removal test.
+     - The extracted lysro_ldo is started without the ring, with VIN rising
+       over 1 ms, dipping close to 0 V and recovering slowly. VREG must settle
+       at ss_cold and ff_hot, and the start-up removal test of DR2 is run on
+       this case.
+     - Not built yet: the regulator. Listed on the pending list as
+       lysro:miss:startup_slow_ramp.
+   * - R2.2
+     - Only the osc bench is run at the crossings, and its window of 120 to
+       450 MHz accepts a regulator that no longer regulates. At SS, -40 C and
+       VIN 1.62 V with low resistors, a VREG 5 % low gives a frequency about
+       12 % low at 2.5 % per %. That is inside the window, although line would
+       be near 12 % against a limit of 1 %, and the phase margin is not
+       examined at all.
+     - Outside CI the line, psrr and loop benches are also run on the
+       extracted netlists at each crossing before their rows leave the pending
+       list. Each crossing that misses one of them is added as a corner.
+     - Not built yet: the regulator and its line, psrr and loop benches. Held
+       by the pending row lysro:crossings:closed.
+
+4 Pending row
+=============
+
+The row lysro:review:table is kept on the pending list until each row of
+Table 1 and Table 2 has a test or run behind it.

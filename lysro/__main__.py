@@ -1,0 +1,101 @@
+# ==============================================================================
+# __main__.py            Command line of the ring compiler
+# ==============================================================================
+
+import argparse
+import shutil
+import sys
+from pathlib import Path
+
+from . import design as design_file
+from . import netlist
+
+DEFAULT_DESIGN = "designs/rosc7.toml"
+
+STAGE_PORTS = [("IN", "INPUT", "SIGNAL"), ("OUT", "OUTPUT", "SIGNAL"),
+               ("OUTB", "OUTPUT", "SIGNAL"), ("VDD", "INOUT", "POWER"),
+               ("VSS", "INOUT", "GROUND")]
+RING_PORTS  = [("VDD", "INOUT", "POWER"), ("VSS", "INOUT", "GROUND"),
+               ("CLK", "OUTPUT", "SIGNAL")]
+
+# Committed views and the build folders they are copied from
+PUBLISHED = (("cells", "spice"), ("lef", "lef"), ("symbols", "sym"))
+
+
+def _cells(design):
+    return (("lysro_inv", STAGE_PORTS), (design.ring.cell, RING_PORTS))
+
+
+def run_netlist(design, build):
+    for path in netlist.write(design, build / "cells"):
+        print(f"wrote {path}")
+
+
+def run_layout(design, build):
+    from .layout import ring
+
+    folder = build / "gds"
+    folder.mkdir(parents=True, exist_ok=True)
+    for draw, name in ((ring.draw_stage, "lysro_inv"), (ring.draw_ring, design.ring.cell)):
+        layout, cell = draw(design)
+        path = folder / f"{name}.gds"
+        layout.write(str(path))
+        print(f"wrote {path} ({cell.dbbox().width():.3f} x {cell.dbbox().height():.3f} um)")
+
+
+def run_views(design, build):
+    from .views.lef import write_lef
+    from .views.symbol import write_symbol
+
+    generator = "python -m lysro views"
+    for name, ports in _cells(design):
+        lef = build / "lef" / f"{name}.lef"
+        symbol = build / "symbols" / f"{name}.sym"
+        lef.parent.mkdir(parents=True, exist_ok=True)
+        symbol.parent.mkdir(parents=True, exist_ok=True)
+        write_lef(build / "gds" / f"{name}.gds", name, ports, lef, generator)
+        write_symbol(name, ports, symbol, generator)
+        print(f"wrote {lef} and {symbol}")
+
+
+def run_publish(design, build):
+    for folder, suffix in PUBLISHED:
+        for name, _ in _cells(design):
+            source = build / folder / f"{name}.{suffix}"
+            if not source.is_file():
+                raise FileNotFoundError(f"{source} is not built")
+            Path(folder).mkdir(exist_ok=True)
+            shutil.copyfile(source, Path(folder) / source.name)
+            print(f"copied {source} to {folder}/")
+
+
+STEPS = {
+    "netlist": [run_netlist],
+    "layout":  [run_layout],
+    "views":   [run_views],
+    "build":   [run_netlist, run_layout, run_views],
+    "publish": [run_publish],
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m lysro")
+    parser.add_argument("step", choices=sorted(STEPS))
+    parser.add_argument("design", nargs="?", default=DEFAULT_DESIGN)
+    parser.add_argument("--build", default="build", help="build folder (default build)")
+    args = parser.parse_args(argv)
+
+    try:
+        design = design_file.load(args.design)
+    except design_file.DesignError as error:
+        print(f"lysro: {error}", file=sys.stderr)
+        return 2
+
+    build = Path(args.build)
+    for step in STEPS[args.step]:
+        step(design, build)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

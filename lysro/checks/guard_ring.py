@@ -1,0 +1,289 @@
+# ==============================================================================
+# guard_ring.py          Closed p+ guard ring tied to VSS
+# ==============================================================================
+
+import argparse
+import math
+import os
+import sys
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from lysro.layout.layers import (
+    DIFF, GRID, LI, LI_LABEL, LICON, MCON, MET1, MET1_LABEL, MET1_PIN, MET2,
+    NWELL, PSDM, TAP, VIA1,
+)
+
+DEFAULT_CELL = "lysro_ring7"
+SUPPLY_LABEL = "VSS"
+
+GDS_HEADER = b"\x00\x06\x00\x02"
+GZIP_MAGIC = b"\x1f\x8b"
+
+# Label layer and the conductor it names
+LABEL_LAYERS = (
+    (MET1_LABEL, MET1),
+    (MET1_PIN,   MET1),
+    (LI_LABEL,   LI),
+)
+
+# Conductors from the tap up, in contact order
+CONDUCTOR_STACK = (LICON, LI, MCON, MET1, VIA1, MET2)
+
+REQUIRED_LAYERS = (
+    ("TAP",  TAP),
+    ("PSDM", PSDM),
+    ("DIFF", DIFF),
+)
+
+
+@dataclass
+class Result:
+    ok: bool
+    message: str
+    largest_gap_um: float | None = None
+    devices: int = 0
+
+
+class CheckFailure(Exception):
+    pass
+
+
+def fail(detail, largest_gap_um=None, devices=0):
+    return Result(False, f"GUARD RING FAIL: {detail}", largest_gap_um, devices)
+
+
+# ------------------------------------------------------------------------------
+# Input
+# ------------------------------------------------------------------------------
+
+def read_layout(path):
+    if not os.path.exists(path):
+        raise CheckFailure(f"cannot read {path} (no such file)")
+    try:
+        with open(path, "rb") as stream:
+            head = stream.read(4)
+    except OSError as error:
+        raise CheckFailure(f"cannot read {path} ({error.strerror})")
+
+    # KLayout also reads OASIS, CIF, DXF and LEF, so a file that is not
+    # GDSII must be turned away before the reader guesses a format.
+    if not (head == GDS_HEADER or head[:2] == GZIP_MAGIC):
+        raise CheckFailure(f"cannot read {path} (not a GDSII stream)")
+
+    layout = db.Layout()
+    try:
+        layout.read(path)
+    except RuntimeError as error:
+        reason = " ".join(str(error).split())
+        raise CheckFailure(f"cannot read {path} ({reason})")
+    return layout
+
+
+def top_labels(layout, cell):
+    labels = []
+    for label_layer, conductor in LABEL_LAYERS:
+        index = layout.find_layer(*label_layer)
+        if index is None:
+            continue
+        for shape in cell.shapes(index).each(db.Shapes.STexts):
+            labels.append((shape.text.string.strip(), shape.text.trans.disp, conductor))
+    return labels
+
+
+def shapes_of(layout, cell, layer):
+    return db.Region(cell.begin_shapes_rec(layout.layer(*layer)))
+
+
+# ------------------------------------------------------------------------------
+# Ring geometry
+# ------------------------------------------------------------------------------
+
+def bridged(region, gap):
+    # Sizing both edges of a gap by half its width closes it exactly, and
+    # unlike a grow-and-shrink it also closes a gap across a corner.
+    half = (gap + 1) // 2
+    return region.sized(half) if half else region.merged()
+
+
+def encloses(polygon, tap, diff, mode):
+    ring = db.Region(polygon)
+    targets = diff + (tap - ring)
+    if mode == "hull":
+        return (targets - ring.hulls()).is_empty()
+
+    holes = ring.holes()
+    if mode == "drawn":
+        return (targets - holes).is_empty()
+
+    # A grown ring may cover the edge of a device near it, never a whole one
+    return (targets - ring - holes).is_empty() and diff.not_overlapping(holes).is_empty()
+
+
+def find_ring(ptap, tap, diff, mode):
+    # Gates are POLY over DIFF, so enclosing the diffusion encloses them
+    extent = (diff + tap).bbox()
+    for polygon in ptap.merged().each():
+        if not extent.inside(polygon.bbox()):
+            continue
+        if mode != "hull" and polygon.holes() == 0:
+            continue
+        if encloses(polygon, tap, diff, mode):
+            return polygon
+    return None
+
+
+def largest_gap(ptap, tap, diff, step):
+    # Hulls only grow with the sizing, so the hull test is monotonic and a
+    # binary search applies. The bridged ring is then checked in full.
+    extent = (ptap + tap + diff).bbox()
+    high = max(1, math.ceil(max(extent.width(), extent.height()) / step))
+    if find_ring(bridged(ptap, high * step), tap, diff, "hull") is None:
+        return None
+
+    low = 0
+    while high - low > 1:
+        middle = (low + high) // 2
+        if find_ring(bridged(ptap, middle * step), tap, diff, "hull"):
+            high = middle
+        else:
+            low = middle
+
+    gap = high * step
+    if find_ring(bridged(ptap, gap), tap, diff, "bridged") is None:
+        return None
+    return gap
+
+
+def outside_count(ptap, tap, diff):
+    rings = [polygon for polygon in ptap.merged().each() if polygon.holes() > 0]
+    if not rings:
+        return None
+    ring = max(rings, key=lambda polygon: polygon.area())
+    region = db.Region(ring)
+    targets = (diff + (tap - region)).merged()
+    return targets.not_inside(region.holes()).count()
+
+
+def inner_point(polygon):
+    piece = max(polygon.decompose_trapezoids(), key=lambda part: part.area())
+    return piece.bbox().center()
+
+
+# ------------------------------------------------------------------------------
+# Supply tie
+# ------------------------------------------------------------------------------
+
+def ring_net_labels(layout, cell, ring, labels):
+    netlist = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+
+    def layer(pair):
+        return netlist.make_polygon_layer(layout.layer(*pair), f"{pair[0]}_{pair[1]}")
+
+    ptap = (layer(TAP) & layer(PSDM)) - layer(NWELL)
+    netlist.register(ptap, "ptap")
+    stack = [ptap] + [layer(pair) for pair in CONDUCTOR_STACK]
+    conductors = dict(zip(CONDUCTOR_STACK, stack[1:]))
+
+    for region in stack:
+        netlist.connect(region)
+    for lower, upper in zip(stack, stack[1:]):
+        netlist.connect(lower, upper)
+    netlist.extract_netlist()
+
+    ring_net = netlist.probe_net(ptap, inner_point(ring))
+    if ring_net is None:
+        raise CheckFailure("ring net not found by extraction")
+
+    names = set()
+    for name, position, conductor in labels:
+        net = netlist.probe_net(conductors[conductor], position)
+        if net is not None and net.cluster_id == ring_net.cluster_id:
+            names.add(name)
+    return sorted(names)
+
+
+# ------------------------------------------------------------------------------
+# Check
+# ------------------------------------------------------------------------------
+
+def run_check(path, cell_name):
+    layout = read_layout(path)
+    cell = layout.cell(cell_name)
+    if cell is None:
+        return fail(f"cell {cell_name} not found in {path}")
+
+    labels = top_labels(layout, cell)
+    cell.flatten(-1, True)
+
+    regions = {name: shapes_of(layout, cell, pair) for name, pair in REQUIRED_LAYERS}
+    for name, pair in REQUIRED_LAYERS:
+        if regions[name].is_empty():
+            return fail(f"no {name} shapes ({pair[0]}/{pair[1]}) in cell {cell_name}")
+
+    tap, diff = regions["TAP"].merged(), regions["DIFF"].merged()
+    nwell = shapes_of(layout, cell, NWELL)
+    ptap = ((tap & regions["PSDM"]) - nwell).merged()
+    devices = diff.count()
+
+    if ptap.is_empty():
+        return fail("no closed guard ring (no p+ tap outside NWELL)", devices=devices)
+
+    ring = find_ring(ptap, tap, diff, "drawn")
+    if ring is None:
+        step = max(1, round(GRID / layout.dbu))
+        gap = largest_gap(ptap, tap, diff, step)
+        if gap is not None:
+            gap_um = round(gap * layout.dbu, 6)
+            return fail(f"no closed guard ring (largest gap {gap_um:.3f} um)",
+                        largest_gap_um=gap_um, devices=devices)
+        outside = outside_count(ptap, tap, diff)
+        if outside:
+            noun = "shape" if outside == 1 else "shapes"
+            return fail(f"no closed guard ring ({outside} device {noun} outside the ring)",
+                        devices=devices)
+        return fail("no closed guard ring (no p+ tap ring around the devices)",
+                    devices=devices)
+
+    names = ring_net_labels(layout, cell, ring, labels)
+    if SUPPLY_LABEL not in names:
+        found = ", ".join(names) if names else "none"
+        return fail(f"ring not tied to {SUPPLY_LABEL} (labels on the ring net: {found})",
+                    devices=devices)
+
+    return Result(True, f"GUARD RING PASS: closed p+ ring tied to VSS around {devices} devices",
+                  None, devices)
+
+
+def check(gds_path, cell=DEFAULT_CELL):
+    path = os.fspath(gds_path)
+    try:
+        return run_check(path, cell)
+    except CheckFailure as failure:
+        return fail(str(failure))
+    except Exception as error:
+        # A crash is reported as a failed check on one line, never a pass
+        reason = " ".join(str(error).split())
+        return fail(f"check stopped by {type(error).__name__} ({reason})")
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m lysro.checks.guard_ring",
+        description="Check for a closed p+ guard ring tied to VSS around every device.")
+    parser.add_argument("gds", help="GDSII file")
+    parser.add_argument("--cell", default=DEFAULT_CELL, help="top cell name")
+    arguments = parser.parse_args(argv)
+
+    result = check(arguments.gds, arguments.cell)
+    print(result.message)
+    return 0 if result.ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,117 @@
+# ==============================================================================
+# ring.py                Ring tiler with dummies, buffer and guard ring
+# ==============================================================================
+
+import klayout.db as db
+
+from . import contact, layers, leaf, tap
+from .canvas import Canvas, snap
+
+RING_SPACE = 0.4        # row edge to the inner edge of the guard ring
+MET2_HALF  = 0.13
+
+
+def _met2(canvas, x0, y0, x1, y1):
+    canvas.rect(layers.MET2, x0, y0, x1, y1)
+
+
+def draw_stage(design):
+    """lysro_inv on its own, with pins for its own LVS."""
+    layout = db.Layout()
+    layout.dbu = layers.DBU
+    canvas = Canvas(layout, "lysro_inv")
+    row = leaf.Row.for_ring(design.ring)
+    stage = leaf.stage(canvas, design.ring, row)
+    leaf.label_stage(stage)
+    return layout, canvas.cell
+
+
+def draw_ring(design):
+    ring = design.ring
+    layout = db.Layout()
+    layout.dbu = layers.DBU
+    top = Canvas(layout, ring.cell)
+    row = leaf.Row.for_ring(ring)
+    stage = leaf.stage(Canvas(layout, f"{ring.cell}_stage"), ring, row)
+    driver = leaf.buffer(Canvas(layout, f"{ring.cell}_buffer"), ring, row)
+
+    # Row: dummy, stages, buffer, dummy, inside the guard ring
+    origin = snap(tap.RING_WIDTH + RING_SPACE + 0.125)
+    x = origin
+    stages = []
+    for index in range(ring.stages + 3):
+        if index == ring.stages + 1:
+            top.place(driver.cell, x, origin)
+            buffer_x = x
+            x = snap(x + driver.width)
+            continue
+        top.place(stage.cell, x, origin)
+        if 1 <= index <= ring.stages:
+            stages.append(x)
+        else:
+            _tie_dummy(top, stage, x, origin)
+        x = snap(x + stage.width)
+    row_right = x
+    gap = snap(origin + row.gap)
+
+    def at(base, offset):
+        return snap(base + offset)
+
+    groups = stage.groups
+
+    # Stage to stage on met2, over the tap-off output
+    for here, there in zip(stages, stages[1:]):
+        start = at(here, groups["tap"].pad)
+        end = at(there, groups["main"].pad)
+        contact.via1(top, start, gap)
+        contact.via1(top, end, gap)
+        _met2(top, snap(start - leaf.LAND_X), snap(gap - MET2_HALF),
+              snap(end + leaf.LAND_X), snap(gap + MET2_HALF))
+
+    # Ring closure from the last stage back to the first, over the p row
+    last = at(stages[-1], groups["tap"].pad)
+    first = at(stages[0], groups["main"].pad)
+    over = snap(origin + (row.pdiff_bottom + row.pdiff_top) / 2)
+    contact.via1(top, last, gap)
+    contact.via1(top, first, gap)
+    for x_stub in (first, last):
+        _met2(top, snap(x_stub - leaf.LAND_X), gap, snap(x_stub + leaf.LAND_X), snap(over + MET2_HALF))
+    _met2(top, snap(first - leaf.LAND_X), snap(over - MET2_HALF),
+          snap(last + leaf.LAND_X), snap(over + MET2_HALF))
+
+    # Last tap-off output into the buffer, on met1
+    outb = at(stages[-1], groups["tap"].drains[0])
+    into = at(buffer_x, driver.groups["main"].pad)
+    top.rect(layers.MET1, outb, snap(gap - leaf.LAND_Y), into, snap(gap + leaf.LAND_Y))
+
+    # Guard ring, tied to the VSS rail by li at both ends of the row
+    inner = (snap(origin - RING_SPACE), snap(origin - RING_SPACE),
+             snap(row_right + RING_SPACE), snap(origin + row.height + RING_SPACE))
+    tap.guard_ring(top, *inner)
+
+    # p implant fills the space between row and ring, which is under the
+    # implant spacing rule (psdm.1) otherwise
+    row_top = snap(origin + row.height)
+    for box in ((inner[0], inner[1], inner[2], origin), (inner[0], row_top, inner[2], inner[3]),
+                (inner[0], origin, origin, row_top), (row_right, origin, inner[2], row_top)):
+        top.rect(layers.PSDM, *box)
+    vss = (at(origin, row.vss[0]), at(origin, row.vss[1]))
+    top.rect(layers.LI, inner[0], vss[0], origin, vss[1])
+    top.rect(layers.LI, row_right, vss[0], inner[2], vss[1])
+
+    # Pins
+    vdd = (at(origin, row.vdd[0]), at(origin, row.vdd[1]))
+    leaf.pin(top, "VSS", origin, vss[0], row_right, vss[1])
+    leaf.pin(top, "VDD", origin, vdd[0], row_right, vdd[1])
+    clock = at(buffer_x, driver.groups["main"].drains[0])
+    leaf.pin(top, "CLK", snap(clock - leaf.LAND_X), snap(gap - leaf.LAND_Y),
+             snap(clock + leaf.LAND_X), snap(gap + leaf.LAND_Y))
+    return layout, top.cell
+
+
+def _tie_dummy(canvas, stage, x, origin):
+    """Dummy input to its own VSS source column, in li."""
+    row = stage.row
+    column = snap(x + stage.groups["main"].pad)
+    canvas.rect(layers.LI, snap(column - 0.085), snap(origin + row.ndiff_top - 0.1),
+                snap(column + 0.085), snap(origin + row.gap))

@@ -1,0 +1,50 @@
+# ==============================================================================
+# rules.py               SKY130 drawing rules used by the drawers
+# ==============================================================================
+
+# Values in um, from the kit's periphery rules (rule names in brackets)
+
+# Diffusion, tap and wells
+DIFF_SPACE        = 0.27    # difftap.3
+DIFF_PAST_POLY    = 0.25    # poly.7
+NWELL_ENCL_PDIFF  = 0.18    # nwell.5 (also n-tap)
+NWELL_SPACE_NDIFF = 0.34    # nwell.? (n+ diff to nwell)
+IMPLANT_ENCL      = 0.125   # nsdm.? psdm.? enclosure of diff and tap
+LVTN_ENCL_GATE    = 0.18    # lvtn.? enclosure of gate
+
+# Poly
+POLY_WIDTH        = 0.15    # poly.1a
+POLY_SPACE        = 0.21    # poly.2
+POLY_ENDCAP       = 0.13    # poly.8
+POLY_DIFF_SPACE   = 0.075   # poly.4
+
+# Local interconnect contact
+LICON             = 0.17    # licon.1
+LICON_SPACE       = 0.17    # licon.2
+LICON_DIFF_ENCL   = 0.04    # licon.5a
+LICON_DIFF_ENCL_2 = 0.06    # licon.5c, in one direction
+LICON_TAP_ENCL    = 0.12    # licon.7
+LICON_GATE_SPACE  = 0.055   # licon.11
+LICON_POLY_ENCL   = 0.05    # licon.8
+LICON_POLY_ENCL_2 = 0.08    # licon.8a, in one direction
+POLY_LICON_DIFF   = 0.19    # licon.14
+NPC_ENCL_LICON    = 0.1     # licon.15
+
+# li1 and mcon
+LI_WIDTH          = 0.17    # li.1
+LI_SPACE          = 0.17    # li.3
+LI_ENCL_LICON     = 0.08    # li.5, on two opposite sides
+MCON              = 0.17    # ct.1
+MCON_SPACE        = 0.19    # ct.2
+
+# met1, via and met2
+MET1_WIDTH        = 0.14    # m1.1
+MET1_SPACE        = 0.14    # m1.2
+MET1_ENCL_MCON    = 0.03    # m1.4
+MET1_ENCL_MCON_2  = 0.06    # m1.5, on two opposite sides
+VIA1              = 0.15    # via.1a
+VIA1_SPACE        = 0.17    # via.2
+MET_ENCL_VIA1     = 0.055   # via.4a, m2.4
+MET_ENCL_VIA1_2   = 0.085   # via.5a, m2.5, on two opposite sides
+MET2_WIDTH        = 0.14    # m2.1
+MET2_SPACE        = 0.14    # m2.2
