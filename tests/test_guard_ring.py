@@ -26,6 +26,7 @@ FAILURES = {
     "device_outside":  NO_RING,
     "no_psdm":         "GUARD RING FAIL: no PSDM shapes",
     "no_tap":          "GUARD RING FAIL: no TAP shapes",
+    "no_diff":         "GUARD RING FAIL: no DIFF shapes",
     "label_vdd":       "GUARD RING FAIL: ring not tied to VSS",
     "wrong_cell":      "GUARD RING FAIL: cell lysro_ring7 not found",
     "missing_file":    "GUARD RING FAIL: cannot read",
@@ -84,13 +85,14 @@ def test_details(cases):
 # Command line
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("name, status, start", [
-    ("reference",      0, "GUARD RING PASS:"),
-    ("gap_left_small", 1, NO_RING),
+@pytest.mark.parametrize("name, options, status, start", [
+    ("reference",      [],                       0, "GUARD RING PASS:"),
+    ("wrong_cell",     ["--cell", "lysro_tile"], 0, "GUARD RING PASS:"),
+    ("gap_left_small", [],                       1, NO_RING),
 ])
-def test_command_line(cases, name, status, start):
+def test_command_line(cases, name, options, status, start):
     run = subprocess.run(
-        [sys.executable, "-m", "lysro.checks.guard_ring", str(cases[name])],
+        [sys.executable, "-m", "lysro.checks.guard_ring", str(cases[name]), *options],
         cwd=TESTS.parent, capture_output=True, text=True, timeout=60)
     assert run.returncode == status
     assert run.stdout.startswith(start)

@@ -174,7 +174,7 @@ def test_lef_obstructions_cover_other_metal(demo_gds, tmp_path):
         assert not metal.is_empty()
         assert not obs.is_empty(), f"no obstruction on {name}"
         assert (obs & pins).is_empty(), f"obstruction over a pin on {name}"
-        assert (obs + pins).merged() ^ metal == db.Region(), \
+        assert ((obs + pins) ^ metal).is_empty(), \
             f"obstructions and pins differ from the drawn {name}"
 
     known = {"OUTLINE", "li1.OBS", "met1.OBS", "met2.OBS", "met1.PIN",
@@ -293,12 +293,13 @@ def netlist_with_xschem(symbol, run):
         "set XSCHEM_LIBRARY_PATH "
         f"${{XSCHEM_SHAREDIR}}/xschem_library/devices:{symbol.parent}\n")
 
-    # One net label on every pin tip, named after the pin
+    # One port on every pin tip, named after the pin. A bare net label on an
+    # input would fail xschem's check for undriven nets.
     lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}",
              "V {}", "S {}", "E {}",
              f"C {{{symbol.name}}} 0 0 0 0 {{name=x1}}"]
     for number, (name, _, x, y) in enumerate(symbol_pins(symbol)):
-        lines.append(f"C {{lab_pin.sym}} {x:g} {y:g} 0 {int(x > 0)} "
+        lines.append(f"C {{iopin.sym}} {x:g} {y:g} 0 {int(x < 0)} "
                      f"{{name=l{number} lab=net_{name}}}")
     schematic = run / "top.sch"
     schematic.write_text("\n".join(lines) + "\n")

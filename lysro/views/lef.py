@@ -13,11 +13,13 @@ from lysro.layout.layers import (LI, MET1, MET1_LABEL, MET1_PIN, MET2,
 DIRECTIONS = ("INPUT", "OUTPUT", "INOUT")
 USES       = ("SIGNAL", "POWER", "GROUND")
 
-# LEF name, drawn metal, pin and label layers
+# LEF name, pin and label layers
 PIN_LAYERS = (
-    ("met1", MET1, MET1_PIN, MET1_LABEL),
-    ("met2", MET2, MET2_PIN, MET2_LABEL),
+    ("met1", MET1_PIN, MET1_LABEL),
+    ("met2", MET2_PIN, MET2_LABEL),
 )
+
+# LEF name and drawn metal
 OBS_LAYERS = (
     ("li1",  LI),
     ("met1", MET1),
@@ -32,9 +34,9 @@ class ViewError(ValueError):
 @dataclass
 class Abstract:
     cell: str
-    width: int                                    # nm
-    height: int                                   # nm
-    pins: dict = field(default_factory=dict)      # name -> {layer: [box]}
+    width: int                                        # nm
+    height: int                                       # nm
+    pins: dict = field(default_factory=dict)          # name -> {layer: [box]}
     obstructions: dict = field(default_factory=dict)  # layer -> [points]
 
 
@@ -83,7 +85,7 @@ def read_abstract(gds_path, cell):
     except RuntimeError as error:
         raise ViewError(f"{gds_path}: cannot be read ({error})") from None
 
-    top = layout.cell(cell) if layout.has_cell(cell) else None
+    top = layout.cell(cell)
     if top is None:
         raise ViewError(f"{gds_path}: no cell named {cell}")
 
@@ -110,7 +112,7 @@ def read_abstract(gds_path, cell):
 
     # Pins from the top cell only
     pin_area = {}
-    for name, drawn, pin, text in PIN_LAYERS:
+    for name, pin, text in PIN_LAYERS:
         pin_area[name] = db.Region()
         labels = _labels(top, layout.layer(*text))
         for box in _pin_boxes(top, layout.layer(*pin), name, gds_path):
@@ -173,6 +175,8 @@ def _labels(cell, layer):
 def lef_text(abstract, ports, generator, file_name):
     """Return the LEF of one abstract, pins in the order of ports."""
     ports = check_ports(ports)
+    if "\n" in generator:
+        raise ViewError(f"generator {generator!r} is not a single line")
     listed = [name for name, _, _ in ports]
     missing = [name for name in listed if name not in abstract.pins]
     if missing:

@@ -20,7 +20,7 @@ IMPLANT_OVER = 0.125
 CONTACT      = 0.17
 CONTACT_STEP = 0.34
 
-# Transistor diffusion (left, bottom, right, top) and gate x centre, in um
+# Transistor diffusion (left, bottom, right, top) and gate x center, in um
 NMOS_DEVICES = (
     ((1.0, 1.0, 3.0, 1.65), 2.0),
     ((1.0, 3.0, 3.0, 3.65), 2.0),
@@ -29,10 +29,12 @@ PMOS_DEVICES = (
     ((4.6, 1.5, 6.4, 2.5), 5.5),
 )
 OUTSIDE_DEVICE = ((9.0, 1.0, 10.0, 1.65), 9.5)
-WELL         = (4.0, 0.8, 7.2, 5.0)
-WELL_TAP     = (4.6, 4.0, 6.4, 4.4)
-GATE_LENGTH  = 0.15
-GATE_OVER    = 0.2
+
+# Well, well tap and gate, in um
+WELL        = (4.0, 0.8, 7.2, 5.0)
+WELL_TAP    = (4.6, 4.0, 6.4, 4.4)
+GATE_LENGTH = 0.15
+GATE_OVER   = 0.2
 
 # Case name and how it departs from the reference
 CASES = {
@@ -43,6 +45,7 @@ CASES = {
     "no_ring":            {"ring": False},
     "no_psdm":            {"psdm": False},
     "no_tap":             {"tap": False},
+    "no_diff":            {"diff": False},
     "label_vdd":          {"label": "VDD"},
     "device_outside":     {"outside": True},
     "wrong_cell":         {"cell": "lysro_tile"},
@@ -93,7 +96,8 @@ def contact_row(box):
             for index in range(count)]
 
 
-def build(ring=True, gaps=(), psdm=True, tap=True, label="VSS", outside=False, cell=CELL):
+def build(ring=True, gaps=(), psdm=True, tap=True, diff=True, label="VSS", outside=False,
+          cell=CELL):
     layout = db.Layout()
     layout.dbu = DBU
     top = layout.create_cell(cell)
@@ -102,7 +106,8 @@ def build(ring=True, gaps=(), psdm=True, tap=True, label="VSS", outside=False, c
         top.shapes(layout.layer(*layer)).insert(db.DBox(*box))
 
     def transistor(box, gate_x, implant):
-        draw(DIFF, box)
+        if diff:
+            draw(DIFF, box)
         draw(POLY, (gate_x - GATE_LENGTH / 2, box[1] - GATE_OVER,
                     gate_x + GATE_LENGTH / 2, box[3] + GATE_OVER))
         if implant == NSDM or psdm:
