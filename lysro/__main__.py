@@ -32,14 +32,20 @@ def run_netlist(design, build):
 
 
 def run_layout(design, build):
+    import klayout.db as db
+
     from .layout import ring
+
+    # No time stamps, so that the same design gives the same bytes
+    options = db.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
 
     folder = build / "gds"
     folder.mkdir(parents=True, exist_ok=True)
     for draw, name in ((ring.draw_stage, "lysro_inv"), (ring.draw_ring, design.ring.cell)):
         layout, cell = draw(design)
         path = folder / f"{name}.gds"
-        layout.write(str(path))
+        layout.write(str(path), options)
         print(f"wrote {path} ({cell.dbbox().width():.3f} x {cell.dbbox().height():.3f} um)")
 
 

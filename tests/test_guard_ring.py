@@ -4,16 +4,15 @@
 
 import subprocess
 import sys
-from pathlib import Path
 
 import pytest
 
-TESTS = Path(__file__).resolve().parent
-sys.path[:0] = [str(TESTS.parent), str(TESTS)]
+from conftest import TESTS
 
-from cases.guard_ring_cases import write_cases  # noqa: E402
-from lysro.checks.guard_ring import check  # noqa: E402
-from lysro.layout.layers import GRID  # noqa: E402
+
+from cases.guard_ring_cases import write_cases
+from lysro.checks.guard_ring import check
+from lysro.layout.layers import GRID
 
 NO_RING = "GUARD RING FAIL: no closed guard ring"
 

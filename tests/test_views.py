@@ -6,20 +6,15 @@ import os
 import re
 import shutil
 import subprocess
-import sys
-from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-TESTS = Path(__file__).resolve().parent
-sys.path[:0] = [str(TESTS.parent), str(TESTS)]
-
-from cases.view_cases import CELL, HEIGHT, PORTS, WIDTH, build_demo, garble  # noqa: E402
-from lysro.layout.layers import (LI, MET1, MET1_LABEL, MET1_PIN, MET2,  # noqa: E402
+from cases.view_cases import CELL, HEIGHT, PORTS, WIDTH, build_demo, garble
+from lysro.layout.layers import (LI, MET1, MET1_LABEL, MET1_PIN, MET2,
                                  MET2_LABEL, MET2_PIN)
-from lysro.views.lef import ViewError, write_lef  # noqa: E402
-from lysro.views.symbol import write_symbol  # noqa: E402
+from lysro.views.lef import ViewError, write_lef
+from lysro.views.symbol import write_symbol
 
 GENERATOR = "python -m lysro views"
 

@@ -46,7 +46,7 @@ def symbol_text(cell, ports, generator, file_name):
                _ceil10((LABEL_CHAR * (left_chars + right_chars) + 30) / 2),
                _ceil10((TITLE_CHAR * len(cell) + 20) / 2))
     top = -HEADER
-    bottom = (rows - 1) * PIN_PITCH + PIN_PITCH
+    bottom = rows * PIN_PITCH
 
     rule = "* " + "=" * 78
     lines = [

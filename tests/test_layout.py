@@ -1,0 +1,72 @@
+# ==============================================================================
+# test_layout.py         Leaf and ring tiler on several designs
+# ==============================================================================
+
+import subprocess
+import sys
+
+import klayout.db as db
+import pytest
+
+from conftest import ROOT
+from lysro import design
+from lysro.checks.guard_ring import check
+from lysro.layout import layers, ring
+
+
+def _build(path, folder):
+    subprocess.run([sys.executable, "-m", "lysro", "layout", str(path), "--build", str(folder)],
+                   cwd=ROOT, check=True, capture_output=True)
+    return folder / "gds"
+
+
+def test_same_design_same_gds(write_design, tmp_path):
+    path = write_design()
+    first = _build(path, tmp_path / "first")
+    second = _build(path, tmp_path / "second")
+    for name in ("lysro_inv.gds", "lysro_ring7.gds"):
+        assert (first / name).read_bytes() == (second / name).read_bytes()
+
+
+def test_changed_design_changes_gds(write_design, tmp_path):
+    base = _build(write_design(), tmp_path / "base")
+    wider = _build(write_design(("pfet_w  = 2.0", "pfet_w  = 2.4"), name="wider.toml"),
+                   tmp_path / "wider")
+    assert (base / "lysro_ring7.gds").read_bytes() != (wider / "lysro_ring7.gds").read_bytes()
+
+
+def _labels(cell):
+    found = {}
+    for shape in cell.shapes(cell.layout().layer(*layers.MET1_LABEL)).each():
+        if shape.is_text():
+            found[shape.text_string] = shape
+    return found
+
+
+@pytest.mark.parametrize("stages", [3, 5, 7, 9])
+def test_ring_tiles(write_design, tmp_path, stages):
+    ring_design = design.load(write_design(("stages = 7", f"stages = {stages}")))
+    layout, cell = ring.draw_ring(ring_design)
+    assert cell.name == f"lysro_ring{stages}"
+
+    children = {}
+    for instance in cell.each_inst():
+        name = layout.cell(instance.cell_index).name
+        children[name] = children.get(name, 0) + 1
+    assert children == {f"lysro_ring{stages}_stage": stages + 2, f"lysro_ring{stages}_buffer": 1}
+    assert sorted(_labels(cell)) == ["CLK", "VDD", "VSS"]
+    assert cell.bbox().left == 0 and cell.bbox().bottom == 0
+
+    path = tmp_path / "ring.gds"
+    layout.write(str(path))
+    result = check(path, cell.name)
+    assert result.ok, result.message
+    assert result.devices == 6 * (stages + 2) + 2
+
+
+def test_stage_alone(default_design):
+    layout, cell = ring.draw_stage(default_design)
+    assert cell.name == "lysro_inv"
+    assert sorted(_labels(cell)) == ["IN", "OUT", "OUTB", "VDD", "VSS"]
+    tap = layout.layer(*layers.TAP)
+    assert db.Region(cell.begin_shapes_rec(tap)).merged().count() == 2
