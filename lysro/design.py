@@ -51,6 +51,23 @@ class Ring:
     def cell(self):
         return f"lysro_ring{self.stages}"
 
+    @property
+    def order(self):
+        """Stage numbers along the row, interleaved so that every link spans one cell."""
+        forward = list(range(1, (self.stages + 1) // 2 + 1))
+        backward = list(range(self.stages, (self.stages + 1) // 2, -1))
+        row = []
+        for index, stage in enumerate(forward):
+            row.append(stage)
+            if index < len(backward):
+                row.append(backward[index])
+        return row
+
+    @property
+    def clock_stage(self):
+        """The stage at the row end, whose tap-off inverter drives the buffer."""
+        return self.order[-1]
+
 
 @dataclass(frozen=True)
 class Design:

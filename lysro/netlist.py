@@ -56,7 +56,7 @@ def ring_lines(ring):
     for stage in range(1, stages + 1):
         previous = stages if stage == 1 else stage - 1
         lines.append(f"XS{stage} N{previous} N{stage} B{stage} VDD VSS lysro_inv")
-    lines += ["* output buffer"] + _inverter("B", ring.buffer, f"B{stages}", "CLK")
+    lines += ["* output buffer"] + _inverter("B", ring.buffer, f"B{ring.clock_stage}", "CLK")
     lines += [".ends", ""]
     return lines
 

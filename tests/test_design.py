@@ -36,7 +36,7 @@ def test_odd_stage_counts(write_design, stages):
     (("stages = 7", 'stages = "7"'), "whole number"),
     (("length  = 0.35\nfingers = 2", "length  = 0.345\nfingers = 2"), "under the lvt minimum"),
     (("width  = 0.42", "width  = 0.415"), "under the lvt minimum"),
-    (("length = 1.0", "length = 0.3"), "under the lvt minimum"),
+    (("length = 1.07", "length = 0.3"), "under the lvt minimum"),
     (("nfet_w  = 0.42", "nfet_w  = 0.415"), "under the lvt minimum"),
     (("nfet_w  = 1.0", "nfet_w  = 0.8"), "under the lvt minimum"),
     (("pfet_w  = 2.0", "pfet_w  = 2.002"), "grid"),

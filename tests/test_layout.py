@@ -64,6 +64,17 @@ def test_ring_tiles(write_design, tmp_path, stages):
     assert result.devices == 6 * (stages + 2) + 2
 
 
+@pytest.mark.parametrize("stages", [3, 7, 11])
+def test_links_of_equal_length(write_design, stages):
+    ring_design = design.load(write_design(("stages = 7", f"stages = {stages}")))
+    layout, cell = ring.draw_ring(ring_design)
+    met2 = db.Region(cell.begin_shapes_rec(layout.layer(*layers.MET2))).merged()
+    areas = [polygon.area() * layout.dbu ** 2 for polygon in met2.each()]
+    assert len(areas) == stages
+    mean = sum(areas) / len(areas)
+    assert max(areas) < 1.25 * mean and min(areas) > 0.75 * mean, areas
+
+
 def test_stage_alone(default_design):
     layout, cell = ring.draw_stage(default_design)
     assert cell.name == "lysro_inv"

@@ -35,13 +35,30 @@ def test_ring(write_design, stages):
         assert instances[dummy][0] == "VSS"
         assert instances[dummy][3:5] == ["VDD", "VSS"]
 
-    # Buffer on the last tap-off output only
+    # Buffer on the tap-off output of the stage at the row end only
+    clock = ring.order[-1]
     buffer = _devices(body, "XBN") + _devices(body, "XBP")
     assert len(buffer) == 2 * ring.buffer.fingers
-    assert all(line[1] == "CLK" and line[2] == f"B{stages}" for line in buffer)
+    assert all(line[1] == "CLK" and line[2] == f"B{clock}" for line in buffer)
     for name, words in instances.items():
         uses = sum(line[1:-1].count(words[2]) for line in body)
-        assert uses == (1 + len(buffer) if name == f"XS{stages}" else 1), name
+        assert uses == (1 + len(buffer) if name == f"XS{clock}" else 1), name
+
+
+@pytest.mark.parametrize("stages, order", [
+    (3, [1, 3, 2]),
+    (5, [1, 5, 2, 4, 3]),
+    (7, [1, 7, 2, 6, 3, 5, 4]),
+    (11, [1, 11, 2, 10, 3, 9, 4, 8, 5, 7, 6]),
+])
+def test_interleaved_order(write_design, stages, order):
+    ring = design.load(write_design(("stages = 7", f"stages = {stages}"))).ring
+    assert ring.order == order
+    assert ring.clock_stage == order[-1]
+    position = {stage: index for index, stage in enumerate(order)}
+    for stage in range(1, stages + 1):
+        following = stage % stages + 1
+        assert abs(position[following] - position[stage]) <= 2
 
 
 def test_stage(default_design):

@@ -41,8 +41,13 @@ class Canvas:
     def label(self, pair, text, x, y):
         self.cell.shapes(self.layer(pair)).insert(db.Text(text, db.Trans(to_dbu(x), to_dbu(y))))
 
-    def place(self, child, x, y):
-        self.cell.insert(db.CellInstArray(child.cell_index(), db.Trans(to_dbu(x), to_dbu(y))))
+    def place(self, child, x, y, mirror_width=None):
+        """Place child at x, y, or mirrored left to right within mirror_width from x."""
+        if mirror_width is not None:
+            trans = db.Trans(db.Trans.M90, to_dbu(snap(x + mirror_width)), to_dbu(y))
+        else:
+            trans = db.Trans(to_dbu(x), to_dbu(y))
+        self.cell.insert(db.CellInstArray(child.cell_index(), trans))
 
 
 def snap(value):

@@ -35,52 +35,55 @@ def draw_ring(design):
     stage = leaf.stage(Canvas(layout, f"{ring.cell}_stage"), ring, row)
     driver = leaf.buffer(Canvas(layout, f"{ring.cell}_buffer"), ring, row)
 
-    # Row: dummy, stages, buffer, dummy, inside the guard ring
+    # Row: dummy, interleaved stages, buffer, dummy, inside the guard ring.
+    # Stages that run back along the row are mirrored, so that every link,
+    # the closing one included, spans about one cell.
     origin = snap(tap.RING_WIDTH + RING_SPACE + 0.125)
+    forward = ring.order[:: 2]
+    inputs, outputs = {}, {}
+    groups = stage.groups
     x = origin
-    stages = []
-    for index in range(ring.stages + 3):
-        if index == ring.stages + 1:
-            top.place(driver.cell, x, origin)
-            buffer_x = x
-            x = snap(x + driver.width)
-            continue
-        top.place(stage.cell, x, origin)
-        if 1 <= index <= ring.stages:
-            stages.append(x)
+    top.place(stage.cell, x, origin)
+    _tie_dummy(top, stage, x, origin)
+    x = snap(x + stage.width)
+    for number in ring.order:
+        if number in forward:
+            top.place(stage.cell, x, origin)
+            inputs[number] = snap(x + groups["main"].pad)
+            outputs[number] = snap(x + groups["tap"].pad)
         else:
-            _tie_dummy(top, stage, x, origin)
+            top.place(stage.cell, x, origin, mirror_width=stage.width)
+            inputs[number] = snap(x + stage.width - groups["main"].pad)
+            outputs[number] = snap(x + stage.width - groups["tap"].pad)
         x = snap(x + stage.width)
-    row_right = x
+    last_stage_x = snap(x - stage.width)
+    buffer_x = x
+    top.place(driver.cell, x, origin)
+    x = snap(x + driver.width)
+    top.place(stage.cell, x, origin)
+    _tie_dummy(top, stage, x, origin)
+    row_right = snap(x + stage.width)
     gap = snap(origin + row.gap)
 
     def at(base, offset):
         return snap(base + offset)
 
-    groups = stage.groups
-
-    # Stage to stage on met2, over the tap-off output
-    for here, there in zip(stages, stages[1:]):
-        start = at(here, groups["tap"].pad)
-        end = at(there, groups["main"].pad)
-        contact.via1(top, start, gap)
-        contact.via1(top, end, gap)
-        _met2(top, snap(start - leaf.LAND_X), snap(gap - MET2_HALF),
-              snap(end + leaf.LAND_X), snap(gap + MET2_HALF))
-
-    # Ring closure from the last stage back to the first, over the p row
-    last = at(stages[-1], groups["tap"].pad)
-    first = at(stages[0], groups["main"].pad)
-    over = snap(origin + (row.pdiff_bottom + row.pdiff_top) / 2)
-    contact.via1(top, last, gap)
-    contact.via1(top, first, gap)
-    for x_stub in (first, last):
-        _met2(top, snap(x_stub - leaf.LAND_X), gap, snap(x_stub + leaf.LAND_X), snap(over + MET2_HALF))
-    _met2(top, snap(first - leaf.LAND_X), snap(over - MET2_HALF),
-          snap(last + leaf.LAND_X), snap(over + MET2_HALF))
+    # Links on met2: rightward over the n row, leftward over the p row
+    tracks = (snap(origin + row.ndiff_top - row.wn / 2),
+              snap(origin + (row.pdiff_bottom + row.pdiff_top) / 2))
+    for number in range(1, ring.stages + 1):
+        start = outputs[number]
+        end = inputs[number % ring.stages + 1]
+        track = tracks[0] if end > start else tracks[1]
+        for x_via in (start, end):
+            contact.via1(top, x_via, gap)
+            _met2(top, snap(x_via - leaf.LAND_X), min(gap, track),
+                  snap(x_via + leaf.LAND_X), max(gap, track))
+        _met2(top, snap(min(start, end) - leaf.LAND_X), snap(track - MET2_HALF),
+              snap(max(start, end) + leaf.LAND_X), snap(track + MET2_HALF))
 
     # Last tap-off output into the buffer, on met1
-    outb = at(stages[-1], groups["tap"].drains[0])
+    outb = at(last_stage_x, groups["tap"].drains[0])
     into = at(buffer_x, driver.groups["main"].pad)
     top.rect(layers.MET1, outb, snap(gap - leaf.LAND_Y), into, snap(gap + leaf.LAND_Y))
 
