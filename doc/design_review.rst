@@ -121,8 +121,9 @@ other rows wait for parts that are not built yet.
        recorded, to place the extracted TT frequency within 5 % of 250 MHz
        (LYSRO architecture, section 6 Budgets).
      - The ring bench (benches/ring.sp) prints the frequency and current of
-       the extracted ring at all nine corners. Not built yet: the sizer step
-       that sets the stage load from the extracted TT frequency.
+       the extracted ring at all nine corners. The load length in the design
+       file was set once from the extracted TT frequency (250.2 MHz, see C2 in
+       section 4). Not built yet: the sizer step that derives the stage load.
    * - DR7
      - medium
      - Every signoff row is judged on the extracted netlist, and a cell without
@@ -225,7 +226,73 @@ part must meet and its status.
      - Not built yet: the regulator and its line, psrr and loop benches. Held
        by the pending row lysro:crossings:closed.
 
-4 Pending row
+4 Ring stage change
+====================
+
+The compiled ring departs from the plan's leaf, which holds one nfet and one
+pfet. lysro_inv carries the stage inverter, a MOS load on OUT (an lvt nfet to
+VSS and an lvt pfet to VDD) and a tap-off inverter whose output is OUTB. The
+tap-off inverter of the stage at the row end is the first buffer stage, and on
+every other stage it is the balance load. One helper with no part in the
+design was given the requirements, the plan and a description of this change,
+and read them. It ran a schematic probe of the ring as built. It found no fault
+of high severity. Table 3 gives its findings with what was done.
+
+.. list-table:: Table 3  Findings on the ring stage change
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - No.
+     - Severity
+     - Finding
+     - Disposition
+     - Test or run
+   * - C1
+     - medium
+     - The ring was closed by one met2 wire of about 35 um, so stage 7 carried
+       about seven times the wiring of the other stages. The probe put 3 fF
+       more on that node and saw its delay rise by 11 % and the frequency fall
+       by 2.6 %.
+     - Fixed. The stages are placed in the order 1, 7, 2, 6, 3, 5, 4, and the
+       stages that run back along the row are mirrored, so every link spans
+       about one cell. Rightward links run on met2 over the n row and leftward
+       links over the p row. The buffer is fed by the stage at the row end.
+     - test_links_of_equal_length (met2 of each link within 25 % of the mean,
+       N = 3, 7 and 11). The extracted netlist gives 3.1 to 3.5 fF of wiring
+       on every ring node, against 2.0 and 4.7 fF before.
+   * - C2
+     - low
+     - At 256.9 MHz the extracted ring left about 10 mV of VREG to the 5 %
+       bound around 250 MHz.
+     - Fixed. The load length was raised from 1.0 to 1.07 um after the first
+       extraction, and the change is recorded in the design file.
+     - Ring bench, 250.2 MHz at TT and 1.0 V.
+   * - C3
+     - low
+     - The leaf no longer matches the plan's cell table, and a MOS load is a
+       nonlinear capacitor, which a linear stage load in the sizer places
+       about 5 % wrong at SS and -40 C.
+     - Every size of the three groups is written in the design file. The
+       sizer's model of the MOS load is not built yet.
+     - Not built yet: the sizer, held by lysro:sizer:ring_period.
+   * - C4
+     - low
+     - The output inverter is not a lysro_inv, and the change did not say that
+       it carries the tap strips and continues the n-well.
+     - Already handled. The buffer is drawn on the same row template with
+       both tap strips, and the rails and n-well run unbroken along the row.
+     - lvs of lysro_ring7 in signoff run signoff/rosc.toml.
+   * - C5
+     - low
+     - The guard ring was not described. Because every leaf ties the
+       substrate, lvs cannot catch a missing guard ring.
+     - The guard ring is a 0.41 um p+ tap ring around the whole row, tied by
+       li to the VSS rail at both row ends. The project's guard ring check is
+       the only check that catches its removal.
+     - make check-guard, and the fault guard_ring_removed in signoff run
+       signoff/rosc.toml.
+
+5 Pending row
 =============
 
 The row lysro:review:table is kept on the pending list until each row of

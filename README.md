@@ -19,13 +19,15 @@ place where a device size is written. The following cells are built.
 | Cell        | Contains                                                                   | Views                         |
 |-------------|----------------------------------------------------------------------------|-------------------------------|
 | lysro_inv   | stage inverter, MOS load, tap-off inverter, substrate and n-well tap strips | SPICE, GDS, LEF, xschem symbol |
-| lysro_ring7 | dummy stage, seven stages, output buffer, dummy stage, p+ guard ring tied to VSS | SPICE, GDS, LEF, xschem symbol |
+| lysro_ring7 | dummy stage, seven interleaved stages, output buffer, dummy stage, p+ guard ring tied to VSS | SPICE, GDS, LEF, xschem symbol |
 
-Every stage drives an identical tap-off inverter. On the last stage it is the
-first buffer stage, and on the others it is the balance load, so every stage
-sees the same load. The dummy stages at the row ends have their inputs tied to
-VSS. Stage outputs reach the next input on met2, and the ring is closed on met2
-over the p row.
+Every stage drives an identical tap-off inverter. On the stage at the row end
+(stage 4 of 7) it is the first buffer stage, and on the others it is the
+balance load, so every stage sees the same load. The stages are placed in the
+order 1, 7, 2, 6, 3, 5, 4, with the stages that run back along the row
+mirrored, so every link (the closing one too) spans about one cell on met2 and
+every ring node carries about the same wiring. The dummy stages at the row ends
+have their inputs tied to VSS.
 
 The ports of the ring are given in netlist order in the table below.
 
@@ -66,19 +68,20 @@ to build/signoff/rosc/spec/values.csv) on the tree of this release.
 
 | Corner  | Frequency (MHz) | Current (uA) |
 |---------|-----------------|--------------|
-| tt      | 256.9           | 44.6         |
-| ss_cold | 198.8           | 30.5         |
-| ss_hot  | 198.9           | 36.0         |
-| ff_cold | 333.6           | 57.5         |
-| ff_hot  | 292.2           | 67.0         |
-| sf_cold | 231.8           | 35.0         |
-| sf_hot  | 248.8           | 44.3         |
-| fs_cold | 253.2           | 44.4         |
-| fs_hot  | 222.9           | 57.6         |
+| tt      | 250.2           | 44.3         |
+| ss_cold | 193.2           | 30.3         |
+| ss_hot  | 193.7           | 35.8         |
+| ff_cold | 325.0           | 57.1         |
+| ff_hot  | 285.1           | 66.7         |
+| sf_cold | 225.2           | 34.7         |
+| sf_hot  | 242.3           | 44.1         |
+| fs_cold | 246.8           | 44.1         |
+| fs_hot  | 217.6           | 57.4         |
 
-The extracted TT frequency lies 2.7 % above the 250 MHz target. The load
-devices were chosen from a schematic probe at TT, which gave 264 MHz before
-wiring.
+The load length (1.07 um) was set from the first extracted TT frequency, which
+was 254.2 MHz with 1.0 um, and the change is recorded in the design file. The
+current includes the tap-off inverters of every stage and the buffer into
+20 fF.
 
 ## 4 Layout
 
