@@ -75,6 +75,29 @@ def test_links_of_equal_length(write_design, stages):
     assert max(areas) < 1.25 * mean and min(areas) > 0.75 * mean, areas
 
 
+@pytest.mark.parametrize("nfet_w", ["1.0", "1.2", "1.6"])
+def test_dummy_inputs_tied_to_vss(write_design, nfet_w):
+    ring_design = design.load(write_design(("nfet_w  = 1.0", f"nfet_w  = {nfet_w}")))
+    layout, cell = ring.draw_ring(ring_design)
+    li = db.Region(cell.begin_shapes_rec(layout.layer(*layers.LI))).merged()
+    rail = None
+    for shape in cell.shapes(layout.layer(*layers.MET1_LABEL)).each():
+        if shape.is_text() and shape.text_string == "VSS":
+            rail = shape.text.trans.disp
+    assert rail is not None
+    vss = li.interacting(db.Region(db.Box(rail, rail).enlarged(1, 1)))
+    assert vss.count() == 1
+
+    # Gate pads of the two dummies, at the row ends, lie on the VSS li
+    pads = db.Region(cell.begin_shapes_rec(layout.layer(*layers.LICON)))
+    poly = db.Region(cell.begin_shapes_rec(layout.layer(*layers.POLY)))
+    gate_pads = pads.interacting(poly)
+    tied = gate_pads.inside(vss)
+    assert tied.count() == 2
+    xs = sorted(box.center().x for box in (polygon.bbox() for polygon in tied.each()))
+    assert xs[0] < cell.bbox().width() * 0.1 and xs[1] > cell.bbox().width() * 0.8
+
+
 def test_stage_alone(default_design):
     layout, cell = ring.draw_stage(default_design)
     assert cell.name == "lysro_inv"

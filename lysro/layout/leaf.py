@@ -55,6 +55,7 @@ class Group:
     right:   float
     pad:     float      # x of the gate pad
     drains:  list       # x of the columns that cross the gap
+    nfet_w:  float      # width of one n finger
 
 
 # ------------------------------------------------------------------------------
@@ -96,7 +97,7 @@ def _group(canvas, row, left, nfet_w, pfet_w, gate_length, fingers, inverter):
     if drains:
         canvas.rect(layers.MET1, snap(drains[0] - LAND_X), snap(row.gap - LAND_Y),
                     snap(drains[-1] + LAND_X), snap(row.gap + LAND_Y))
-    return Group(left, nfet.right, pad, drains)
+    return Group(left, nfet.right, pad, drains, nfet_w)
 
 
 def inverter_group(canvas, row, left, inverter):

@@ -4,7 +4,7 @@
 
 import klayout.db as db
 
-from . import contact, layers, leaf, tap
+from . import contact, layers, leaf, mos, tap
 from .canvas import Canvas, snap
 
 RING_SPACE = 0.4        # row edge to the inner edge of the guard ring
@@ -115,6 +115,10 @@ def draw_ring(design):
 def _tie_dummy(canvas, stage, x, origin):
     """Dummy input to its own VSS source column, in li."""
     row = stage.row
+
+    # The source strip always covers the middle of its diffusion, where the
+    # contacts are centred, whatever the finger width
+    middle = snap(row.ndiff_top - stage.groups["main"].nfet_w / 2)
     column = snap(x + stage.groups["main"].pad)
-    canvas.rect(layers.LI, snap(column - 0.085), snap(origin + row.ndiff_top - 0.1),
-                snap(column + 0.085), snap(origin + row.gap))
+    canvas.rect(layers.LI, snap(column - mos.HALF_LICON), snap(origin + middle),
+                snap(column + mos.HALF_LICON), snap(origin + row.gap))
