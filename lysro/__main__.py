@@ -12,18 +12,12 @@ from . import netlist
 
 DEFAULT_DESIGN = "designs/rosc7.toml"
 
-STAGE_PORTS = [("IN", "INPUT", "SIGNAL"), ("OUT", "OUTPUT", "SIGNAL"),
-               ("OUTB", "OUTPUT", "SIGNAL"), ("VDD", "INOUT", "POWER"),
-               ("VSS", "INOUT", "GROUND")]
-RING_PORTS  = [("VDD", "INOUT", "POWER"), ("VSS", "INOUT", "GROUND"),
-               ("CLK", "OUTPUT", "SIGNAL")]
-
 # Committed views and the build folders they are copied from
 PUBLISHED = (("cells", "spice"), ("lef", "lef"), ("symbols", "sym"))
 
 
 def _cells(design):
-    return (("lysro_inv", STAGE_PORTS), (design.ring.cell, RING_PORTS))
+    return (("lysro_inv", netlist.STAGE_PORTS), (design.ring.cell, netlist.RING_PORTS))
 
 
 def run_netlist(design, build):

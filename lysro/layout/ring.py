@@ -39,15 +39,14 @@ def draw_ring(design):
     # Stages that run back along the row are mirrored, so that every link,
     # the closing one included, spans about one cell.
     origin = snap(tap.RING_WIDTH + RING_SPACE + 0.125)
-    forward = ring.order[:: 2]
     inputs, outputs = {}, {}
     groups = stage.groups
     x = origin
     top.place(stage.cell, x, origin)
     _tie_dummy(top, stage, x, origin)
     x = snap(x + stage.width)
-    for number in ring.order:
-        if number in forward:
+    for position, number in enumerate(ring.order):
+        if position % 2 == 0:
             top.place(stage.cell, x, origin)
             inputs[number] = snap(x + groups["main"].pad)
             outputs[number] = snap(x + groups["tap"].pad)
