@@ -7,6 +7,7 @@ import re
 import pytest
 
 from lysro import design, netlist
+from lysro.layout import mos
 
 
 def _subckt(lines):
@@ -81,6 +82,60 @@ def test_stage(default_design):
 
     taps = _devices(body, "XTN") + _devices(body, "XTP")
     assert all(line[1:3] == ["OUTB", "OUT"] for line in taps)
+
+
+def _sizes(line):
+    return {key: float(value) for key, value in (word.split("=") for word in line[6:])}
+
+
+def test_junctions(default_design):
+    ring = default_design.ring
+    _, body = _subckt(netlist.stage_lines(ring))
+    devices = {line[0]: _sizes(line) for line in body}
+
+    # Drawn columns in um: end 0.04 + 0.17 + 0.055, shared 0.055 + 0.17 + 0.055
+    assert mos.END_COLUMN == pytest.approx(0.265)
+    assert mos.MIDDLE_COLUMN == pytest.approx(0.28)
+
+    # Stage, 2 fingers: sources at the ends, one drain column shared
+    for name in ("XMN0", "XMN1"):
+        assert devices[name] == pytest.approx({"W": 0.5, "L": 0.35,
+                                               "AD": 0.5 * 0.28 / 2, "AS": 0.5 * 0.265,
+                                               "PD": 0.5 + 0.28, "PS": 2 * (0.5 + 0.265)})
+    for name in ("XMP0", "XMP1"):
+        assert devices[name] == pytest.approx({"W": 1.0, "L": 0.35,
+                                               "AD": 1.0 * 0.28 / 2, "AS": 1.0 * 0.265,
+                                               "PD": 1.0 + 0.28, "PS": 2 * (1.0 + 0.265)})
+
+    # Load, 1 finger: both columns at the ends
+    for name in ("XCN", "XCP"):
+        assert devices[name] == pytest.approx({"W": 0.42, "L": 1.07,
+                                               "AD": 0.42 * 0.265, "AS": 0.42 * 0.265,
+                                               "PD": 2 * (0.42 + 0.265),
+                                               "PS": 2 * (0.42 + 0.265)})
+
+
+@pytest.mark.parametrize("fingers", [1, 2, 3, 4])
+def test_junctions_cover_diffusion(write_design, fingers):
+    ring = design.load(write_design(("fingers = 2", f"fingers = {fingers}"),
+                                    ("nfet_w  = 1.0", f"nfet_w  = {0.5 * fingers}"),
+                                    ("pfet_w  = 2.0", f"pfet_w  = {0.5 * fingers}"))).ring
+    _, body = _subckt(netlist.stage_lines(ring))
+    pfets = [_sizes(line) for line in _devices(body, "XMP")]
+    drawn = 0.5 * (mos.length_of(ring.stage.length, fingers) - fingers * ring.stage.length)
+    assert sum(pfet["AD"] + pfet["AS"] for pfet in pfets) == pytest.approx(drawn, rel=1e-3)
+
+    # Drains on the odd columns, the last one at the end for an odd count
+    assert sum(pfet["AD"] for pfet in pfets) == pytest.approx(
+        0.5 * (fingers // 2 * 0.28 + fingers % 2 * 0.265), rel=1e-3)
+
+
+def test_every_device_has_junctions(default_design):
+    for lines in (netlist.stage_lines(default_design.ring), netlist.ring_lines(default_design.ring)):
+        _, body = _subckt(lines)
+        for line in body:
+            if line[5] in (netlist.NFET, netlist.PFET):
+                assert sorted(_sizes(line)) == ["AD", "AS", "L", "PD", "PS", "W"], line[0]
 
 
 def test_no_multiplier(default_design):
