@@ -6,6 +6,7 @@ import math
 
 from . import layers, rules
 from .canvas import snap
+from .layers import GRID
 
 LICON_PITCH = rules.LICON + rules.LICON_SPACE
 MCON_PITCH  = rules.MCON + rules.MCON_SPACE
@@ -16,7 +17,12 @@ def _centers(start, end, size, pitch):
     if span < size - 1e-9:
         raise ValueError(f"no room for a {size} um cut between {start} and {end}")
     count = int(math.floor((span - size) / pitch + 1e-9)) + 1
-    first = start + (span - size - (count - 1) * pitch) / 2 + size / 2
+
+    # Half the slack is floored to the grid once, because rounding each
+    # centre from a half-grid start can close one gap by a grid step
+    slack = span - size - (count - 1) * pitch
+    margin = math.floor(slack / 2 / GRID + 1e-6) * GRID
+    first = snap(start + margin + size / 2)
     return [snap(first + index * pitch) for index in range(count)]
 
 
