@@ -18,10 +18,16 @@ define timed
 	echo "--- $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all deps netlist layout views build publish ring check-guard pytest \
-        signoff signoff-rosc signoff-adc pending test clean
+NAME   := $(basename $(notdir $(DESIGN)))
+SIZES  := $(BUILD)/$(NAME)/sizes.json
+SIZER  := lysro/sizer.py lysro/devices.py lysro/equations.py lysro/ngspice.py \
+          lysro/netlist.py lysro/design.py
 
-all: build
+.PHONY: all deps size netlist layout views build simulate publish ring check-guard \
+        check-sizer check-sizer-extracted sizer-corners pytest signoff signoff-rosc signoff-adc pending \
+        test clean
+
+all: build simulate
 
 # ------------------------------------------------------------------------------
 # Build
@@ -33,16 +39,26 @@ $(BUILD)/.deps: pyproject.toml
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PACKAGES)
 	@mkdir -p $(BUILD) && touch $@
 
-netlist: deps
+# Sizes are derived again whenever the design file or the sizer changes
+size: $(SIZES)
+
+$(SIZES): $(DESIGN) $(SIZER) $(BUILD)/.deps
+	$(PYTHON) -m lysro size $(DESIGN) --build $(BUILD)
+
+netlist: size
 	$(PYTHON) -m lysro netlist $(DESIGN) --build $(BUILD)
 
-layout: deps
+layout: size
 	$(PYTHON) -m lysro layout $(DESIGN) --build $(BUILD)
 
 views: layout
 	$(PYTHON) -m lysro views $(DESIGN) --build $(BUILD)
 
 build: netlist views
+
+# Schematic ring at TT against the sizer's prediction
+simulate: build
+	$(PYTHON) -m lysro simulate $(DESIGN) --build $(BUILD)
 
 # Copies the built SPICE, LEF and symbol views over the committed ones
 publish: build
@@ -58,6 +74,20 @@ ring: build
 
 check-guard: layout
 	$(PYTHON) -m lysro.checks.guard_ring $(BUILD)/gds/$(RING).gds --cell $(RING)
+
+# Sizer prediction against ngspice for rings of 5, 7 and 11 stages
+check-sizer: deps
+	$(PYTHON) -m lysro.checks.accuracy $(DESIGN) --build $(BUILD)
+
+# The same prediction against the extracted ring of signoff's last run
+check-sizer-extracted: size
+	$(PYTHON) -m lysro.checks.accuracy $(DESIGN) --build $(BUILD) \
+	    --extracted $(BUILD)/signoff/rosc/spec/values.csv
+
+# The ring sized at TT, predicted and simulated at every corner (a score,
+# outside CI)
+sizer-corners: deps
+	$(PYTHON) -m lysro.checks.accuracy $(DESIGN) --build $(BUILD) --corners
 
 pytest: deps
 	$(PYTHON) -m pytest -q
@@ -77,8 +107,10 @@ test:
 	$(call timed,install,$(MAKE) --no-print-directory deps)
 	$(call timed,build,$(MAKE) --no-print-directory build)
 	$(call timed,guard ring check,$(MAKE) --no-print-directory check-guard)
+	$(call timed,sizer check,$(MAKE) --no-print-directory check-sizer)
 	$(call timed,pytest,$(MAKE) --no-print-directory pytest)
 	$(call timed,signoff rosc,$(MAKE) --no-print-directory signoff-rosc)
+	$(call timed,extracted sizer error,$(MAKE) --no-print-directory check-sizer-extracted)
 	$(call timed,signoff adc,$(MAKE) --no-print-directory signoff-adc)
 	@$(MAKE) --no-print-directory pending
 

@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from . import design as design_file
-from . import netlist
+from . import netlist, ngspice, sizer
 
 DEFAULT_DESIGN = "designs/rosc7.toml"
 
@@ -18,6 +18,27 @@ PUBLISHED = (("cells", "spice"), ("lef", "lef"), ("symbols", "sym"))
 
 def _cells(design):
     return (("lysro_inv", netlist.STAGE_PORTS), (design.ring.cell, netlist.RING_PORTS))
+
+
+def run_size(design, build):
+    sizing = sizer.size(design, build / design.name / "size")
+    path = sizer.write(sizing, build)
+    print(sizer.report(sizing))
+    print(f"wrote {path}")
+
+
+def run_simulate(design, build):
+    from .checks.accuracy import ring_run
+
+    design = sizer.sized(design, build)
+    record = sizer.read_record(design, build)["predicted"]
+    cells = [build / "cells" / f"{name}.spice" for name, _ in _cells(design)]
+    job = ring_run(design.ring, design.vreg, cells, record["freq_schematic_mhz"] * 1e6)
+    simulated = ngspice.run(job, build / design.name / "simulate")["freq_mhz"]
+    print(f"{design.ring.cell} at TT, 27 C, VREG {design.vreg:g} V, CLK into 20 fF")
+    print(f"  predicted, schematic  {record['freq_schematic_mhz']:8.2f} MHz")
+    print(f"  ngspice, schematic    {simulated:8.2f} MHz")
+    print(f"  predicted, wired      {record['freq_mhz']:8.2f} MHz (target {design.freq_mhz:g} MHz)")
 
 
 def run_netlist(design, build):
@@ -70,12 +91,17 @@ def run_publish(design, build):
 
 
 STEPS = {
-    "netlist": [run_netlist],
-    "layout":  [run_layout],
-    "views":   [run_views],
-    "build":   [run_netlist, run_layout, run_views],
-    "publish": [run_publish],
+    "size":     [run_size],
+    "netlist":  [run_netlist],
+    "layout":   [run_layout],
+    "views":    [run_views],
+    "build":    [run_netlist, run_layout, run_views],
+    "simulate": [run_simulate],
+    "publish":  [run_publish],
 }
+
+# Steps that build from the sizer's result
+SIZED = ("netlist", "layout", "views", "build")
 
 
 def main(argv=None):
@@ -92,8 +118,14 @@ def main(argv=None):
         return 2
 
     build = Path(args.build)
-    for step in STEPS[args.step]:
-        step(design, build)
+    try:
+        if args.step in SIZED:
+            design = sizer.sized(design, build)
+        for step in STEPS[args.step]:
+            step(design, build)
+    except (design_file.DesignError, sizer.SizingError, ngspice.SpiceError) as error:
+        print(f"lysro: {error}", file=sys.stderr)
+        return 2
     return 0
 
 

@@ -35,8 +35,9 @@ class Inverter:
 
 @dataclass(frozen=True)
 class Load:
-    width:  float
-    length: float
+    width:     float
+    wiring_ff: float            # wiring allowance on each ring node
+    length:    float = None     # derived by the sizer
 
 
 @dataclass(frozen=True)
@@ -102,6 +103,17 @@ def _number(table, key, where):
     return float(value)
 
 
+def _allowance(table, key, where):
+    if key not in table:
+        raise DesignError(f"{where}: missing key '{key}'")
+    value = table[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise DesignError(f"{where}: '{key}' must be a number, not {value!r}")
+    if not math.isfinite(value) or value < 0:
+        raise DesignError(f"{where}: '{key}' must be zero or more, not {value!r}")
+    return float(value)
+
+
 def _integer(table, key, where):
     if key not in table:
         raise DesignError(f"{where}: missing key '{key}'")
@@ -146,15 +158,15 @@ def _inverter(table, where):
 
 
 def _load(table, where):
-    _no_extra(table, ("width", "length"), where)
-    load = Load(width=_number(table, "width", where), length=_number(table, "length", where))
-    if load.length < LVT_MIN_LENGTH - 1e-9:
-        raise DesignError(f"{where}: length {load.length} um is under the lvt minimum "
-                          f"of {LVT_MIN_LENGTH} um")
+    if "length" in table:
+        raise DesignError(f"{where}: 'length' is derived by the sizer from the frequency "
+                          "target and is not written in the design file")
+    _no_extra(table, ("width", "wiring_ff"), where)
+    load = Load(width=_number(table, "width", where),
+                wiring_ff=_allowance(table, "wiring_ff", where))
     if load.width < LVT_MIN_WIDTH - 1e-9:
         raise DesignError(f"{where}: width {load.width} um is under the lvt minimum "
                           f"of {LVT_MIN_WIDTH} um")
-    _on_grid(load.length, "length", where)
     _on_grid(load.width, "width", where)
     return load
 

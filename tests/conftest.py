@@ -11,9 +11,29 @@ TESTS = Path(__file__).resolve().parent
 ROOT = TESTS.parent
 sys.path[:0] = [str(ROOT), str(TESTS)]
 
-from lysro import design  # noqa: E402
+import json  # noqa: E402
+
+from lysro import design, sizer  # noqa: E402
 
 DEFAULT_DESIGN = ROOT / "designs" / "rosc7.toml"
+
+# Load length for tests of the drawers and netlister, which need no sizing run
+LOAD_LENGTH = 1.07
+
+
+def sized_load(path, length=LOAD_LENGTH):
+    """A design file read and given a load length, as the sizer would."""
+    return sizer.with_load_length(design.load(path), length)
+
+
+def write_sizes(path, build, length=LOAD_LENGTH):
+    """A sizes file for the design at path, as if the sizer had run."""
+    loaded = design.load(path)
+    target = sizer.sizes_path(loaded, build)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(json.dumps({"stamp": sizer.stamp(loaded),
+                                  "sizes": {"ring.load.length": length}}))
+    return target
 
 
 @pytest.fixture
@@ -37,4 +57,4 @@ def write_design(tmp_path, default_text):
 
 @pytest.fixture
 def default_design():
-    return design.load(DEFAULT_DESIGN)
+    return sized_load(DEFAULT_DESIGN)

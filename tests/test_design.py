@@ -35,8 +35,10 @@ def test_odd_stage_counts(write_design, stages):
     (("stages = 7", "stages = 7.0"), "whole number"),
     (("stages = 7", 'stages = "7"'), "whole number"),
     (("length  = 0.35\nfingers = 2", "length  = 0.345\nfingers = 2"), "under the lvt minimum"),
-    (("width  = 0.42", "width  = 0.415"), "under the lvt minimum"),
-    (("length = 1.07", "length = 0.3"), "under the lvt minimum"),
+    (("width     = 0.42", "width     = 0.415"), "under the lvt minimum"),
+    (("wiring_ff = 3.3", "length = 1.07"), "derived by the sizer"),
+    (("wiring_ff = 3.3", "wiring_ff = -0.1"), "zero or more"),
+    (("wiring_ff = 3.3\n", ""), "missing key 'wiring_ff'"),
     (("nfet_w  = 0.42", "nfet_w  = 0.415"), "under the lvt minimum"),
     (("nfet_w  = 1.0", "nfet_w  = 0.8"), "under the lvt minimum"),
     (("pfet_w  = 2.0", "pfet_w  = 2.002"), "grid"),
@@ -87,7 +89,7 @@ def test_binary_file(tmp_path):
         design.load(path)
 
 
-@pytest.mark.parametrize("step", ["netlist", "layout", "build"])
+@pytest.mark.parametrize("step", ["size", "netlist", "layout", "build"])
 def test_command_line_writes_nothing_on_error(write_design, tmp_path, step):
     path = write_design(("stages = 7", "stages = 4"))
     build = tmp_path / "build"

@@ -8,13 +8,13 @@ import sys
 import klayout.db as db
 import pytest
 
-from conftest import ROOT
-from lysro import design
+from conftest import ROOT, sized_load, write_sizes
 from lysro.checks.guard_ring import check
-from lysro.layout import layers, ring
+from lysro.layout import contact, layers, ring
 
 
 def _build(path, folder):
+    write_sizes(path, folder)
     subprocess.run([sys.executable, "-m", "lysro", "layout", str(path), "--build", str(folder)],
                    cwd=ROOT, check=True, capture_output=True)
     return folder / "gds"
@@ -45,7 +45,7 @@ def _labels(cell):
 
 @pytest.mark.parametrize("stages", [3, 5, 7, 9])
 def test_ring_tiles(write_design, tmp_path, stages):
-    ring_design = design.load(write_design(("stages = 7", f"stages = {stages}")))
+    ring_design = sized_load(write_design(("stages = 7", f"stages = {stages}")))
     layout, cell = ring.draw_ring(ring_design)
     assert cell.name == f"lysro_ring{stages}"
 
@@ -66,7 +66,7 @@ def test_ring_tiles(write_design, tmp_path, stages):
 
 @pytest.mark.parametrize("stages", [3, 7, 11])
 def test_links_of_equal_length(write_design, stages):
-    ring_design = design.load(write_design(("stages = 7", f"stages = {stages}")))
+    ring_design = sized_load(write_design(("stages = 7", f"stages = {stages}")))
     layout, cell = ring.draw_ring(ring_design)
     met2 = db.Region(cell.begin_shapes_rec(layout.layer(*layers.MET2))).merged()
     areas = [polygon.area() * layout.dbu ** 2 for polygon in met2.each()]
@@ -77,7 +77,7 @@ def test_links_of_equal_length(write_design, stages):
 
 @pytest.mark.parametrize("nfet_w", ["1.0", "1.2", "1.6"])
 def test_dummy_inputs_tied_to_vss(write_design, nfet_w):
-    ring_design = design.load(write_design(("nfet_w  = 1.0", f"nfet_w  = {nfet_w}")))
+    ring_design = sized_load(write_design(("nfet_w  = 1.0", f"nfet_w  = {nfet_w}")))
     layout, cell = ring.draw_ring(ring_design)
     li = db.Region(cell.begin_shapes_rec(layout.layer(*layers.LI))).merged()
     rail = None
@@ -104,3 +104,16 @@ def test_stage_alone(default_design):
     assert sorted(_labels(cell)) == ["IN", "OUT", "OUTB", "VDD", "VSS"]
     tap = layout.layer(*layers.TAP)
     assert db.Region(cell.begin_shapes_rec(tap)).merged().count() == 2
+
+
+@pytest.mark.parametrize("size, pitch", [(0.17, contact.LICON_PITCH), (0.17, contact.MCON_PITCH)])
+def test_cut_rows_keep_their_pitch(size, pitch):
+    # Every span from one cut to ten on the grid, from a start on and off the pitch
+    for start in (0.0, 0.125, 32.805):
+        for steps in range(34, 34 + 700):
+            end = round(start + steps * 0.005, 4)
+            centers = contact._centers(start, end, size, pitch)
+            gaps = {round((b - a) * 1000) for a, b in zip(centers, centers[1:])}
+            assert gaps <= {round(pitch * 1000)}, (start, end, centers)
+            assert centers[0] - size / 2 >= start - 1e-9
+            assert centers[-1] + size / 2 <= end + 1e-9

@@ -6,7 +6,8 @@ import re
 
 import pytest
 
-from lysro import design, netlist
+from conftest import sized_load
+from lysro import netlist
 from lysro.layout import mos
 
 
@@ -22,7 +23,7 @@ def _devices(body, prefix):
 
 @pytest.mark.parametrize("stages", [3, 5, 7, 11])
 def test_ring(write_design, stages):
-    ring = design.load(write_design(("stages = 7", f"stages = {stages}"))).ring
+    ring = sized_load(write_design(("stages = 7", f"stages = {stages}"))).ring
     header, body = _subckt(netlist.ring_lines(ring))
     assert header == [f"lysro_ring{stages}", "VDD", "VSS", "CLK"]
 
@@ -53,7 +54,7 @@ def test_ring(write_design, stages):
     (11, [1, 11, 2, 10, 3, 9, 4, 8, 5, 7, 6]),
 ])
 def test_interleaved_order(write_design, stages, order):
-    ring = design.load(write_design(("stages = 7", f"stages = {stages}"))).ring
+    ring = sized_load(write_design(("stages = 7", f"stages = {stages}"))).ring
     assert ring.order == order
     assert ring.clock_stage == order[-1]
     position = {stage: index for index, stage in enumerate(order)}
@@ -117,7 +118,7 @@ def test_junctions(default_design):
 
 @pytest.mark.parametrize("fingers", [1, 2, 3, 4])
 def test_junctions_cover_diffusion(write_design, fingers):
-    ring = design.load(write_design(("fingers = 2", f"fingers = {fingers}"),
+    ring = sized_load(write_design(("fingers = 2", f"fingers = {fingers}"),
                                     ("nfet_w  = 1.0", f"nfet_w  = {0.5 * fingers}"),
                                     ("pfet_w  = 2.0", f"pfet_w  = {0.5 * fingers}"))).ring
     _, body = _subckt(netlist.stage_lines(ring))
