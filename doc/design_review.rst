@@ -32,8 +32,8 @@ section 3.
 Table 1 gives each finding with its severity, the case that fails, the fix in
 the plan and the test or run that covers it in this release. Each row
 condenses the finding of the same number in Design review of the first plan.
-In this release DR9 is covered, DR6, DR8 and DR11 are covered in part, and the
-other rows wait for parts that are not built yet.
+In this release DR6 and DR9 are covered, DR8 and DR11 are covered in part,
+and the other rows wait for parts that are not built yet.
 
 .. list-table:: Table 1  Findings of the first review
    :header-rows: 1
@@ -120,10 +120,14 @@ other rows wait for parts that are not built yet.
        design file is corrected from the measured TT frequency, with the change
        recorded, to place the extracted TT frequency within 5 % of 250 MHz
        (LYSRO architecture, section 6 Budgets).
-     - The ring bench (benches/ring.sp) prints the frequency and current of
-       the extracted ring at all nine corners. The load length in the design
-       file was set once from the extracted TT frequency (250.2 MHz, see C2 in
-       section 4). Not built yet: the sizer step that derives the stage load.
+     - The sizer derives the MOS load length from the frequency target with
+       the tap-off (balance) gate and a wiring allowance of 3.3 fF in the
+       stage load. ``make check-sizer`` holds the prediction within 25 % of
+       the schematic at TT for 5, 7 and 11 stages (-3.1 to -2.9 % on this
+       tree). With the derived load (1.075 um) the ring bench on the
+       extracted ring gave 249.9 MHz at TT against 249.9 MHz predicted
+       (``make check-sizer-extracted``), so the allowance set from the
+       extraction stays 3.3 fF. The ring bench prints all nine corners.
    * - DR7
      - medium
      - Every signoff row is judged on the extracted netlist, and a cell without
@@ -147,8 +151,11 @@ other rows wait for parts that are not built yet.
      - ``make test`` pulls in the full chain from the design file to the
        netlists, GDS and views, and .ci/run calls it on a fresh clone. For
        guard_ring_removed a build command redraws the layout in signoff's copy
-       ahead of the project's guard ring check. Not built yet: the rebuild
-       from sizing onward for pass_w_cut (regulator).
+       ahead of the project's guard ring check. The sizes file carries a
+       hash of the design file, and the netlister and tiler refuse one sized
+       from another version, while make sizes again whenever the design file
+       or the sizer changes. Not built yet: the pass_w_cut fault that uses
+       this rebuild (regulator).
    * - DR9
      - medium
      - The leaf relied on the ring's guard ring as its only substrate tie.
@@ -272,9 +279,13 @@ of high severity. Table 3 gives its findings with what was done.
      - The leaf no longer matches the plan's cell table, and a MOS load is a
        nonlinear capacitor, which a linear stage load in the sizer places
        about 5 % wrong at SS and -40 C.
-     - Every size of the three groups is written in the design file. The
-       sizer's model of the MOS load is not built yet.
-     - Not built yet: the sizer, held by lysro:sizer:ring_period.
+     - The sizer measures the MOS load by the charge it draws over a full
+       swing at the sized length and at the corner, so its nonlinearity is in
+       the figure. The lengths of the stage and tap-off devices stay in the
+       design file, and the load length is derived.
+     - ``make sizer-corners`` (a score outside CI) predicts the ring sized
+       at TT within -8.3 to +1.1 % of its schematic over the nine corners,
+       +1.1 % at SS and -40 C.
    * - C4
      - low
      - The output inverter is not a lysro_inv, and the change did not say that

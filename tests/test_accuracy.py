@@ -67,7 +67,7 @@ def test_unjudgeable_rows(rows):
         accuracy.judge(rows)
 
 
-def test_implied_wiring_by_hand():
+def test_implied_wiring_hand_calculation():
     # 20 fF in all predicting 5 % fast: 1 fF more of wiring slows it by 5 %
     assert accuracy.implied_wiring(3.0, 20.0, 262.5, 250.0) == pytest.approx(4.0)
     assert accuracy.implied_wiring(3.0, 20.0, 237.5, 250.0) == pytest.approx(2.0)

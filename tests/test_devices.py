@@ -23,9 +23,9 @@ def test_gate_capacitance_in_inversion(tmp_path):
     values = ngspice.run(devices.charge_run([probe], 1.8), tmp_path)
     measured = devices.capacitances(values, [probe])["inversion"]
 
-    by_hand = COX_F_PER_UM2 * width * length + 2 * CGSO_F_PER_UM * width
-    assert by_hand == pytest.approx(34.3e-15, rel=0.01)
-    assert measured == pytest.approx(by_hand, rel=0.15)
+    hand = COX_F_PER_UM2 * width * length + 2 * CGSO_F_PER_UM * width
+    assert hand == pytest.approx(34.3e-15, rel=0.01)
+    assert measured == pytest.approx(hand, rel=0.15)
 
 
 def test_switching_resistance_against_saturation_current(tmp_path):

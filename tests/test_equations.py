@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_equations.py      Ring, regulator and filter equations by hand
+# test_equations.py      Equations against hand calculations
 # ==============================================================================
 
 import math

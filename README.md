@@ -6,15 +6,18 @@ supply of 1.62 to 1.98 V, and a seven-stage ring of low-threshold inverters runs
 from that rail. The clock is about 250 MHz and swings from VSS to VREG. The
 users are a sensor-interface team.
 
-This release contains the ring compiler and its first two cells, which are
-laid out, extracted and signed off in CI. The regulator, the top cell and the
-converter are not built yet, and every figure that waits for them is listed in
-signoff/pending.
+This release contains the sizer, the ring compiler and its first two cells,
+which are laid out, extracted and signed off in CI. The regulator, the top cell
+and the converter are not built yet, and every figure that waits for them is
+listed in signoff/pending.
 
 ## 1 Cells
 
-The ring is compiled from the design file designs/rosc7.toml, which is the only
-place where a device size is written. The following cells are built.
+The ring is compiled from the design file designs/rosc7.toml and the sizer's
+result. Every size that the sizer does not derive is written in the design
+file, and the derived ones (the MOS load length) are written to
+build/rosc7/sizes.json, from which the netlister and the tiler build. The
+following cells are built.
 
 | Cell        | Contains                                                                   | Views                         |
 |-------------|----------------------------------------------------------------------------|-------------------------------|
@@ -45,21 +48,96 @@ Two commands serve a fresh machine.
 
 | Command     | Does                                                                                    |
 |-------------|-----------------------------------------------------------------------------------------|
-| `make`      | installs the Python packages and builds every netlist, layout and view of designs/rosc7.toml into build/ |
-| `make test` | builds the same chain from source, runs the guard ring check, pytest and both signoff runs, and prints signoff/pending |
+| `make`      | installs the Python packages, sizes designs/rosc7.toml, builds every netlist, layout and view into build/, and prints the predicted and simulated TT frequency of the ring schematic |
+| `make test` | builds the same chain from source, runs the guard ring check, the sizer check, pytest and both signoff runs, prints the extracted ring's error against the sizer, and prints signoff/pending |
 
-Other targets are `make ring` (extracted ring at TT), `make check-guard` and
-`make publish`, which copies the built SPICE, LEF and symbol views over the
-committed ones in cells/, lef/ and symbols/. signoff checks that the committed
-views equal the built ones.
+Other targets are `make size`, `make ring` (extracted ring at TT),
+`make check-guard`, `make check-sizer` (rings of 5, 7 and 11 stages against
+ngspice), `make check-sizer-extracted`, `make sizer-corners` (a score at every
+corner, outside CI) and `make publish`, which copies the built SPICE, LEF and
+symbol views over the committed ones in cells/, lef/ and symbols/. signoff
+checks that the committed views equal the built ones.
 
 The project needs these tools on the machine: `signoff` (the sign-off command),
 Magic, Netgen, ngspice 45, KLayout, xschem and python3 (3.11) with the PyPI
 packages numpy, scipy, klayout and pytest, which `make` installs. The kit is
-sky130A under PDK_ROOT. Only a `signoff run` whose last line is SIGNOFF PASS is
+sky130A under PDK_ROOT, and the sizer runs ngspice with the kit's combined
+sky130.lib.spice. Only a `signoff run` whose last line is SIGNOFF PASS is
 signed off. Until the pending list is empty, the runs end in SIGNOFF OPEN.
 
-## 3 Results
+## 3 Sizer
+
+The sizer (`python -m lysro size`) sets the MOS load of every stage so that
+the ring meets the frequency target at TT, 27 C and VREG. It uses the stage
+delay T_D = 0.7 Rp C + 0.7 Rn C and the period 2 N T_D. The reference paper on
+output frequency stabilizing of the CMOS ring oscillator (Introduction,
+equation 1) writes F = 1/(N T_D), which leaves out the factor 2 of a full
+period. Rn, Rp and C are taken from short ngspice runs of single devices at
+the corner, with the same instance parameters (W, L and the drawn junction
+areas) as the netlist.
+
+| Quantity | ngspice run                                                                                  |
+|----------|----------------------------------------------------------------------------------------------|
+| Rn, Rp   | each device of the stage inverter discharges (charges) 200 fF from VREG after a step on its gate, and R = t50 / (0.7 x 200 fF) |
+| C        | charge drawn by a node ramped from 0 to VREG, divided by VREG, for the next stage's gate (its drains swinging against it), the own gate-drain coupling (the same run less one with the drains held at mid-rail), the own drains, the tap-off inverter's gate (the buffer-balance load) and the MOS load |
+| wiring   | allowance in the design file, not simulated                                                  |
+
+The load length is solved from a table of ten load lengths from 0.35 to 8 um,
+snapped to the 5 nm grid, and the load is then measured again at that length
+for the prediction. `python -m lysro size designs/rosc7.toml` gives the
+following on this tree.
+
+| Figure                      | Value      |
+|-----------------------------|------------|
+| Rn, Rp                      | 11.41 kOhm, 10.78 kOhm |
+| C (gate, Miller, drain, tap-off, load, wiring) | 6.03, 1.17, 1.14, 2.51, 4.25 and 3.30 fF |
+| MOS load length (derived)   | 1.075 um   |
+| T_D, period                 | 285.8 ps, 4.002 ns |
+| Predicted frequency         | 249.9 MHz (304.5 MHz without the wiring allowance) |
+
+Rn and Rp are measured with a step on the gate. In the ring every input is a
+ramp about as slow as the output, which at VREG 1.0 V lengthens each edge to
+about the sum of the two step delays, so T_D as written comes close to one
+edge of the ring. The comparisons below show how well this holds.
+
+The accuracy check (`make check-sizer`, which runs
+`python -m lysro.checks.accuracy designs/rosc7.toml`) compiles rings of 5, 7
+and 11 stages with the sized stage and load, simulates their schematics at TT
+from an ideal 1.0 V supply with CLK into 20 fF, and compares them with the
+prediction without the wiring allowance. The specification allows 25 % at each
+length, and the project's goal is 5 %. The table below was made by that run on
+this tree, and CI runs it in `make test`.
+
+| N  | Load L (um) | Predicted (MHz) | ngspice (MHz) | Error (%) |
+|----|-------------|-----------------|---------------|-----------|
+| 5  |       1.075 |           426.3 |         439.9 |      -3.1 |
+| 7  |       1.075 |           304.5 |         313.8 |      -3.0 |
+| 11 |       1.075 |           193.8 |         199.6 |      -2.9 |
+
+With the paper's period N T_D planted in a copy of the sizer
+(tests/faults/period_without_factor.patch, applied by pytest), the same check
+fails with errors of +92.3 % at every length.
+
+`make sizer-corners` predicts the ring sized at TT from device runs at each
+corner and simulates its schematic there. It is a score and gates nothing. Its
+last run on this tree gave the following.
+
+| Corner  | Predicted (MHz) | ngspice (MHz) | Error (%) |
+|---------|-----------------|---------------|-----------|
+| tt 27   |           304.5 |         313.8 |      -3.0 |
+| ss -40  |           256.4 |         253.6 |      +1.1 |
+| ss 125  |           225.9 |         240.7 |      -6.1 |
+| ff -40  |           400.5 |         408.1 |      -1.9 |
+| ff 125  |           318.9 |         343.9 |      -7.2 |
+| sf -40  |           286.4 |         296.9 |      -3.5 |
+| sf 125  |           283.7 |         301.5 |      -5.9 |
+| fs -40  |           300.3 |         309.2 |      -2.9 |
+| fs 125  |           240.1 |         261.9 |      -8.3 |
+
+The prediction is low at every hot corner by 6 to 8 %, outside the project's
+goal of 5 % though inside the specification's 25 %, which applies at TT only.
+
+## 4 Results
 
 The ring bench (benches/ring.sp) runs the extracted lysro_ring7 from an ideal
 1.0 V supply with CLK loaded by 20 fF. The figures below come from
@@ -68,22 +146,25 @@ to build/signoff/rosc/spec/values.csv) on the tree of this release.
 
 | Corner  | Frequency (MHz) | Current (uA) |
 |---------|-----------------|--------------|
-| tt      | 250.2           | 44.3         |
-| ss_cold | 193.2           | 30.3         |
-| ss_hot  | 193.7           | 35.8         |
-| ff_cold | 325.0           | 57.1         |
-| ff_hot  | 285.1           | 66.7         |
-| sf_cold | 225.2           | 34.7         |
-| sf_hot  | 242.3           | 44.1         |
-| fs_cold | 246.8           | 44.1         |
-| fs_hot  | 217.6           | 57.4         |
+| tt      | 249.9           | 44.3         |
+| ss_cold | 193.0           | 30.3         |
+| ss_hot  | 193.5           | 35.8         |
+| ff_cold | 324.6           | 57.1         |
+| ff_hot  | 284.8           | 66.7         |
+| sf_cold | 225.0           | 34.7         |
+| sf_hot  | 242.0           | 44.1         |
+| fs_cold | 246.5           | 44.1         |
+| fs_hot  | 217.4           | 57.4         |
 
-The load length (1.07 um) was set from the first extracted TT frequency, which
-was 254.2 MHz with 1.0 um, and the change is recorded in the design file. The
-current includes the tap-off inverters of every stage and the buffer into
-20 fF.
+The wiring allowance of 3.3 fF in the design file is the wiring that the
+extraction of the first release put on every ring node (3.1 to 3.5 fF). With
+the load length that the sizer derived from it, the first extraction of this
+release gave 249.9 MHz at TT against 249.9 MHz predicted (`make
+check-sizer-extracted`, +0.0 %), which implies an allowance of 3.30 fF, so
+the allowance was kept. The current includes the tap-off inverters of every
+stage and the buffer into 20 fF.
 
-## 4 Layout
+## 5 Layout
 
 All layout is drawn with klayout.db by the project's own drawers in
 lysro/layout/. No kit cell or PCell is used. lysro_inv and lysro_ring7 pass the
