@@ -92,25 +92,15 @@ def _table(data, key, where):
     return value
 
 
-def _number(table, key, where):
+def _number(table, key, where, zero=False):
     if key not in table:
         raise DesignError(f"{where}: missing key '{key}'")
     value = table[key]
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise DesignError(f"{where}: '{key}' must be a number, not {value!r}")
-    if not math.isfinite(value) or value <= 0:
-        raise DesignError(f"{where}: '{key}' must be positive, not {value!r}")
-    return float(value)
-
-
-def _allowance(table, key, where):
-    if key not in table:
-        raise DesignError(f"{where}: missing key '{key}'")
-    value = table[key]
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise DesignError(f"{where}: '{key}' must be a number, not {value!r}")
-    if not math.isfinite(value) or value < 0:
-        raise DesignError(f"{where}: '{key}' must be zero or more, not {value!r}")
+    if not math.isfinite(value) or value < 0 or (value == 0 and not zero):
+        bound = "zero or more" if zero else "positive"
+        raise DesignError(f"{where}: '{key}' must be {bound}, not {value!r}")
     return float(value)
 
 
@@ -163,7 +153,7 @@ def _load(table, where):
                           "target and is not written in the design file")
     _no_extra(table, ("width", "wiring_ff"), where)
     load = Load(width=_number(table, "width", where),
-                wiring_ff=_allowance(table, "wiring_ff", where))
+                wiring_ff=_number(table, "wiring_ff", where, zero=True))
     if load.width < LVT_MIN_WIDTH - 1e-9:
         raise DesignError(f"{where}: width {load.width} um is under the lvt minimum "
                           f"of {LVT_MIN_WIDTH} um")

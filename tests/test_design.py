@@ -99,3 +99,14 @@ def test_command_line_writes_nothing_on_error(write_design, tmp_path, step):
     assert result.stderr.count("\n") == 1
     assert "must be odd" in result.stderr
     assert not build.exists()
+
+
+def test_no_wiring_allowance(write_design):
+    path = write_design(("wiring_ff = 3.3", "wiring_ff = 0"))
+    assert design.load(path).ring.load.wiring_ff == 0.0
+
+
+@pytest.mark.parametrize("value", ["nan", "inf", "-1e-9", "true"])
+def test_bad_wiring_allowance(write_design, value):
+    with pytest.raises(DesignError, match="wiring_ff"):
+        design.load(write_design(("wiring_ff = 3.3", f"wiring_ff = {value}")))
