@@ -21,7 +21,7 @@ endef
 NAME   := $(basename $(notdir $(DESIGN)))
 SIZES  := $(BUILD)/$(NAME)/sizes.json
 SIZER  := lysro/sizer.py lysro/devices.py lysro/equations.py lysro/ngspice.py \
-          lysro/netlist.py lysro/design.py
+          lysro/netlist.py lysro/design.py lysro/layout/mos.py
 
 .PHONY: all deps size netlist layout views build simulate publish ring check-guard \
         check-sizer check-sizer-extracted sizer-corners pytest signoff signoff-rosc signoff-adc pending \

@@ -30,7 +30,6 @@ def run_size(design, build):
 def run_simulate(design, build):
     from .checks.accuracy import ring_run
 
-    design = sizer.sized(design, build)
     record = sizer.read_record(design, build)["predicted"]
     cells = [build / "cells" / f"{name}.spice" for name, _ in _cells(design)]
     job = ring_run(design.ring, design.vreg, cells, record["freq_schematic_mhz"] * 1e6)
@@ -101,7 +100,7 @@ STEPS = {
 }
 
 # Steps that build from the sizer's result
-SIZED = ("netlist", "layout", "views", "build")
+SIZED = ("netlist", "layout", "views", "build", "simulate")
 
 
 def main(argv=None):
