@@ -6,11 +6,24 @@ import math
 import os
 import re
 import subprocess
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+PASSIVES  = ("nominal", "high", "low")
+
+# Names of the passive corners in the kit's parameter and rescap file names
+PARAMETER_NAMES = {"nominal": "nom",     "high": "high", "low": "low"}
+RESCAP_NAMES    = {"nominal": "typical", "high": "high", "low": "low"}
+
+# Statistical switches as the kit's .lib sections set them
+SWITCHES = (".param MC_MM_SWITCH=0",
+            ".param MC_PR_SWITCH=0",
+            ".param corner_factor=1",
+            ".param process_mc_factor=1",
+            ".param mismatch_factor=1")
 
 # One thread for each run, and the kit's HSPICE-style parameters
 SPICEINIT = """\
@@ -32,18 +45,29 @@ class SpiceError(RuntimeError):
 class Corner:
     process: str   = "tt"
     temp:    float = 27.0
+    res:     str   = "nominal"
+    cap:     str   = "nominal"
 
     def __post_init__(self):
         if self.process not in PROCESSES:
             raise SpiceError(f"unknown process corner '{self.process}', "
                              f"expected one of {', '.join(PROCESSES)}")
+        for kind, value in (("resistor", self.res), ("capacitor", self.cap)):
+            if value not in PASSIVES:
+                raise SpiceError(f"unknown {kind} corner '{value}', "
+                                 f"expected one of {', '.join(PASSIVES)}")
 
     @property
     def name(self):
-        return f"{self.process} {self.temp:g} C"
+        text = f"{self.process} {self.temp:g} C"
+        if (self.res, self.cap) != ("nominal", "nominal"):
+            text += f", res {self.res}, cap {self.cap}"
+        return text
 
 
 TT = Corner()
+
+CORNER_KEYS = ("name", "process", "vdd", "temp")
 
 
 @dataclass(frozen=True)
@@ -70,13 +94,82 @@ def library():
     return path
 
 
+def models(corner):
+    """Files of the kit's .lib section for the corner's process, with its own
+    resistor and capacitor corners in place of the nominal ones."""
+    process = corner.process
+    res, cap = PARAMETER_NAMES[corner.res], PARAMETER_NAMES[corner.cap]
+    rescap = f"rescap/res_{RESCAP_NAMES[corner.res]}__cap_{RESCAP_NAMES[corner.cap]}"
+    names = [f"continuous/parameters_fet_{process}.spice",
+             f"continuous/parameters_res_{res}.spice",
+             f"continuous/parameters_cap_{cap}.spice"]
+    names += [f"continuous/models_{kind}.spice"
+              for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    names += [f"corners/{process}.spice",
+              f"corners/{process}/specialized_cells.spice",
+              f"{rescap}.spice",
+              f"{rescap}__lin.spice"]
+    folder = library().parent
+    paths = [folder / name for name in names]
+    for path in paths:
+        if not path.is_file():
+            raise SpiceError(f"the kit's model file is missing: {path}")
+    return paths
+
+
 def deck(run):
-    lines = [f"* {run.name}",
-             f".lib {library()} {run.corner.process}",
-             f".temp {run.corner.temp:g}"]
+    lines = [f"* {run.name}", *SWITCHES]
+    lines += [f".include {path}" for path in models(run.corner)]
+    lines += [f".temp {run.corner.temp:g}"]
     lines += [f".include {Path(path).resolve()}" for path in run.includes]
     lines += [run.body.strip(), ".end", ""]
     return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------------
+# Project corners
+# ------------------------------------------------------------------------------
+
+def project_corners(path):
+    """The [[corner]] entries of a limits file in their written order, as
+    name -> (Corner, vdd)."""
+    path = Path(path)
+    try:
+        with path.open("rb") as file:
+            limits = tomllib.load(file)
+    except OSError as error:
+        raise SpiceError(f"cannot read the limits file {path}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SpiceError(f"{path}: not valid TOML: {error}") from None
+
+    entries = limits.get("corner")
+    if not isinstance(entries, list) or not entries:
+        raise SpiceError(f"{path}: no [[corner]] entries")
+
+    corners = {}
+    for number, entry in enumerate(entries, 1):
+        where = f"{path}: corner {number}"
+        if not isinstance(entry, dict):
+            raise SpiceError(f"{where}: not a table")
+        missing = [key for key in CORNER_KEYS if key not in entry]
+        if missing:
+            raise SpiceError(f"{where}: no {', '.join(missing)}")
+        name = entry["name"]
+        if not isinstance(name, str) or not name:
+            raise SpiceError(f"{where}: the name is not a word")
+        where += f" ('{name}')"
+        if name in corners:
+            raise SpiceError(f"{where}: the name is used twice")
+        for key in ("vdd", "temp"):
+            if isinstance(entry[key], bool) or not isinstance(entry[key], (int, float)):
+                raise SpiceError(f"{where}: {key} is not a number")
+        try:
+            corner = Corner(entry["process"], float(entry["temp"]),
+                            entry.get("res", "nominal"), entry.get("cap", "nominal"))
+        except SpiceError as error:
+            raise SpiceError(f"{where}: {error}") from None
+        corners[name] = (corner, float(entry["vdd"]))
+    return corners
 
 
 # ------------------------------------------------------------------------------

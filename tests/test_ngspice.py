@@ -3,8 +3,10 @@
 # ==============================================================================
 
 import stat
+from pathlib import Path
 
 import pytest
+from conftest import ROOT
 
 from lysro import ngspice
 from lysro.ngspice import SpiceError
@@ -70,13 +72,121 @@ def test_unknown_process():
         ngspice.Corner("nokit")
 
 
+@pytest.mark.parametrize("fields, message", [
+    ({"res": "typical"}, "unknown resistor corner 'typical'"),
+    ({"cap": "HIGH"},    "unknown capacitor corner 'HIGH'"),
+])
+def test_unknown_passive_corner(fields, message):
+    with pytest.raises(SpiceError, match=message):
+        ngspice.Corner("tt", 27, **fields)
+
+
 def test_deck_names_the_corner():
-    text = ngspice.deck(ngspice.Run("probe", "R1 a 0 1k", ("x",), ngspice.Corner("ss", -40)))
-    lines = text.splitlines()
+    corner = ngspice.Corner("ss", -40, res="high", cap="low")
+    lines = ngspice.deck(ngspice.Run("probe", "R1 a 0 1k", ("x",), corner)).splitlines()
+    includes = [line.split()[1] for line in lines if line.startswith(".include ")]
     assert lines[0] == "* probe"
-    assert lines[1].startswith(".lib ") and lines[1].endswith("sky130.lib.spice ss")
-    assert lines[2] == ".temp -40"
+    assert ".param corner_factor=1" in lines
+    assert [Path(path).name for path in includes] == [
+        "parameters_fet_ss.spice", "parameters_res_high.spice", "parameters_cap_low.spice",
+        "models_global.spice", "models_fet.spice", "models_bjt.spice", "models_diodes.spice",
+        "models_resistors.spice", "models_capacitors.spice", "ss.spice",
+        "specialized_cells.spice", "res_high__cap_low.spice", "res_high__cap_low__lin.spice"]
+    assert all(Path(path).is_file() for path in includes)
+    assert ".temp -40" in lines
     assert lines[-1] == ".end"
+
+
+def test_deck_names_a_missing_kit_file(tmp_path, monkeypatch):
+    # A copy of the kit's file names, short of one
+    kit = tmp_path / "sky130A" / "libs.tech" / "combined"
+    for path in ngspice.models(ngspice.TT):
+        copy = kit / path.relative_to(ngspice.library().parent)
+        copy.parent.mkdir(parents=True, exist_ok=True)
+        copy.write_text("")
+    (kit / "sky130.lib.spice").write_text("")
+    (kit / "rescap" / "res_typical__cap_typical__lin.spice").unlink()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.setenv("PDK", "sky130A")
+
+    with pytest.raises(SpiceError, match="missing: .*res_typical__cap_typical__lin.spice"):
+        ngspice.deck(ngspice.Run("probe", "R1 a 0 1k", ("x",)))
+
+
+def _lib_deck(job):
+    """The deck as written before, with the kit's own .lib section."""
+    return "\n".join([f"* {job.name}", f".lib {ngspice.library()} {job.corner.process}",
+                      f".temp {job.corner.temp:g}", job.body.strip(), ".end", ""])
+
+
+@pytest.mark.parametrize("device", [
+    "XN0 VDD VDD VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15",
+    "X0 VDD VSS VSS sky130_fd_pr__res_xhigh_po w=0.69 l=10",
+])
+def test_deck_matches_the_kit_lib_section(tmp_path, monkeypatch, device):
+    body = "\n".join(["Vdd VDD 0 1.8", "Vss VSS 0 0", device,
+                      ".control", "op", "let current = -i(Vdd)", "print current", ".endc"])
+    job = ngspice.Run("device", body, ("current",))
+    included = ngspice.run(job, tmp_path / "include")["current"]
+    monkeypatch.setattr(ngspice, "deck", _lib_deck)
+    library = ngspice.run(job, tmp_path / "lib")["current"]
+
+    assert "\n.lib " in (tmp_path / "lib" / "device" / "run.sp").read_text()
+    assert included > 0
+    assert included == pytest.approx(library, rel=1e-6)
+
+
+# ------------------------------------------------------------------------------
+# Project corners
+# ------------------------------------------------------------------------------
+
+ENTRY = """\
+[[corner]]
+name    = "{name}"
+process = "ss"
+vdd     = 1.62
+temp    = -40
+res     = "high"
+cap     = "high"
+"""
+
+
+def test_project_corners_of_the_oscillator():
+    corners = ngspice.project_corners(ROOT / "signoff" / "rosc.limits.toml")
+    assert list(corners)[:2] == ["tt", "ss_cold"]
+    assert len(corners) == 9
+    assert corners["tt"] == (ngspice.TT, 1.8)
+    assert corners["ss_cold"] == (ngspice.Corner("ss", -40, "high", "high"), 1.62)
+    assert corners["fs_hot"] == (ngspice.Corner("fs", 125, "low", "low"), 1.62)
+
+
+def test_project_corners_keep_their_order(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text("\n".join(ENTRY.format(name=name) for name in ("b", "c", "a")))
+    assert list(ngspice.project_corners(path)) == ["b", "c", "a"]
+
+
+@pytest.mark.parametrize("text, message", [
+    (ENTRY.format(name="x").replace("vdd     = 1.62", "vdd = "), "not valid TOML"),
+    ('kind = "analog"\n',                                    r"no \[\[corner\]\] entries"),
+    ('corner = []\n',                                        r"no \[\[corner\]\] entries"),
+    (ENTRY.format(name="x").replace("temp    = -40\n", ""),   "corner 1: no temp"),
+    (ENTRY.format(name="x") + ENTRY.format(name="x"),        r"corner 2 \('x'\): .*used twice"),
+    (ENTRY.format(name="x").replace('"ss"', '"nokit"'),      "unknown process corner 'nokit'"),
+    (ENTRY.format(name="x").replace('res     = "high"', 'res = "hot"'),
+     "unknown resistor corner 'hot'"),
+    (ENTRY.format(name="x").replace("1.62", '"1.62"'),       "vdd is not a number"),
+])
+def test_project_corners_refuse(tmp_path, text, message):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(SpiceError, match=message):
+        ngspice.project_corners(path)
+
+
+def test_project_corners_need_the_file(tmp_path):
+    with pytest.raises(SpiceError, match="cannot read the limits file"):
+        ngspice.project_corners(tmp_path / "absent.toml")
 
 
 # ------------------------------------------------------------------------------
