@@ -67,8 +67,6 @@ class Corner:
 
 TT = Corner()
 
-CORNER_KEYS = ("name", "process", "vdd", "temp")
-
 
 @dataclass(frozen=True)
 class Run:
@@ -129,6 +127,9 @@ def deck(run):
 # ------------------------------------------------------------------------------
 # Project corners
 # ------------------------------------------------------------------------------
+
+CORNER_KEYS = ("name", "process", "vdd", "temp")
+
 
 def project_corners(path):
     """The [[corner]] entries of a limits file in their written order, as

@@ -121,9 +121,9 @@ def mim_side(capacitance, corner, folder):
     _positive("the MIM capacitance", capacitance)
     job = capacitor_run((MIN_SIDE, MAX_SIDE), corner, name=f"mim_side_{_tag(corner)}")
     values = run(job, folder)
-    low, high = math.sqrt(values["c_0"]), math.sqrt(values["c_1"])
-    if not 0 < low < high:
+    if not 0 < values["c_0"] < values["c_1"]:
         raise SpiceError(f"{job.name}: the capacitance does not grow with the side")
+    low, high = math.sqrt(values["c_0"]), math.sqrt(values["c_1"])
 
     side = MIN_SIDE + (math.sqrt(capacitance) - low) / (high - low) * (MAX_SIDE - MIN_SIDE)
     if not MIN_SIDE - SLACK <= side <= MAX_SIDE + SLACK:
