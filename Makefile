@@ -21,11 +21,12 @@ endef
 NAME   := $(basename $(notdir $(DESIGN)))
 SIZES  := $(BUILD)/$(NAME)/sizes.json
 SIZER  := lysro/sizer.py lysro/devices.py lysro/equations.py lysro/ngspice.py \
-          lysro/netlist.py lysro/design.py lysro/layout/mos.py
+          lysro/netlist.py lysro/design.py lysro/layout/mos.py lysro/regulator.py \
+          lysro/passives.py signoff/rosc.limits.toml
 
 .PHONY: all deps size netlist layout views build simulate publish ring check-guard \
-        check-sizer check-sizer-extracted sizer-corners pytest signoff signoff-rosc signoff-adc pending \
-        test clean
+        check-sizer check-sizer-extracted sizer-corners check-psrr pytest signoff signoff-rosc \
+        signoff-adc pending test clean
 
 all: build simulate
 
@@ -88,6 +89,10 @@ check-sizer-extracted: size
 # outside CI)
 sizer-corners: deps
 	$(PYTHON) -m lysro.checks.accuracy $(DESIGN) --build $(BUILD) --corners
+
+# AC rejection at 1 MHz against a transient sine with the ring running
+check-psrr: build
+	$(PYTHON) -m lysro.checks.psrr_transient --build $(BUILD)
 
 pytest: deps
 	$(PYTHON) -m pytest -q

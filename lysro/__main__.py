@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from . import design as design_file
-from . import netlist, ngspice, sizer
+from . import netlist, ngspice, regulator, sizer
 
 DEFAULT_DESIGN = "designs/rosc7.toml"
 
@@ -16,14 +16,23 @@ DEFAULT_DESIGN = "designs/rosc7.toml"
 PUBLISHED = (("cells", "spice"), ("lef", "lef"), ("symbols", "sym"))
 
 
-def _cells(design):
+def _drawn(design):
+    """Cells with a layout, and their ports."""
     return (("lysro_inv", netlist.STAGE_PORTS), (design.ring.cell, netlist.RING_PORTS))
+
+
+def _cells(design):
+    """Every cell with a netlist, and its ports."""
+    return _drawn(design) + ((netlist.LDO_CELL, netlist.LDO_PORTS),
+                             (netlist.ROSC_CELL, netlist.ROSC_PORTS))
 
 
 def run_size(design, build):
     sizing = sizer.size(design, build / design.name / "size")
-    path = sizer.write(sizing, build)
+    figures = regulator.size(design, build / design.name / "size_regulator")
+    path = sizer.write(sizing, figures, build)
     print(sizer.report(sizing))
+    print(regulator.report(design, figures))
     print(f"wrote {path}")
 
 
@@ -31,7 +40,7 @@ def run_simulate(design, build):
     from .checks.accuracy import ring_run
 
     record = sizer.read_record(design, build)["predicted"]
-    cells = [build / "cells" / f"{name}.spice" for name, _ in _cells(design)]
+    cells = [build / "cells" / f"{name}.spice" for name, _ in _drawn(design)]
     job = ring_run(design.ring, design.vreg, cells, record["freq_schematic_mhz"] * 1e6)
     simulated = ngspice.run(job, build / design.name / "simulate")["freq_mhz"]
     print(f"{design.ring.cell} at TT, 27 C, VREG {design.vreg:g} V, CLK into 20 fF")
@@ -68,19 +77,22 @@ def run_views(design, build):
     from .views.symbol import write_symbol
 
     generator = "python -m lysro views"
-    for name, ports in _cells(design):
+    for name, ports in _drawn(design):
         lef = build / "lef" / f"{name}.lef"
-        symbol = build / "symbols" / f"{name}.sym"
         lef.parent.mkdir(parents=True, exist_ok=True)
-        symbol.parent.mkdir(parents=True, exist_ok=True)
         write_lef(build / "gds" / f"{name}.gds", name, ports, lef, generator)
+        print(f"wrote {lef}")
+    for name, ports in _cells(design):
+        symbol = build / "symbols" / f"{name}.sym"
+        symbol.parent.mkdir(parents=True, exist_ok=True)
         write_symbol(name, ports, symbol, generator)
-        print(f"wrote {lef} and {symbol}")
+        print(f"wrote {symbol}")
 
 
 def run_publish(design, build):
     for folder, suffix in PUBLISHED:
-        for name, _ in _cells(design):
+        cells = _drawn(design) if folder == "lef" else _cells(design)
+        for name, _ in cells:
             source = build / folder / f"{name}.{suffix}"
             if not source.is_file():
                 raise FileNotFoundError(f"{source} is not built")

@@ -10,7 +10,19 @@ from pathlib import Path
 # lvt device limits of the kit's models, in um
 LVT_MIN_LENGTH = 0.35
 LVT_MIN_WIDTH  = 0.42
+LVT_MAX_LENGTH = 20.0
 GRID           = 0.005
+
+# nfet_03v3_nvt sizes that the kit models, as (L, W) in um (DR12)
+NVT_SIZES = {0.5: (0.42, 0.7, 1.0, 4.0, 10.0),
+             0.6: (0.42, 0.7, 1.0),
+             0.8: (0.42,)}
+
+# res_xhigh_po widths of the kit, in um
+XHIGH_PO_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
+
+# Largest error of VREG that the divider's ratio may leave, as a fraction
+DIVIDER_TOLERANCE = 0.005
 
 
 class DesignError(ValueError):
@@ -71,12 +83,101 @@ class Ring:
 
 
 @dataclass(frozen=True)
+class Device:
+    """Width and length of one instance, or of one resistor unit, in um."""
+    w: float
+    l: float
+
+
+@dataclass(frozen=True)
+class Bias:
+    nfet:     Device
+    pfet:     Device
+    ratio:    int
+    resistor: Device
+
+
+@dataclass(frozen=True)
+class Startup:
+    pullup: Device
+    sense:  Device
+    kick:   Device
+
+
+@dataclass(frozen=True)
+class Amplifier:
+    input:           Device
+    load_w:          float
+    cascode:         Device
+    cascode_bias:    Device
+    compensation_pf: float
+
+
+@dataclass(frozen=True)
+class Pass:
+    w:     float
+    l:     float
+    count: int
+
+
+@dataclass(frozen=True)
+class Divider:
+    unit:   Device
+    top:    int
+    bottom: int
+
+    @property
+    def ratio(self):
+        """FB over SENSE."""
+        return self.bottom / (self.top + self.bottom)
+
+
+@dataclass(frozen=True)
+class Filter:
+    unit:  Device
+    count: int
+
+
+@dataclass(frozen=True)
+class Decoupling:
+    capacitance_pf: float
+    count:          int
+
+
+@dataclass(frozen=True)
+class RegulatorSizes:
+    """Sizes that the sizer derives, in um or instances."""
+    load_l:            float
+    sink_count:        int
+    filter_side:       float
+    compensation_side: float
+    decoupling_side:   float
+
+
+@dataclass(frozen=True)
+class Regulator:
+    vref:       float
+    error_mv:   float
+    ugf_mhz:    float
+    filter_khz: float
+    bias:       Bias
+    startup:    Startup
+    amplifier:  Amplifier
+    pass_fet:   Pass
+    divider:    Divider
+    filter:     Filter
+    decoupling: Decoupling
+    sizes:      RegulatorSizes = None
+
+
+@dataclass(frozen=True)
 class Design:
-    name:     str
-    path:     Path
-    freq_mhz: float
-    vreg:     float
-    ring:     Ring
+    name:      str
+    path:      Path
+    freq_mhz:  float
+    vreg:      float
+    ring:      Ring
+    regulator: Regulator
 
 
 # ------------------------------------------------------------------------------
@@ -162,6 +263,130 @@ def _load(table, where):
 
 
 # ------------------------------------------------------------------------------
+# Regulator
+# ------------------------------------------------------------------------------
+
+def _lvt(table, key, where):
+    """An lvt device given inline as {w = ..., l = ...}."""
+    value = _table(table, key, where)
+    here = f"{where} {key}"
+    _no_extra(value, ("w", "l"), here)
+    device = Device(w=_number(value, "w", here), l=_number(value, "l", here))
+    if device.w < LVT_MIN_WIDTH - 1e-9:
+        raise DesignError(f"{here}: width {device.w} um is under the lvt minimum of "
+                          f"{LVT_MIN_WIDTH} um")
+    if not LVT_MIN_LENGTH - 1e-9 <= device.l <= LVT_MAX_LENGTH + 1e-9:
+        raise DesignError(f"{here}: length {device.l} um is outside the lvt models' "
+                          f"{LVT_MIN_LENGTH} to {LVT_MAX_LENGTH} um")
+    _on_grid(device.w, "w", here)
+    _on_grid(device.l, "l", here)
+    return device
+
+
+def _resistor(table, key, where):
+    value = _table(table, key, where)
+    here = f"{where} {key}"
+    _no_extra(value, ("w", "l"), here)
+    unit = Device(w=_number(value, "w", here), l=_number(value, "l", here))
+    if not any(abs(unit.w - width) < 1e-9 for width in XHIGH_PO_WIDTHS):
+        widths = ", ".join(f"{width:g}" for width in XHIGH_PO_WIDTHS)
+        raise DesignError(f"{here}: res_xhigh_po width {unit.w} um is not one of the kit's "
+                          f"{widths} um")
+    _on_grid(unit.l, "l", here)
+    return unit
+
+
+def _count(table, key, where, least=1):
+    value = _integer(table, key, where)
+    if value < least:
+        raise DesignError(f"{where}: '{key}' must be at least {least}, not {value}")
+    return value
+
+
+def _pass(table, where):
+    _no_extra(table, ("w", "l", "count"), where)
+    device = Pass(w=_number(table, "w", where), l=_number(table, "l", where),
+                  count=_count(table, "count", where))
+    widths = next((widths for length, widths in NVT_SIZES.items()
+                   if abs(device.l - length) < 1e-9), ())
+    if not any(abs(device.w - width) < 1e-9 for width in widths):
+        sizes = "; ".join(f"L {length:g}: W {', '.join(f'{w:g}' for w in widths)}"
+                          for length, widths in NVT_SIZES.items())
+        raise DesignError(f"{where}: nfet_03v3_nvt W {device.w:g} um L {device.l:g} um is "
+                          f"not a modelled size ({sizes}); repeat instances for more width")
+    return device
+
+
+def _divider(table, where, vref, vreg):
+    _no_extra(table, ("unit", "top", "bottom"), where)
+    divider = Divider(unit=_resistor(table, "unit", where), top=_count(table, "top", where),
+                      bottom=_count(table, "bottom", where))
+    reached = vref / divider.ratio
+    if abs(reached - vreg) > DIVIDER_TOLERANCE * vreg:
+        raise DesignError(f"{where}: {divider.top} top and {divider.bottom} bottom units set "
+                          f"VREG to {reached:.4g} V from VREF {vref:g} V, not the target "
+                          f"{vreg:g} V")
+    return divider
+
+
+def _regulator(data, vreg, where):
+    table = _table(data, "regulator", where)
+    _no_extra(table, ("vref", "error_mv", "ugf_mhz", "filter_khz", "bias", "startup",
+                      "amplifier", "pass", "divider", "filter", "decoupling"), "[regulator]")
+    vref = _number(table, "vref", "[regulator]")
+    if vref >= vreg:
+        raise DesignError(f"[regulator]: VREF {vref:g} V must lie under the target VREG "
+                          f"{vreg:g} V, because the divider can only divide")
+
+    bias = _table(table, "bias", "[regulator]")
+    _no_extra(bias, ("nfet", "pfet", "ratio", "resistor"), "[regulator.bias]")
+    startup = _table(table, "startup", "[regulator]")
+    _no_extra(startup, ("pullup", "sense", "kick"), "[regulator.startup]")
+    amplifier = _table(table, "amplifier", "[regulator]")
+    _no_extra(amplifier, ("input", "load_w", "cascode", "cascode_bias", "compensation_pf"),
+              "[regulator.amplifier]")
+    filter_table = _table(table, "filter", "[regulator]")
+    _no_extra(filter_table, ("unit", "count"), "[regulator.filter]")
+    decoupling = _table(table, "decoupling", "[regulator]")
+    _no_extra(decoupling, ("capacitance_pf", "count"), "[regulator.decoupling]")
+
+    load_w = _number(amplifier, "load_w", "[regulator.amplifier]")
+    if load_w < LVT_MIN_WIDTH - 1e-9:
+        raise DesignError(f"[regulator.amplifier]: 'load_w' {load_w} um is under the lvt "
+                          f"minimum of {LVT_MIN_WIDTH} um")
+    _on_grid(load_w, "load_w", "[regulator.amplifier]")
+
+    return Regulator(
+        vref=vref,
+        error_mv=_number(table, "error_mv", "[regulator]"),
+        ugf_mhz=_number(table, "ugf_mhz", "[regulator]"),
+        filter_khz=_number(table, "filter_khz", "[regulator]"),
+        bias=Bias(nfet=_lvt(bias, "nfet", "[regulator.bias]"),
+                  pfet=_lvt(bias, "pfet", "[regulator.bias]"),
+                  ratio=_count(bias, "ratio", "[regulator.bias]", least=2),
+                  resistor=_resistor(bias, "resistor", "[regulator.bias]")),
+        startup=Startup(pullup=_lvt(startup, "pullup", "[regulator.startup]"),
+                        sense=_lvt(startup, "sense", "[regulator.startup]"),
+                        kick=_lvt(startup, "kick", "[regulator.startup]")),
+        amplifier=Amplifier(input=_lvt(amplifier, "input", "[regulator.amplifier]"),
+                            load_w=load_w,
+                            cascode=_lvt(amplifier, "cascode", "[regulator.amplifier]"),
+                            cascode_bias=_lvt(amplifier, "cascode_bias",
+                                              "[regulator.amplifier]"),
+                            compensation_pf=_number(amplifier, "compensation_pf",
+                                                    "[regulator.amplifier]")),
+        pass_fet=_pass(_table(table, "pass", "[regulator]"), "[regulator.pass]"),
+        divider=_divider(_table(table, "divider", "[regulator]"), "[regulator.divider]",
+                         vref, vreg),
+        filter=Filter(unit=_resistor(filter_table, "unit", "[regulator.filter]"),
+                      count=_count(filter_table, "count", "[regulator.filter]")),
+        decoupling=Decoupling(
+            capacitance_pf=_number(decoupling, "capacitance_pf", "[regulator.decoupling]"),
+            count=_count(decoupling, "count", "[regulator.decoupling]")),
+    )
+
+
+# ------------------------------------------------------------------------------
 # Reader
 # ------------------------------------------------------------------------------
 
@@ -178,7 +403,7 @@ def load(path):
     except tomllib.TOMLDecodeError as error:
         raise DesignError(f"{path}: not valid TOML: {error}") from None
 
-    _no_extra(data, ("target", "ring"), str(path))
+    _no_extra(data, ("target", "ring", "regulator"), str(path))
     target = _table(data, "target", str(path))
     _no_extra(target, ("freq_mhz", "vreg"), "[target]")
     ring = _table(data, "ring", str(path))
@@ -190,11 +415,12 @@ def load(path):
     if stages % 2 == 0:
         raise DesignError(f"[ring]: 'stages' must be odd for a ring to oscillate, not {stages}")
 
+    vreg = _number(target, "vreg", "[target]")
     return Design(
         name=path.stem,
         path=path,
         freq_mhz=_number(target, "freq_mhz", "[target]"),
-        vreg=_number(target, "vreg", "[target]"),
+        vreg=vreg,
         ring=Ring(
             stages=stages,
             stage=_inverter(_table(ring, "stage", "[ring]"), "[ring.stage]"),
@@ -202,4 +428,5 @@ def load(path):
             tap=_inverter(_table(ring, "tap", "[ring]"), "[ring.tap]"),
             buffer=_inverter(_table(ring, "buffer", "[ring]"), "[ring.buffer]"),
         ),
+        regulator=_regulator(data, vreg, str(path)),
     )

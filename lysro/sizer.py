@@ -10,7 +10,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import devices, equations, ngspice
-from .design import GRID, LVT_MIN_LENGTH, DesignError
+from .design import GRID, LVT_MIN_LENGTH, DesignError, RegulatorSizes
 
 # Load lengths tabulated before the solve, in um. The longest is the sizer's
 # own limit, well inside the lvt models' range.
@@ -161,15 +161,31 @@ def sizes_path(design, build):
     return Path(build) / design.name / "sizes.json"
 
 
-def record(sizing):
+# Regulator sizes in the sizes file, by key
+REGULATOR_KEYS = {
+    "regulator.amplifier.load_l":     "load_l",
+    "regulator.sink_count":           "sink_count",
+    "regulator.filter_side":          "filter_side",
+    "regulator.compensation_side":    "compensation_side",
+    "regulator.decoupling_side":      "decoupling_side",
+}
+
+
+def record(sizing, regulator):
+    """Sizes file of the ring's sizing and the regulator's, a dict of figures
+    with a RegulatorSizes under 'sizes'."""
     node = sizing.node
+    sizes = {"ring.load.length": sizing.design.ring.load.length}
+    sizes.update({key: getattr(regulator["sizes"], field)
+                  for key, field in REGULATOR_KEYS.items()})
     return {
         "generator":   "python -m lysro size",
         "design":      str(sizing.design.path),
         "stamp":       stamp(sizing.design),
         "corner":      {"process": sizing.corner.process, "temp": sizing.corner.temp},
         "vreg":        sizing.design.vreg,
-        "sizes":       {"ring.load.length": sizing.design.ring.load.length},
+        "sizes":       sizes,
+        "regulator":   {key: value for key, value in regulator.items() if key != "sizes"},
         "device":      {"rn_ohm": sizing.rn, "rp_ohm": sizing.rp,
                         **{f"c_{name}_ff": getattr(node, name) * 1e15
                            for name in ("gate", "miller", "drain", "tap", "load", "wiring")}},
@@ -180,10 +196,10 @@ def record(sizing):
     }
 
 
-def write(sizing, build):
+def write(sizing, regulator, build):
     path = sizes_path(sizing.design, build)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(record(sizing), indent=2) + "\n")
+    path.write_text(json.dumps(record(sizing, regulator), indent=2) + "\n")
     return path
 
 
@@ -195,7 +211,8 @@ def read_record(design, build):
     try:
         data = json.loads(path.read_text())
         current = data["stamp"] == stamp(design)
-        data["sizes"]["ring.load.length"]
+        for key in ("ring.load.length", *REGULATOR_KEYS):
+            data["sizes"][key]
     except (ValueError, KeyError, TypeError) as error:
         raise DesignError(f"{path} cannot be read: {error!r}") from None
     if not current:
@@ -206,7 +223,25 @@ def read_record(design, build):
 
 def sized(design, build):
     """The design with the sizes that the sizer derived for it."""
-    return with_load_length(design, read_record(design, build)["sizes"]["ring.load.length"])
+    sizes = read_record(design, build)["sizes"]
+    regulator = RegulatorSizes(**{field: sizes[key] for key, field in REGULATOR_KEYS.items()})
+    return with_regulator_sizes(with_load_length(design, sizes["ring.load.length"]), regulator)
+
+
+def with_regulator_sizes(design, sizes):
+    for field in ("load_l", "filter_side", "compensation_side", "decoupling_side"):
+        value = getattr(sizes, field)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            raise DesignError(f"regulator {field} must be a positive number, not {value!r}")
+    if isinstance(sizes.sink_count, bool) or not isinstance(sizes.sink_count, int) \
+            or sizes.sink_count < 1:
+        raise DesignError(f"regulator sink count must be a whole number of at least 1, "
+                          f"not {sizes.sink_count!r}")
+    if sizes.load_l < LVT_MIN_LENGTH - 1e-9:
+        raise DesignError(f"amplifier load length {sizes.load_l} um is under the lvt minimum "
+                          f"of {LVT_MIN_LENGTH} um")
+    return dataclasses.replace(design, regulator=dataclasses.replace(design.regulator,
+                                                                     sizes=sizes))
 
 
 def with_load_length(design, length):

@@ -14,25 +14,31 @@ sys.path[:0] = [str(ROOT), str(TESTS)]
 import json  # noqa: E402
 
 from lysro import design, sizer  # noqa: E402
+from lysro.design import RegulatorSizes  # noqa: E402
 
 DEFAULT_DESIGN = ROOT / "designs" / "rosc7.toml"
 
-# Load length for tests of the drawers and netlister, which need no sizing run
+# Sizes for tests of the drawers and netlister, which need no sizing run
 LOAD_LENGTH = 1.07
+REGULATOR_SIZES = RegulatorSizes(load_l=1.0, sink_count=7, filter_side=39.8,
+                                 compensation_side=25.35, decoupling_side=35.2)
 
 
-def sized_load(path, length=LOAD_LENGTH):
-    """A design file read and given a load length, as the sizer would."""
-    return sizer.with_load_length(design.load(path), length)
+def sized_load(path, length=LOAD_LENGTH, regulator=REGULATOR_SIZES):
+    """A design file read and given the derived sizes, as the sizer would."""
+    return sizer.with_regulator_sizes(sizer.with_load_length(design.load(path), length),
+                                      regulator)
 
 
-def write_sizes(path, build, length=LOAD_LENGTH):
+def write_sizes(path, build, length=LOAD_LENGTH, regulator=REGULATOR_SIZES):
     """A sizes file for the design at path, as if the sizer had run."""
     loaded = design.load(path)
     target = sizer.sizes_path(loaded, build)
     target.parent.mkdir(parents=True, exist_ok=True)
-    target.write_text(json.dumps({"stamp": sizer.stamp(loaded),
-                                  "sizes": {"ring.load.length": length}}))
+    sizes = {"ring.load.length": length}
+    sizes.update({key: getattr(regulator, field)
+                  for key, field in sizer.REGULATOR_KEYS.items()})
+    target.write_text(json.dumps({"stamp": sizer.stamp(loaded), "sizes": sizes}))
     return target
 
 

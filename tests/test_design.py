@@ -110,3 +110,75 @@ def test_no_wiring_allowance(write_design):
 def test_bad_wiring_allowance(write_design, value):
     with pytest.raises(DesignError, match="wiring_ff"):
         design.load(write_design(("wiring_ff = 3.3", f"wiring_ff = {value}")))
+
+
+# ------------------------------------------------------------------------------
+# Regulator
+# ------------------------------------------------------------------------------
+
+def test_default_regulator(default_design):
+    regulator = default_design.regulator
+    assert regulator.vref / regulator.divider.ratio == pytest.approx(default_design.vreg)
+    assert regulator.pass_fet.w == 10.0
+    assert regulator.pass_fet.l == 0.5
+
+
+@pytest.mark.parametrize("replacement, message", [
+    (("top    = 2", "top    = 1"), r"set VREG to 0\.8 V from VREF 0\.6 V"),
+    (("bottom = 3", "bottom = 4"), r"set VREG to 0\.9 V"),
+    (("vref       = 0.6", "vref       = 1.2"), "must lie under the target VREG"),
+    (("vref       = 0.6", "vref       = 1.0"), "must lie under the target VREG"),
+    (("top    = 2", "top    = 0"), "at least 1"),
+    (("w     = 10.0", "w     = 20.0"), "not a modelled size"),
+    (("l     = 0.5\ncount", "l     = 0.55\ncount"), "not a modelled size"),
+    (("count = 4", "count = 0"), "at least 1"),
+    (("ratio    = 4", "ratio    = 1"), "at least 2"),
+    (("unit   = {w = 0.35, l = 2.75}", "unit   = {w = 0.5, l = 2.75}"), "not one of the kit's"),
+    (("pullup = {w = 0.42, l = 20.0}", "pullup = {w = 0.42, l = 21.0}"), "outside the lvt"),
+    (("kick   = {w = 0.42, l = 0.5}", "kick   = {w = 0.40, l = 0.5}"), "under the lvt minimum"),
+    (("load_w          = 4.0", "load_w          = 0.4"), "under the lvt minimum"),
+    (("compensation_pf = 1.3", "compensation_pf = 0"), "must be positive"),
+    (("error_mv   = 0.6\n", ""), "missing key 'error_mv'"),
+    (("[regulator.pass]", "[regulator.follower]"), "unknown key"),
+    (("sense  = {w = 8.0, l = 1.0}", "sense  = {w = 8.0, l = 1.0, m = 2}"), "unknown key"),
+])
+def test_bad_regulator(write_design, replacement, message):
+    with pytest.raises(DesignError, match=message):
+        design.load(write_design(replacement))
+
+
+@pytest.mark.parametrize("width", [0.42, 0.7, 1.0, 4.0, 10.0])
+def test_modelled_native_sizes(write_design, width):
+    path = write_design(("w     = 10.0", f"w     = {width}"))
+    assert design.load(path).regulator.pass_fet.w == width
+
+
+def _without_regulator(text):
+    start = text.index("# Targets of the regulator")
+    return text[:start]
+
+
+def test_missing_regulator(tmp_path, default_text):
+    path = tmp_path / "no_regulator.toml"
+    path.write_text(_without_regulator(default_text))
+    with pytest.raises(DesignError, match=r"missing table \[regulator\]"):
+        design.load(path)
+
+
+@pytest.mark.parametrize("case", ["no_regulator", "divider"])
+@pytest.mark.parametrize("step", ["size", "netlist", "build"])
+def test_bad_regulator_writes_nothing(write_design, tmp_path, default_text, case, step):
+    if case == "no_regulator":
+        path = tmp_path / "no_regulator.toml"
+        path.write_text(_without_regulator(default_text))
+        message = "missing table [regulator]"
+    else:
+        path = write_design(("top    = 2", "top    = 3"))
+        message = "not the target 1 V"
+    build = tmp_path / "build"
+    result = subprocess.run([sys.executable, "-m", "lysro", step, str(path), "--build", str(build)],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 2
+    assert result.stderr.count("\n") == 1
+    assert message in result.stderr
+    assert not build.exists()

@@ -102,7 +102,7 @@ def compare(design, folder, counts=STAGE_COUNTS):
     for stages in counts:
         ring = dataclasses.replace(sizing.design.ring, stages=stages)
         cells = netlist.write(dataclasses.replace(sizing.design, ring=ring),
-                              folder / f"cells{stages}")
+                              folder / f"cells{stages}", regulator=False)
         rings[stages] = ring
         jobs.append(ring_run(ring, design.vreg, cells, sizing.schematic_frequency_of(stages)))
     simulated = ngspice.run_all(jobs, folder / "rings")
@@ -125,7 +125,7 @@ def compare_corners(design, folder, corners=CORNERS):
     """The ring sized at TT, predicted and simulated at each corner."""
     folder = Path(folder)
     sized = sizer.size(design, folder / "size").design
-    cells = netlist.write(sized, folder / "cells")
+    cells = netlist.write(sized, folder / "cells", regulator=False)
     rows, jobs = [], []
     for corner in corners:
         name = f"{corner.process}{corner.temp:g}"
