@@ -114,6 +114,7 @@ test:
 	$(call timed,guard ring check,$(MAKE) --no-print-directory check-guard)
 	$(call timed,sizer check,$(MAKE) --no-print-directory check-sizer)
 	$(call timed,pytest,$(MAKE) --no-print-directory pytest)
+	$(call timed,psrr against a transient,$(MAKE) --no-print-directory check-psrr)
 	$(call timed,signoff rosc,$(MAKE) --no-print-directory signoff-rosc)
 	$(call timed,extracted sizer error,$(MAKE) --no-print-directory check-sizer-extracted)
 	$(call timed,signoff adc,$(MAKE) --no-print-directory signoff-adc)

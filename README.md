@@ -7,9 +7,11 @@ from that rail. The clock is about 250 MHz and swings from VSS to VREG. The
 users are a sensor-interface team.
 
 This release contains the sizer, the ring compiler and its first two cells,
-which are laid out, extracted and signed off in CI. The regulator, the top cell
-and the converter are not built yet, and every figure that waits for them is
-listed in signoff/pending.
+which are laid out, extracted and signed off in CI, and the regulator lysro_ldo
+and the top cell lysro_rosc as schematics, with their benches run at every
+corner. The regulator and the top cell are not laid out yet, and the converter
+is not built yet. Every figure that waits for them is listed in
+signoff/pending.
 
 ## 1 Cells
 
@@ -137,7 +139,64 @@ last run on this tree gave the following.
 The prediction is low at every hot corner by 6 to 8 %, outside the project's
 goal of 5 % though inside the specification's 25 %, which applies at TT only.
 
-## 4 Results
+## 4 Regulator
+
+lysro_ldo is a native follower (nfet_03v3_nvt, drain on VIN) driven by a
+two-stage error amplifier. The first stage is a PMOS pair (VREF after its filter
+on one input, FB from the divider on the other) with an NMOS mirror, and the
+second is an NMOS common-source stage with a cascoded PMOS load, so the gate
+node is referenced to VSS. The bias is a beta multiplier with a res_xhigh_po
+resistor, whose current does not follow VIN, and a start-up branch (a long
+pull-up, a sense device on the bias and a kick device on the pfet mirror) that
+turns off once the bias flows. A Miller capacitor closes the second stage, a
+sink mirrored from the bias keeps a standing current in the follower, and four
+MIM units decouple VREG. Every size is written in the section [regulator] of
+designs/rosc7.toml, except those that the sizer derives. lysro_rosc holds
+lysro_ldo and lysro_ring7, with SENSE joined to VREG at the ring.
+
+The ports of lysro_rosc are given in netlist order below. lysro_ldo has the
+ports VIN, VSS, VREF, VREG and SENSE.
+
+| Port | Direction | Description                          |
+|------|-----------|--------------------------------------|
+| VIN  | supply    | pad supply, 1.62 to 1.98 V           |
+| VSS  | ground    | ground and substrate                 |
+| VREF | input     | reference, 0.6 V                     |
+| CLK  | output    | clock, VSS to VREG swing             |
+| VREG | output    | regulated rail, for observation only |
+
+The sizer derives the following regulator sizes. The gain and standing runs
+use the nine corners of the locked specification file.
+
+| Size                     | Derived from                                                              |
+|--------------------------|---------------------------------------------------------------------------|
+| amplifier load length    | the shortest of 0.5, 1, 2 and 4 um whose open-loop gain (FB to GATE, loop closed at DC through a large inductor) meets V_ref/error at every corner |
+| filter capacitor side    | C = 1/(2 pi R fc), with R of the filter chain from ngspice                |
+| Miller and decoupling sides | the capacitance in the design file, from two MIM runs (C is quadratic in the side) |
+| sink count               | standing current of max(15 uA, 2 x 2 pi 3 f_u C U_T) with the decoupling at high capacitance and 125 C, from the divider and the sink units at every corner |
+
+ngspice leaves out the temperature coefficients of the res_xhigh_po body,
+because the body is an expression of its own voltage (skywater-pdk issue 169).
+One unit measures the same at -40, 27 and 125 C, where the kit's model moves it
+by about +17 % and -22 %. The divider and the beta multiplier both carry about
+V/R, so the sizer divides their simulated currents by the model's drift before
+it counts the sink units. The benches cannot see that drift. The consequence is
+listed on signoff/pending as lysro:miss:resistor_drift.
+
+`python -m lysro size designs/rosc7.toml` gives the following on this tree.
+
+| Figure                 | Value                                                        |
+|------------------------|--------------------------------------------------------------|
+| amplifier gain         | 62.7 dB at fs_hot, the least corner, with load L 0.5 um (60.0 dB needed for 0.6 mV) |
+| regulator error        | 0.44 mV at VREF 0.6 V                                        |
+| filter                 | 496.8 kOhm (5 units), 3.204 pF (MIM side 39.875 um), 100.0 kHz |
+| Miller capacitor       | 1.3 pF, MIM side 25.35 um                                    |
+| decoupling             | four MIM units of side 35.21 um, 11.21 pF at high capacitance |
+| standing current       | 15.0 uA needed (7.25 uA in weak inversion), 11 sink units    |
+| least standing current | 16.6 uA at ss_cold with the resistor drift (19.6 uA in ngspice) |
+| driver headroom        | 0.62 V at ss_cold and 0.81 V at fs_hot (VIN - GATE, no ring) |
+
+## 5 Results
 
 The ring bench (benches/ring.sp) runs the extracted lysro_ring7 from an ideal
 1.0 V supply with CLK loaded by 20 fF. The figures below come from
@@ -164,7 +223,7 @@ check-sizer-extracted`, +0.0 %), which implies an allowance of 3.30 fF, so
 the allowance was kept. The current includes the tap-off inverters of every
 stage and the buffer into 20 fF.
 
-## 5 Layout
+## 6 Layout
 
 All layout is drawn with klayout.db by the project's own drawers in
 lysro/layout/. No kit cell or PCell is used. lysro_inv and lysro_ring7 pass the
