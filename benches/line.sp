@@ -1,0 +1,77 @@
+* line.sp: regulated oscillator at VIN 1.62, 1.80 and 1.98 V, CLK into 20 fF
+* ==============================================================================
+* line.sp                Frequency change over the VIN range
+* ==============================================================================
+
+* Source stepping in place of gmin stepping. Under gmin stepping the
+* res_xhigh_po divider can settle on a false point with VREG below ground.
+.options gminsteps=0
+
+* The levels are fixed. The corner's own VIN is read only to check that the
+* levels cover it.
+.param vin_level=1.62
+.csparam vin_corner={vdd}
+
+Vin   VIN  0 {vin_level}
+Vss   VSS  0 0
+Vref  VREF 0 0.6
+Xdut  VIN VSS VREF CLK VREG lysro_rosc
+Cload CLK 0 20f
+
+* Start from one stage low, away from the balanced DC point
+.ic v(xdut.xring.n1)=0
+
+* Each level is a run of its own from its operating point. A step of VIN in
+* one run kicks the filtered reference VF, which takes several us to recover,
+* while the loop alone settles in 1.2 us. The 50 ps step reads every level
+* low by the same 0.2 %, which nearly cancels in the change.
+.tran 50p 1.3u
+
+.control
+* The levels must cover the corner's own VIN
+if vin_corner < 1.619 or vin_corner > 1.981
+  echo "Error: the corner's VIN lies outside 1.62 to 1.98 V"
+end
+
+* VIN 1.62 V
+run
+if abs(v(vreg)[0] - 1) > 0.05 or abs(v(xdut.xldo.fb)[0] - v(xdut.xldo.vf)[0]) > 5e-3
+  echo "Error: the regulator settled on a false operating point at VIN 1.62 V"
+end
+meas tran t_low_first when v(clk)=0.5 rise=1 from=1.2u
+meas tran t_low_last when v(clk)=0.5 rise=21 from=1.2u
+
+* VIN 1.80 V
+alterparam vin_level=1.80
+reset
+run
+if abs(v(vreg)[0] - 1) > 0.05 or abs(v(xdut.xldo.fb)[0] - v(xdut.xldo.vf)[0]) > 5e-3
+  echo "Error: the regulator settled on a false operating point at VIN 1.80 V"
+end
+meas tran t_mid_first when v(clk)=0.5 rise=1 from=1.2u
+meas tran t_mid_last when v(clk)=0.5 rise=21 from=1.2u
+
+* VIN 1.98 V
+alterparam vin_level=1.98
+reset
+run
+if abs(v(vreg)[0] - 1) > 0.05 or abs(v(xdut.xldo.fb)[0] - v(xdut.xldo.vf)[0]) > 5e-3
+  echo "Error: the regulator settled on a false operating point at VIN 1.98 V"
+end
+meas tran t_high_first when v(clk)=0.5 rise=1 from=1.2u
+meas tran t_high_last when v(clk)=0.5 rise=21 from=1.2u
+
+* Change over the range, from the three runs (tran1 to tran3)
+let freq_low_mhz  = 20 / (tran1.t_low_last - tran1.t_low_first) / 1e6
+let freq_mid_mhz  = 20 / (tran2.t_mid_last - tran2.t_mid_first) / 1e6
+let freq_high_mhz = 20 / (t_high_last - t_high_first) / 1e6
+let freq_max = max(max(freq_low_mhz, freq_mid_mhz), freq_high_mhz)
+let freq_min = min(min(freq_low_mhz, freq_mid_mhz), freq_high_mhz)
+let dfreq_pct = 100 * (freq_max - freq_min) / freq_mid_mhz
+print freq_low_mhz
+print freq_mid_mhz
+print freq_high_mhz
+print dfreq_pct
+.endc
+
+.end
