@@ -3,9 +3,10 @@
 * line.sp                Frequency change over the VIN range
 * ==============================================================================
 
-* Source stepping in place of gmin stepping. Under gmin stepping the
-* res_xhigh_po divider can settle on a false point with VREG below ground.
-.options gminsteps=0
+* Source stepping only. Under gmin stepping the res_xhigh_po divider can
+* settle on a false point with VREG below ground, and the first plain Newton
+* step can meet a singular matrix at FB.
+.options gminsteps=0 noopiter
 
 * The levels are fixed. The corner's own VIN is read only to check that the
 * levels cover it.

@@ -3,9 +3,10 @@
 * loop.sp                Regulator loop gain and phase margin
 * ==============================================================================
 
-* Source stepping in place of gmin stepping. Under gmin stepping the
-* res_xhigh_po divider can settle on a false point with VREG below ground.
-.options gminsteps=0
+* Source stepping only. Under gmin stepping the res_xhigh_po divider can
+* settle on a false point with VREG below ground, and the first plain Newton
+* step can meet a singular matrix at FB.
+.options gminsteps=0 noopiter
 
 * Run 1 injects a voltage, run 2 a current
 .param vac=1 iac=0

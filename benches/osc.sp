@@ -12,16 +12,16 @@ Cload CLK 0 20f
 * Start from one stage low, away from the balanced DC point
 .ic v(xdut.xring.n1)=0
 
-* The ramp kicks the filtered reference VF up by about 4 mV, and VF recovers
-* over several us, so the frequency is within 0.5 % of its settled value only
-* from 6.4 us at ss_cold. The 50 ps step reads 0.2 % low against 5 ps and
-* takes half the time of 20 ps.
-.tran 50p 6.5u
+* The ramp pushes the filtered reference VF up through the input pair, and
+* VF recovers with the filter's time constant (1.6 us). At ss_cold VREG is
+* within 1 mV of its final value from 2 us, so the frequency is measured over
+* 20 periods from 2.1 us. The 50 ps step reads about 0.2 % low against 5 ps.
+.tran 50p 2.2u
 
 .control
 run
-meas tran t_first when v(clk)=0.5 rise=1 from=6.4u
-meas tran t_last when v(clk)=0.5 rise=21 from=6.4u
+meas tran t_first when v(clk)=0.5 rise=1 from=2.1u
+meas tran t_last when v(clk)=0.5 rise=21 from=2.1u
 meas tran i_avg avg i(vin) from=$&t_first to=$&t_last
 meas tran vreg_v avg v(vreg) from=$&t_first to=$&t_last
 let freq_mhz = 20 / (t_last - t_first) / 1e6

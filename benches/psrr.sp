@@ -3,9 +3,10 @@
 * psrr.sp                Supply rejection from VIN to VREG
 * ==============================================================================
 
-* Source stepping in place of gmin stepping. Under gmin stepping the
-* res_xhigh_po divider can settle on a false point with VREG below ground.
-.options gminsteps=0
+* Source stepping only. Under gmin stepping the res_xhigh_po divider can
+* settle on a false point with VREG below ground, and the first plain Newton
+* step can meet a singular matrix at FB.
+.options gminsteps=0 noopiter
 
 Vin   VIN  0 {vdd} ac 1
 Vss   VSS  0 0
