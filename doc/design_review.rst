@@ -32,8 +32,9 @@ section 3.
 Table 1 gives each finding with its severity, the case that fails, the fix in
 the plan and the test or run that covers it in this release. Each row
 condenses the finding of the same number in Design review of the first plan.
-In this release DR6 and DR9 are covered, DR8 and DR11 are covered in part,
-and the other rows wait for parts that are not built yet.
+In this release DR6 and DR9 are covered, DR1, DR2, DR8 and DR11 are covered on
+the schematic or in part, and the other rows wait for parts that are not built
+yet.
 
 .. list-table:: Table 1  Findings of the first review
    :header-rows: 1
@@ -54,7 +55,15 @@ and the other rows wait for parts that are not built yet.
        corners, supplied by the divider and a VREG sink mirrored off the bias.
        The loop bench retains the case without the ring, and pm_deg reports
        the lower of the two margins (LYSRO architecture, section 6 Budgets).
-     - Not built yet: the regulator and its loop bench at all nine corners.
+     - The sizer counts the sink units from a standing current of
+       max(15 uA, 2 x 2 pi 3 f_u C U_T), with 11.21 pF of decoupling at high
+       capacitance and 125 C (7.25 uA in weak inversion), and from the divider
+       and unit currents at all nine corners with the resistor drift that
+       ngspice leaves out. It set 11 units, which leave 16.6 uA at ss_cold
+       (19.6 uA in ngspice). ``signoff sim signoff/rosc.toml loop
+       --schematic`` gave a margin of 75.8 to 79.0 degrees with no ring and
+       78.9 to 82.9 degrees with the ring over the nine corners. Not run yet:
+       the loop on the extracted lysro_ldo (regulator layout).
    * - DR2
      - high
      - A bias independent of VIN is self-biased and has a second operating
@@ -66,9 +75,13 @@ and the other rows wait for parts that are not built yet.
        100 ns with the ring's .ic kept, and a test strips the branch from a
        copy and runs osc at ss_cold (LYSRO architecture, section 9
        Verification).
-     - Not built yet: the bias start-up of the regulator, the osc and mc
-       benches and the start-up removal test. R2.1 in section 3 adds a slow
-       ramp to this row.
+     - The beta multiplier has a start-up branch of a long pull-up, a sense
+       device on the bias and a kick device on the pfet mirror. The osc bench
+       ramps VIN from 0 in 100 ns at all nine corners and found a clock at
+       each (``signoff sim signoff/rosc.toml osc --schematic``). pytest
+       applies tests/faults/startup_removed.patch to a copy, and osc at
+       ss_cold then finds no clock, with VREG near 0.4 V. Not built yet: the
+       mc bench, and the slow ramp of R2.1 in section 3.
    * - DR3
      - high
      - A set of 37 samples at f and three at 1.2 f passes both locked rows,
@@ -189,9 +202,12 @@ and the other rows wait for parts that are not built yet.
      - Benches and fault reruns may use no more than 90 core-minutes, and
        .ci/run reports how long each stage takes (LYSRO architecture,
        section 6 Budgets).
-     - Stage times are printed by .ci/run. The 90 core-minute budget is not
-       reached yet, because the ring bench is the only bench so far. It is
-       tracked as benches are added.
+     - Stage times are printed by .ci/run. On the schematic the benches of
+       ``signoff run signoff/rosc.toml`` took 8.9 core-minutes (osc), 14.6
+       (line), 0.1 (psrr) and 0.15 (loop) over the nine corners, about 24 of
+       the 90. The transient runs use a 50 ps step, which reads the frequency
+       about 0.2 % low against 5 ps and takes half the time of 20 ps. Not run
+       yet: the extracted block and the fault reruns.
 
 3 Second reading
 ================
@@ -303,7 +319,73 @@ of high severity. Table 3 gives its findings with what was done.
      - make check-guard, and the fault guard_ring_removed in signoff run
        signoff/rosc.toml.
 
-5 Pending row
+5 Regulator schematic
+=====================
+
+The regulator was built as its plan describes, and its schematic raised the
+findings of Table 4. None changes the plan.
+
+.. list-table:: Table 4  Findings on the regulator schematic
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - No.
+     - Severity
+     - Finding
+     - Disposition
+     - Test or run
+   * - S1
+     - medium
+     - ngspice drops the tc1 and tc2 of the res_xhigh_po body, whose value is
+       an expression of its own voltage (skywater-pdk issue 169). One unit
+       measures the same at -40, 27 and 125 C, where the model moves it by
+       about +17 % and -22 %. The divider current and the beta multiplier's
+       current both follow 1/R, so every corner bench misses that drift.
+     - The sizer divides the simulated divider and unit currents by the
+       model's drift before it counts the sink units. The loop, psrr and line
+       figures at the temperature ends are not corrected, and the row
+       lysro:miss:resistor_drift stays on the pending list.
+     - test_resistor_drift and test_sized_regulator_meets_its_targets.
+   * - S2
+     - medium
+     - Under gmin stepping the operating point at full VIN can settle on a
+       false solution (VREG -0.15 V, FB 1e15 V at sf_cold with no ring),
+       because the xhigh_po body turns negative at tens of volts. An analysis
+       that starts from an earlier solution can land there too.
+     - Every deck with an operating point at full VIN uses source stepping
+       only, checks VREG and FB against VF, and prints an error line that
+       voids the run when they are off. The AC benches reset before each
+       sweep.
+     - The benches at all nine corners, and the sizer's own runs, which
+       refuse a VREG more than 1 % off.
+   * - S3
+     - low
+     - While VIN ramps, the input pair's gate charge is pushed onto the
+       filter capacitor. With W 4 um and 1 MOhm, 1.6 pF it held VREG 6 mV high
+       1.5 us after the ramp at ss_cold, and osc had to run 6.5 us.
+     - The input pair was cut to W 2 um and the filter set to 497 kOhm and
+       3.2 pF. VREG is then within 1 mV of its final value from 2 us, and osc
+       runs 2.2 us.
+     - osc read 0.26 to 0.40 % above the same bench started from its
+       operating point at tt, ss_cold and fs_cold (datasheet, section 4.1).
+   * - S4
+     - low
+     - In the combined model library nfet_03v3_nvt is binned over W 0.42 to
+       101 um at L 0.5 to 0.908 um, so the case of DR12 (W 20 um at L 0.5 um)
+       runs there.
+     - The plan's sizes are kept, because the extracted layout will hold one
+       drawn finger an instance. The design file refuses any nvt size outside
+       those of DR12.
+     - test_bad_regulator and test_modelled_native_sizes.
+   * - S5
+     - low
+     - The AC benches linearize the ring at its DC point, where the block
+       draws 65.5 uA against 82.6 uA when the ring runs (tt).
+     - The psrr figure is compared once with a transient sine on VIN while
+       the ring runs.
+     - ``make check-psrr`` (datasheet, section 5).
+
+6 Pending row
 =============
 
 The row lysro:review:table is kept on the pending list until each row of

@@ -65,7 +65,7 @@ def transient_run(cells, corner=ngspice.TT):
     source = f"sin({VIN:g} {AMPLITUDE:g} {FREQUENCY:g} 0 0)"
     body = CIRCUIT.format(source=source) + "\n".join([
         ".ic v(xdut.xring.n1)=0",
-        f".tran 10p {stop:g}",
+        f".tran 50p {stop:g}",
         ".control",
         "run",
         "wrdata waves.txt v(vreg) v(vin)",

@@ -51,14 +51,17 @@ Two commands serve a fresh machine.
 | Command     | Does                                                                                    |
 |-------------|-----------------------------------------------------------------------------------------|
 | `make`      | installs the Python packages, sizes designs/rosc7.toml, builds every netlist, layout and view into build/, and prints the predicted and simulated TT frequency of the ring schematic |
-| `make test` | builds the same chain from source, runs the guard ring check, the sizer check, pytest and both signoff runs, prints the extracted ring's error against the sizer, and prints signoff/pending |
+| `make test` | builds the same chain from source, runs the guard ring check, the sizer check, pytest, the psrr comparison and both signoff runs, prints the extracted ring's error against the sizer, and prints signoff/pending |
 
 Other targets are `make size`, `make ring` (extracted ring at TT),
 `make check-guard`, `make check-sizer` (rings of 5, 7 and 11 stages against
 ngspice), `make check-sizer-extracted`, `make sizer-corners` (a score at every
-corner, outside CI) and `make publish`, which copies the built SPICE, LEF and
-symbol views over the committed ones in cells/, lef/ and symbols/. signoff
-checks that the committed views equal the built ones.
+corner, outside CI), `make check-psrr` (the AC rejection at 1 MHz against a
+transient sine, section 5) and `make publish`, which copies the built SPICE,
+LEF and symbol views over the committed ones in cells/, lef/ and symbols/.
+signoff checks that the committed views equal the built ones. While
+designing, `signoff sim signoff/rosc.toml BENCH --schematic` runs one of the
+benches osc, line, psrr and loop on the schematics at every corner.
 
 The project needs these tools on the machine: `signoff` (the sign-off command),
 Magic, Netgen, ngspice 45, KLayout, xschem and python3 (3.11) with the PyPI
@@ -222,6 +225,22 @@ release gave 249.9 MHz at TT against 249.9 MHz predicted (`make
 check-sizer-extracted`, +0.0 %), which implies an allowance of 3.30 fF, so
 the allowance was kept. The current includes the tap-off inverters of every
 stage and the buffer into 20 fF.
+
+The regulated oscillator exists as schematics in this release. Its benches
+(benches/osc.sp, line.sp, psrr.sp and loop.sp) run on the schematics at all
+nine corners in `signoff run signoff/rosc.toml`, and their tables are in the
+datasheet, doc/datasheet.rst. The table below summarises the runs of
+`signoff sim signoff/rosc.toml BENCH --schematic` on the tree of this release.
+
+| Row          | Limit            | Schematic, worst corner                   |
+|--------------|------------------|-------------------------------------------|
+| freq_tt      | 200 to 300 MHz   | 313.6 MHz at tt, missed (no wiring on the schematic ring) |
+| freq_corners | 120 to 450 MHz   | 240.8 MHz (ss_hot) to 407.1 MHz (ff_cold) |
+| line_dfreq   | 1 %              | 0.077 % at ss_cold                        |
+| psrr_10k     | 46 dB            | 54.9 dB at ss_hot                         |
+| loop_pm      | 45 deg           | 75.8 deg at sf_hot (no ring)              |
+| supply_current (stretch) | 200 uA | 123.1 uA at ff_hot                   |
+| psrr_worst (stretch)     | 20 dB  | 18.7 dB at fs_hot, missed            |
 
 ## 6 Layout
 
