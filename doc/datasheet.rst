@@ -195,10 +195,10 @@ tt, and freq_corners is 120 to 450 MHz. The stretch row supply_current allows
 freq_tt is missed on the schematic (313.6 MHz against 300 MHz), because the
 ring's schematic has none of the 3.3 fF of wiring on each node that the sizer
 allows for. The extracted ring alone gave 249.9 MHz at TT and 1.0 V in the
-signoff run of the ring (README, section 5). The same bench started from its
-operating point at full VIN, with no ramp, read 312.8 MHz at tt, 252.9 MHz at
-ss_cold and 308.3 MHz at fs_cold, so the osc figures lie 0.26 to 0.40 % above
-the fully settled ones.
+signoff run of the ring (LYSRO README, section 5 Results). The same bench
+started from its operating point at full VIN, with no ramp, read 312.8 MHz at
+tt, 252.9 MHz at ss_cold and 308.3 MHz at fs_cold, so the osc figures lie 0.26
+to 0.40 % above the fully settled ones.
 
 4.2 Line regulation
 -------------------
@@ -379,12 +379,13 @@ factor of 2. Table 7 was made by that run on the tree of this release.
 The osc bench at every corner starts from a VIN ramp of 100 ns and so proves
 the bias start-up there. With the start-up branch removed in a copy
 (tests/faults/startup_removed.patch, applied by pytest), osc at ss_cold finds
-no clock. A slower ramp is not run yet (signoff/pending,
-lysro:miss:startup_slow_ramp).
+no clock. A slower ramp is not run yet, and it is listed as
+lysro:miss:startup_slow_ramp on the pending list.
 
 ngspice leaves out the temperature coefficients of the res_xhigh_po body. The
 sizer puts the model's drift back by hand when it counts the sink units, and
 the least standing current with the drift is 16.6 uA at ss_cold (19.6 uA in
 ngspice). The benches cannot see the drift, so at -40 C the bias and divider
 currents of silicon would lie about 15 % under the simulated ones and at 125 C
-about 28 % over them (signoff/pending, lysro:miss:resistor_drift).
+about 28 % over them. This is listed as lysro:miss:resistor_drift on the
+pending list.

@@ -367,7 +367,7 @@ findings of Table 4. None changes the plan.
        3.2 pF. VREG is then within 1 mV of its final value from 2 us, and osc
        runs 2.2 us.
      - osc read 0.26 to 0.40 % above the same bench started from its
-       operating point at tt, ss_cold and fs_cold (datasheet, section 4.1).
+       operating point at tt, ss_cold and fs_cold (lysro_rosc regulated ring oscillator, section 4.1).
    * - S4
      - low
      - In the combined model library nfet_03v3_nvt is binned over W 0.42 to
@@ -383,7 +383,7 @@ findings of Table 4. None changes the plan.
        draws 65.5 uA against 82.6 uA when the ring runs (tt).
      - The psrr figure is compared once with a transient sine on VIN while
        the ring runs.
-     - ``make check-psrr`` (datasheet, section 5).
+     - ``make check-psrr`` (lysro_rosc regulated ring oscillator, section 5).
 
 6 Pending row
 =============
