@@ -383,7 +383,7 @@ no clock. A slower ramp is not run yet, and it is listed as
 lysro:miss:startup_slow_ramp on the pending list.
 
 ngspice leaves out the temperature coefficients of the res_xhigh_po body. The
-sizer puts the model's drift back by hand when it counts the sink units, and
+sizer applies the model's drift itself when it counts the sink units, and
 the least standing current with the drift is 16.6 uA at ss_cold (19.6 uA in
 ngspice). The benches cannot see the drift, so at -40 C the bias and divider
 currents of silicon would lie about 15 % under the simulated ones and at 125 C

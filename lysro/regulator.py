@@ -27,7 +27,7 @@ VREG_TOLERANCE = 0.01
 
 # Temperature coefficients of the xhigh_po body in the kit's model, tc1 as
 # TC1_BASE + TC1_SHEET * sheet resistance, about TNOM. ngspice drops them
-# because the body is an expression, so the sizer puts them back by hand.
+# because the body is an expression, so the sizer applies them itself.
 TC1_BASE  = -1.47e-3
 TC1_SHEET = -5e-7
 TC2       = 2.7e-6

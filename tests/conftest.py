@@ -12,6 +12,7 @@ ROOT = TESTS.parent
 sys.path[:0] = [str(ROOT), str(TESTS)]
 
 import json  # noqa: E402
+import subprocess  # noqa: E402
 
 from lysro import design, sizer  # noqa: E402
 from lysro.design import RegulatorSizes  # noqa: E402
@@ -64,3 +65,13 @@ def write_design(tmp_path, default_text):
 @pytest.fixture
 def default_design():
     return sized_load(DEFAULT_DESIGN)
+
+
+@pytest.fixture(scope="session")
+def sized_build(tmp_path_factory):
+    """One size step on the default design: its build folder and printout."""
+    build = tmp_path_factory.mktemp("sized")
+    result = subprocess.run([sys.executable, "-m", "lysro", "size", str(DEFAULT_DESIGN),
+                             "--build", str(build)], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    return build, result.stdout

@@ -95,13 +95,10 @@ def test_gain_out_of_reach(monkeypatch, tmp_path):
 # Size step on the default design
 # ------------------------------------------------------------------------------
 
-@pytest.fixture(scope="module")
-def sized(tmp_path_factory):
-    build = tmp_path_factory.mktemp("regulator")
-    result = subprocess.run([sys.executable, "-m", "lysro", "size", str(DEFAULT_DESIGN),
-                             "--build", str(build)], cwd=ROOT, capture_output=True, text=True)
-    assert result.returncode == 0, result.stderr
-    return json.loads((build / "rosc7" / "sizes.json").read_text()), result.stdout
+@pytest.fixture
+def sized(sized_build):
+    build, printed = sized_build
+    return json.loads((build / "rosc7" / "sizes.json").read_text()), printed
 
 
 def test_sized_regulator_meets_its_targets(sized):

@@ -94,15 +94,6 @@ def test_unsized_build_writes_nothing(tmp_path, step):
 # Size step on the default design
 # ------------------------------------------------------------------------------
 
-@pytest.fixture(scope="module")
-def sized_build(tmp_path_factory):
-    build = tmp_path_factory.mktemp("sized")
-    result = subprocess.run([sys.executable, "-m", "lysro", "size", str(DEFAULT_DESIGN),
-                             "--build", str(build)], cwd=ROOT, capture_output=True, text=True)
-    assert result.returncode == 0, result.stderr
-    return build, result.stdout
-
-
 def test_size_step_prints_sizes_and_prediction(sized_build):
     _, printed = sized_build
     for text in ("MOS load", "(derived)", "Rn", "Rp", "stage delay T_D", "period 2 N T_D",
