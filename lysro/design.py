@@ -226,6 +226,17 @@ def _on_grid(value, key, where):
         raise DesignError(f"{where}: '{key}' = {value} is not on the {GRID} um grid")
 
 
+def _one_of(value, choices):
+    return any(abs(value - choice) < 1e-9 for choice in choices)
+
+
+def _lvt_width(width, key, where):
+    if width < LVT_MIN_WIDTH - 1e-9:
+        raise DesignError(f"{where}: '{key}' {width} um is under the lvt minimum of "
+                          f"{LVT_MIN_WIDTH} um")
+    _on_grid(width, key, where)
+
+
 def _inverter(table, where):
     _no_extra(table, ("nfet_w", "pfet_w", "length", "fingers"), where)
     inverter = Inverter(
@@ -255,10 +266,7 @@ def _load(table, where):
     _no_extra(table, ("width", "wiring_ff"), where)
     load = Load(width=_number(table, "width", where),
                 wiring_ff=_number(table, "wiring_ff", where, zero=True))
-    if load.width < LVT_MIN_WIDTH - 1e-9:
-        raise DesignError(f"{where}: width {load.width} um is under the lvt minimum "
-                          f"of {LVT_MIN_WIDTH} um")
-    _on_grid(load.width, "width", where)
+    _lvt_width(load.width, "width", where)
     return load
 
 
@@ -266,29 +274,27 @@ def _load(table, where):
 # Regulator
 # ------------------------------------------------------------------------------
 
-def _lvt(table, key, where):
-    """An lvt device given inline as {w = ..., l = ...}."""
+def _device(table, key, where):
+    """A device given inline as {w = ..., l = ...}, with its place for errors."""
     value = _table(table, key, where)
     here = f"{where} {key}"
     _no_extra(value, ("w", "l"), here)
-    device = Device(w=_number(value, "w", here), l=_number(value, "l", here))
-    if device.w < LVT_MIN_WIDTH - 1e-9:
-        raise DesignError(f"{here}: width {device.w} um is under the lvt minimum of "
-                          f"{LVT_MIN_WIDTH} um")
+    return Device(w=_number(value, "w", here), l=_number(value, "l", here)), here
+
+
+def _lvt(table, key, where):
+    device, here = _device(table, key, where)
+    _lvt_width(device.w, "w", here)
     if not LVT_MIN_LENGTH - 1e-9 <= device.l <= LVT_MAX_LENGTH + 1e-9:
         raise DesignError(f"{here}: length {device.l} um is outside the lvt models' "
                           f"{LVT_MIN_LENGTH} to {LVT_MAX_LENGTH} um")
-    _on_grid(device.w, "w", here)
     _on_grid(device.l, "l", here)
     return device
 
 
 def _resistor(table, key, where):
-    value = _table(table, key, where)
-    here = f"{where} {key}"
-    _no_extra(value, ("w", "l"), here)
-    unit = Device(w=_number(value, "w", here), l=_number(value, "l", here))
-    if not any(abs(unit.w - width) < 1e-9 for width in XHIGH_PO_WIDTHS):
+    unit, here = _device(table, key, where)
+    if not _one_of(unit.w, XHIGH_PO_WIDTHS):
         widths = ", ".join(f"{width:g}" for width in XHIGH_PO_WIDTHS)
         raise DesignError(f"{here}: res_xhigh_po width {unit.w} um is not one of the kit's "
                           f"{widths} um")
@@ -308,8 +314,8 @@ def _pass(table, where):
     device = Pass(w=_number(table, "w", where), l=_number(table, "l", where),
                   count=_count(table, "count", where))
     widths = next((widths for length, widths in NVT_SIZES.items()
-                   if abs(device.l - length) < 1e-9), ())
-    if not any(abs(device.w - width) < 1e-9 for width in widths):
+                   if _one_of(device.l, (length,))), ())
+    if not _one_of(device.w, widths):
         sizes = "; ".join(f"L {length:g}: W {', '.join(f'{w:g}' for w in widths)}"
                           for length, widths in NVT_SIZES.items())
         raise DesignError(f"{where}: nfet_03v3_nvt W {device.w:g} um L {device.l:g} um is "
@@ -351,10 +357,7 @@ def _regulator(data, vreg, where):
     _no_extra(decoupling, ("capacitance_pf", "count"), "[regulator.decoupling]")
 
     load_w = _number(amplifier, "load_w", "[regulator.amplifier]")
-    if load_w < LVT_MIN_WIDTH - 1e-9:
-        raise DesignError(f"[regulator.amplifier]: 'load_w' {load_w} um is under the lvt "
-                          f"minimum of {LVT_MIN_WIDTH} um")
-    _on_grid(load_w, "load_w", "[regulator.amplifier]")
+    _lvt_width(load_w, "load_w", "[regulator.amplifier]")
 
     return Regulator(
         vref=vref,

@@ -35,7 +35,7 @@ TNOM      = 25.0
 SHEET     = {"nominal": 2000.0, "high": 2300.0, "low": 1700.0}
 
 LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "rosc.limits.toml"
-FAST_VIN = 1.8
+TT_VIN = 1.8
 
 
 def thermal_voltage(temp):
@@ -64,7 +64,7 @@ def _fet_current(instance, model):
     return f"@m.xldo.{instance.lower()}.m{model}[id]"
 
 
-def gain_run(name, corner=ngspice.TT, vin=FAST_VIN):
+def gain_run(name, corner=ngspice.TT, vin=TT_VIN):
     """Open-loop DC gain of the amplifier, FB to GATE. The loop is closed at DC
     by a large inductor in the SENSE line and driven at AC through a large
     capacitor."""
