@@ -22,7 +22,8 @@ def _ring_cells(design):
 
 def _drawn(design):
     """Cells with a layout and a LEF, and their ports."""
-    return _ring_cells(design) + ((netlist.LDO_CELL, netlist.LDO_PORTS),)
+    return _ring_cells(design) + ((netlist.LDO_CELL, netlist.LDO_PORTS),
+                                  (netlist.ROSC_CELL, netlist.ROSC_PORTS))
 
 
 def _proofs():
@@ -34,7 +35,7 @@ def _proofs():
 
 def _cells(design):
     """Every cell with a netlist, and its ports."""
-    return _drawn(design) + ((netlist.ROSC_CELL, netlist.ROSC_PORTS),)
+    return _drawn(design)
 
 
 def run_size(design, build):
@@ -71,7 +72,7 @@ def run_netlist(design, build):
 def run_layout(design, build):
     import klayout.db as db
 
-    from .layout import ldo, ring
+    from .layout import ldo, ring, rosc
 
     # No time stamps, so that the same design gives the same bytes
     options = db.SaveLayoutOptions()
@@ -80,7 +81,7 @@ def run_layout(design, build):
     folder = build / "gds"
     folder.mkdir(parents=True, exist_ok=True)
     drawers = [(ring.draw_stage, "lysro_inv"), (ring.draw_ring, design.ring.cell),
-               (ldo.draw, netlist.LDO_CELL)]
+               (ldo.draw, netlist.LDO_CELL), (rosc.draw, netlist.ROSC_CELL)]
     drawers += [(module.draw_proof, name) for name, module in _proofs()]
     for draw, name in drawers:
         layout, cell = draw(design)

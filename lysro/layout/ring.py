@@ -2,6 +2,8 @@
 # ring.py                Ring tiler with dummies, buffer and guard ring
 # ==============================================================================
 
+from dataclasses import dataclass
+
 import klayout.db as db
 
 from . import contact, layers, leaf, mos, tap
@@ -26,7 +28,22 @@ def draw_stage(design):
     return layout, canvas.cell
 
 
+@dataclass
+class Frame:
+    """Where the level above meets the ring, in the ring cell's um."""
+    row_left:  float
+    row_right: float
+    vss_rail:  float    # centre line of the ground rail
+    vdd_rail:  float    # centre line of the supply rail
+    clock:     tuple    # CLK landing on met1
+
+
 def draw_ring(design):
+    layout, cell, _ = draw_framed(design)
+    return layout, cell
+
+
+def draw_framed(design):
     ring = design.ring
     layout = db.Layout()
     layout.dbu = layers.DBU
@@ -108,7 +125,9 @@ def draw_ring(design):
     clock = at(buffer_x, driver.groups["main"].drains[0])
     leaf.pin(top, "CLK", snap(clock - leaf.LAND_X), snap(gap - leaf.LAND_Y),
              snap(clock + leaf.LAND_X), snap(gap + leaf.LAND_Y))
-    return layout, top.cell
+    frame = Frame(origin, row_right, snap((vss[0] + vss[1]) / 2), snap((vdd[0] + vdd[1]) / 2),
+                  (clock, gap))
+    return layout, top.cell, frame
 
 
 def _tie_dummy(canvas, stage, x, origin):
