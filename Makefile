@@ -6,6 +6,7 @@ PYTHON ?= python3
 DESIGN ?= designs/rosc7.toml
 BUILD  ?= build
 RING   ?= lysro_ring7
+TOP    ?= lysro_rosc
 
 # Third-party packages of pyproject.toml. The package itself runs from the
 # tree and is never installed, because signoff's fault copies must run their
@@ -73,8 +74,12 @@ ring: build
 # Checks
 # ------------------------------------------------------------------------------
 
+# The ring alone, then the ring's guard ring inside the top cell, tied to the
+# top cell's VSS pin. The regulator beside the ring has devices outside any
+# ring, so the top cell is checked around the ring only.
 check-guard: layout
 	$(PYTHON) -m lysro.checks.guard_ring $(BUILD)/gds/$(RING).gds --cell $(RING)
+	$(PYTHON) -m lysro.checks.guard_ring $(BUILD)/gds/$(TOP).gds --cell $(TOP) --around $(RING)
 
 # Magic's antenna rules on every laid-out cell. The shell expands the list
 # after the layout is drawn, and an empty list is passed on as a missing file.

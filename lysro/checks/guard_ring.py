@@ -12,7 +12,8 @@ import klayout.db as db
 
 from lysro.layout.layers import (
     DIFF, GRID, LI, LI_LABEL, LICON, MCON, MET1, MET1_LABEL, MET1_PIN, MET2,
-    NWELL, PSDM, TAP, VIA1,
+    MET2_LABEL, MET2_PIN, MET3, MET3_LABEL, MET3_PIN, MET4, MET4_LABEL, MET4_PIN,
+    NWELL, PSDM, TAP, VIA1, VIA2, VIA3,
 )
 
 DEFAULT_CELL = "lysro_ring7"
@@ -23,13 +24,19 @@ GZIP_MAGIC = b"\x1f\x8b"
 
 # Label layer and the conductor it names
 LABEL_LAYERS = (
+    (MET4_LABEL, MET4),
+    (MET4_PIN,   MET4),
+    (MET3_LABEL, MET3),
+    (MET3_PIN,   MET3),
+    (MET2_LABEL, MET2),
+    (MET2_PIN,   MET2),
     (MET1_LABEL, MET1),
     (MET1_PIN,   MET1),
     (LI_LABEL,   LI),
 )
 
 # Conductors from the tap up, in contact order
-CONDUCTOR_STACK = (LICON, LI, MCON, MET1, VIA1, MET2)
+CONDUCTOR_STACK = (LICON, LI, MCON, MET1, VIA1, MET2, VIA2, MET3, VIA3, MET4)
 
 REQUIRED_LAYERS = (
     ("TAP",  TAP),
@@ -94,6 +101,28 @@ def top_labels(layout, cell):
 
 def shapes_of(layout, cell, layer):
     return db.Region(cell.begin_shapes_rec(layout.layer(*layer)))
+
+
+@dataclass
+class Placement:
+    origin: db.DPoint
+    tap: db.Region
+    diff: db.Region
+
+
+def placements_of(layout, top, inner):
+    # Every placement below the top cell, arrays member by member
+    found = []
+    search = db.RecursiveInstanceIterator(layout, top)
+    search.targets = [inner.cell_index()]
+    while not search.at_end():
+        trans = search.trans() * search.current_inst_element().specific_cplx_trans()
+        tap = shapes_of(layout, inner, TAP).transformed(trans).merged()
+        diff = shapes_of(layout, inner, DIFF).transformed(trans).merged()
+        origin = db.DPoint(trans.disp.x * layout.dbu, trans.disp.y * layout.dbu)
+        found.append(Placement(origin, tap, diff))
+        search.next()
+    return found
 
 
 # ------------------------------------------------------------------------------
@@ -166,6 +195,27 @@ def outside_count(ptap, tap, diff):
     return targets.not_inside(region.holes()).count()
 
 
+def locate_ring(ptap, tap, diff, step):
+    """The enclosing ring, or None and why there is none."""
+    if ptap.is_empty():
+        return None, "no_tap", None
+    ring = find_ring(ptap, tap, diff, "drawn")
+    if ring is not None:
+        return ring, None, None
+
+    gap = largest_gap(ptap, tap, diff, step)
+    if gap is not None:
+        return None, "gap", gap
+    outside = outside_count(ptap, tap, diff)
+    if outside:
+        return None, "outside", outside
+    return None, "none", None
+
+
+def shape_count(count):
+    return f"{count} device {'shape' if count == 1 else 'shapes'}"
+
+
 def inner_point(polygon):
     piece = max(polygon.decompose_trapezoids(), key=lambda part: part.area())
     return piece.bbox().center()
@@ -175,7 +225,8 @@ def inner_point(polygon):
 # Supply tie
 # ------------------------------------------------------------------------------
 
-def ring_net_labels(layout, cell, ring, labels):
+def ring_labels(layout, cell, rings, labels):
+    """Labels on the net of each ring, in the order of the rings."""
     netlist = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
 
     def layer(pair):
@@ -192,28 +243,38 @@ def ring_net_labels(layout, cell, ring, labels):
         netlist.connect(lower, upper)
     netlist.extract_netlist()
 
-    ring_net = netlist.probe_net(ptap, inner_point(ring))
-    if ring_net is None:
-        raise CheckFailure("ring net not found by extraction")
-
-    names = set()
+    label_nets = []
     for name, position, conductor in labels:
         net = netlist.probe_net(conductors[conductor], position)
-        if net is not None and net.cluster_id == ring_net.cluster_id:
-            names.add(name)
-    return sorted(names)
+        if net is not None:
+            label_nets.append((name, net.cluster_id))
+
+    found = []
+    for ring in rings:
+        ring_net = netlist.probe_net(ptap, inner_point(ring))
+        if ring_net is None:
+            raise CheckFailure("ring net not found by extraction")
+        found.append(sorted({name for name, cluster in label_nets
+                             if cluster == ring_net.cluster_id}))
+    return found
 
 
 # ------------------------------------------------------------------------------
 # Check
 # ------------------------------------------------------------------------------
 
-def run_check(path, cell_name):
+def run_check(path, cell_name, around=None):
     layout = read_layout(path)
     cell = layout.cell(cell_name)
     if cell is None:
         return fail(f"cell {cell_name} not found in {path}")
+    if around is None:
+        return check_cell(layout, cell)
+    return check_around(layout, cell, around)
 
+
+def check_cell(layout, cell):
+    cell_name = cell.name
     labels = top_labels(layout, cell)
     cell.flatten(-1, True)
 
@@ -227,26 +288,22 @@ def run_check(path, cell_name):
     ptap = ((tap & regions["PSDM"]) - nwell).merged()
     devices = diff.count()
 
-    if ptap.is_empty():
+    step = max(1, round(GRID / layout.dbu))
+    ring, reason, amount = locate_ring(ptap, tap, diff, step)
+    if reason == "no_tap":
         return fail("no closed guard ring (no p+ tap outside NWELL)", devices=devices)
-
-    ring = find_ring(ptap, tap, diff, "drawn")
-    if ring is None:
-        step = max(1, round(GRID / layout.dbu))
-        gap = largest_gap(ptap, tap, diff, step)
-        if gap is not None:
-            gap_um = round(gap * layout.dbu, 6)
-            return fail(f"no closed guard ring (largest gap {gap_um:.3f} um)",
-                        largest_gap_um=gap_um, devices=devices)
-        outside = outside_count(ptap, tap, diff)
-        if outside:
-            noun = "shape" if outside == 1 else "shapes"
-            return fail(f"no closed guard ring ({outside} device {noun} outside the ring)",
-                        devices=devices)
+    if reason == "gap":
+        gap_um = round(amount * layout.dbu, 6)
+        return fail(f"no closed guard ring (largest gap {gap_um:.3f} um)",
+                    largest_gap_um=gap_um, devices=devices)
+    if reason == "outside":
+        return fail(f"no closed guard ring ({shape_count(amount)} outside the ring)",
+                    devices=devices)
+    if reason == "none":
         return fail("no closed guard ring (no p+ tap ring around the devices)",
                     devices=devices)
 
-    names = ring_net_labels(layout, cell, ring, labels)
+    names = ring_labels(layout, cell, [ring], labels)[0]
     if SUPPLY_LABEL not in names:
         found = ", ".join(names) if names else "none"
         return fail(f"ring not tied to {SUPPLY_LABEL} (labels on the ring net: {found})",
@@ -256,10 +313,65 @@ def run_check(path, cell_name):
                   None, devices)
 
 
-def check(gds_path, cell=DEFAULT_CELL):
+def check_around(layout, top, inner_name):
+    inner = layout.cell(inner_name)
+    if inner is None or inner.cell_index() not in top.called_cells():
+        return fail(f"cell {inner_name} not instantiated in {top.name}")
+
+    # The top cell's own labels only, so a label inside the ring's cell never counts
+    labels = top_labels(layout, top)
+    for name, pair in (("TAP", TAP), ("DIFF", DIFF)):
+        if shapes_of(layout, inner, pair).is_empty():
+            return fail(f"no {name} shapes ({pair[0]}/{pair[1]}) in cell {inner_name}")
+    placements = placements_of(layout, top, inner)
+
+    top.flatten(-1, True)
+    psdm = shapes_of(layout, top, PSDM)
+    if psdm.is_empty():
+        return fail(f"no PSDM shapes ({PSDM[0]}/{PSDM[1]}) in cell {top.name}")
+    nwell = shapes_of(layout, top, NWELL)
+    step = max(1, round(GRID / layout.dbu))
+    devices = sum(placement.diff.count() for placement in placements)
+
+    # The ring is drawn from the cell's own p+ tap, because a ring of a
+    # neighbouring cell around the placement is not the cell's guard ring.
+    places, rings = [], []
+    for placement in placements:
+        where = inner_name
+        if len(placements) > 1:
+            where += f" at {placement.origin.x:.3f}, {placement.origin.y:.3f}"
+        ptap = ((placement.tap & psdm) - nwell).merged()
+        ring, reason, amount = locate_ring(ptap, placement.tap, placement.diff, step)
+        if reason == "no_tap":
+            return fail(f"no closed guard ring around {where} "
+                        f"(no p+ tap of {inner_name} outside NWELL)", devices=devices)
+        if reason == "gap":
+            gap_um = round(amount * layout.dbu, 6)
+            return fail(f"no closed guard ring around {where} (largest gap {gap_um:.3f} um)",
+                        largest_gap_um=gap_um, devices=devices)
+        if reason == "outside":
+            return fail(f"guard ring of {where} encloses only part of its devices "
+                        f"({shape_count(amount)} outside the ring)", devices=devices)
+        if reason == "none":
+            return fail(f"no closed guard ring around {where} "
+                        f"(no p+ tap ring of {inner_name} around its devices)", devices=devices)
+        places.append(where)
+        rings.append(ring)
+
+    for where, names in zip(places, ring_labels(layout, top, rings, labels)):
+        if SUPPLY_LABEL not in names:
+            found = ", ".join(names) if names else "none"
+            return fail(f"ring of {where} not tied to {SUPPLY_LABEL} of {top.name} "
+                        f"(labels on the ring net: {found})", devices=devices)
+
+    return Result(True, f"GUARD RING PASS: closed p+ ring of {inner_name} tied to "
+                        f"{SUPPLY_LABEL} of {top.name} around {devices} devices", None, devices)
+
+
+def check(gds_path, cell=DEFAULT_CELL, around=None):
     path = os.fspath(gds_path)
     try:
-        return run_check(path, cell)
+        return run_check(path, cell, around)
     except CheckFailure as failure:
         return fail(str(failure))
     except Exception as error:
@@ -278,9 +390,12 @@ def main(argv=None):
         description="Check for a closed p+ guard ring tied to VSS around every device.")
     parser.add_argument("gds", help="GDSII file")
     parser.add_argument("--cell", default=DEFAULT_CELL, help="top cell name")
+    parser.add_argument("--around", metavar="CELL",
+                        help="check only the ring around the placements of CELL in the top "
+                             "cell, tied to the top cell's VSS label")
     arguments = parser.parse_args(argv)
 
-    result = check(arguments.gds, arguments.cell)
+    result = check(arguments.gds, arguments.cell, arguments.around)
     print(result.message)
     return 0 if result.ok else 1
 

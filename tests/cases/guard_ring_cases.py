@@ -8,10 +8,13 @@ from pathlib import Path
 import klayout.db as db
 
 from lysro.layout.layers import (
-    DBU, DIFF, LI, LICON, MCON, MET1, MET1_LABEL, NSDM, NWELL, POLY, PSDM, TAP,
+    DBU, DIFF, LI, LICON, MCON, MET1, MET1_LABEL, MET2, MET3, MET3_LABEL, MET3_PIN,
+    MET4, MET4_LABEL, MET4_PIN, NSDM, NWELL, POLY, PSDM, TAP, VIA1, VIA2, VIA3,
 )
 
 CELL = "lysro_ring7"
+TOP = "lysro_rosc"
+NEIGHBOUR = "lysro_ldo"
 
 # Ring outline and widths, in um
 RING_OUTER   = (0.0, 0.0, 8.0, 6.0)
@@ -52,6 +55,38 @@ CASES = {
     "missing_file":       None,
     "garbled_file":       None,
     "truncated_file":     None,
+}
+
+# Top cell: ring cell placements, the neighbour with its own ring, supply tie
+# and port labels, in um
+PLACEMENTS      = ((20.0, 12.0), (34.0, 12.0))
+NEIGHBOUR_AT    = (0.0, 10.0)
+NEIGHBOUR_RING  = (0.0, 0.0, 6.0, 4.0)
+NEIGHBOUR_WIDE  = (0.0, 0.0, 31.0, 10.0)
+NEIGHBOUR_NMOS  = ((1.5, 1.5, 4.5, 2.15), 3.0)
+UNRINGED_NMOS   = ((14.0, 13.0, 16.0, 13.65), 15.0)
+SUPPLY_STRIP    = (0.0, 6.0, 46.0, 7.0)
+STRAP_WIDTH     = 1.0
+VIA             = 0.2
+PORTS           = (("VREG", (48.0, 6.0, 50.0, 7.0)), ("CLK", (52.0, 6.0, 54.0, 7.0)))
+
+# Top case name and how it departs from the top reference
+TOP_CASES = {
+    "top_reference":        {},
+    "top_met4":             {"tie": "met4"},
+    "top_two_placements":   {"placements": 2},
+    "top_first_open":       {"placements": 2, "untied": (0,)},
+    "top_second_open":      {"placements": 2, "untied": (1,)},
+    "top_not_placed":       {"placements": 0},
+    "top_gap_0p005":        {"ring": {"gaps": (("top", 0.005),)}},
+    "top_no_ring":          {"ring": {"ring": False}},
+    "top_other_ring":       {"ring": {"ring": False}, "wide_neighbour": True},
+    "top_partial":          {"ring": {"outside": True}},
+    "top_no_diff":          {"ring": {"diff": False}},
+    "top_label_in_cell":    {"label": None},
+    "top_label_vdd":        {"label": "VDD"},
+    "top_tie_open":         {"untied": (0,)},
+    "top_truncated_file":   None,
 }
 
 
@@ -96,12 +131,15 @@ def contact_row(box):
             for index in range(count)]
 
 
-def build(ring=True, gaps=(), psdm=True, tap=True, diff=True, label="VSS", outside=False,
-          cell=CELL):
+def build(cell=CELL, **options):
     layout = db.Layout()
     layout.dbu = DBU
-    top = layout.create_cell(cell)
+    draw_ring_cell(layout, layout.create_cell(cell), **options)
+    return layout
 
+
+def draw_ring_cell(layout, top, ring=True, gaps=(), psdm=True, tap=True, diff=True,
+                   label="VSS", outside=False):
     def draw(layer, box):
         top.shapes(layout.layer(*layer)).insert(db.DBox(*box))
 
@@ -148,6 +186,90 @@ def build(ring=True, gaps=(), psdm=True, tap=True, diff=True, label="VSS", outsi
     if outside:
         transistor(*OUTSIDE_DEVICE, NSDM)
 
+
+def nmos(draw, box, gate_x):
+    draw(DIFF, box)
+    draw(POLY, (gate_x - GATE_LENGTH / 2, box[1] - GATE_OVER,
+                gate_x + GATE_LENGTH / 2, box[3] + GATE_OVER))
+    draw(NSDM, expanded(box, IMPLANT_OVER))
+
+
+def draw_neighbour(layout, cell, outer):
+    # A device inside a p+ ring of its own, with a met1 rail on the ring's bottom side
+    def draw(layer, box):
+        cell.shapes(layout.layer(*layer)).insert(db.DBox(*box))
+
+    left, bottom, right, top = outer
+    for side in ((left, bottom, right, bottom + RING_WIDTH),
+                 (left, top - RING_WIDTH, right, top),
+                 (left, bottom, left + RING_WIDTH, top),
+                 (right - RING_WIDTH, bottom, right, top)):
+        draw(TAP, side)
+        draw(LI, side)
+        draw(PSDM, expanded(side, IMPLANT_OVER))
+    rail = (left, bottom, right, bottom + RING_WIDTH)
+    for contact in contact_row(rail):
+        draw(LICON, contact)
+        draw(MCON, contact)
+    draw(MET1, rail)
+
+    nmos(draw, *NEIGHBOUR_NMOS)
+
+
+def build_top(ring=None, placements=1, wide_neighbour=False, tie="met3", label="VSS",
+              untied=()):
+    layout = db.Layout()
+    layout.dbu = DBU
+    ring_cell = layout.create_cell(CELL)
+    draw_ring_cell(layout, ring_cell, **(ring or {}))
+    neighbour = layout.create_cell(NEIGHBOUR)
+    draw_neighbour(layout, neighbour, NEIGHBOUR_WIDE if wide_neighbour else NEIGHBOUR_RING)
+    top = layout.create_cell(TOP)
+
+    def draw(layer, box):
+        top.shapes(layout.layer(*layer)).insert(db.DBox(*box))
+
+    def place(cell, at):
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(*at))))
+
+    def strap(rail_x, rail_y, tied):
+        # met2 down from a met1 rail to the supply strip, on via1 and via2
+        left = rail_x - STRAP_WIDTH / 2
+        draw(MET2, (left, SUPPLY_STRIP[1], left + STRAP_WIDTH, rail_y + RING_WIDTH))
+        draw(VIA1, (rail_x - VIA / 2, rail_y + 0.1, rail_x + VIA / 2, rail_y + 0.1 + VIA))
+        if tied:
+            draw(VIA2, (rail_x - VIA / 2, SUPPLY_STRIP[1] + 0.4,
+                        rail_x + VIA / 2, SUPPLY_STRIP[1] + 0.4 + VIA))
+
+    # Ring cell placements and the neighbour, each tied to the supply strip
+    ring_width = RING_OUTER[2] - RING_OUTER[0]
+    for index, (x, y) in enumerate(PLACEMENTS[:placements]):
+        place(ring_cell, (x, y))
+        strap(x + ring_width / 2, y, index not in untied)
+    place(neighbour, NEIGHBOUR_AT)
+    outer = NEIGHBOUR_WIDE if wide_neighbour else NEIGHBOUR_RING
+    strap(NEIGHBOUR_AT[0] + outer[2] / 2, NEIGHBOUR_AT[1], True)
+
+    # Device beside the rings, in no ring at all
+    nmos(draw, *UNRINGED_NMOS)
+
+    def pin(name, box, pin_layer, text_layer):
+        draw(pin_layer, box)
+        middle = db.DVector((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+        top.shapes(layout.layer(*text_layer)).insert(db.DText(name, db.DTrans(middle)))
+
+    # Supply strip and ports, as pins at the bottom edge
+    draw(MET3, SUPPLY_STRIP)
+    supply_pin, supply_text = MET3_PIN, MET3_LABEL
+    if tie == "met4":
+        draw(MET4, SUPPLY_STRIP)
+        draw(VIA3, (1.0, SUPPLY_STRIP[1] + 0.4, 1.0 + VIA, SUPPLY_STRIP[1] + 0.4 + VIA))
+        supply_pin, supply_text = MET4_PIN, MET4_LABEL
+    if label is not None:
+        pin(label, SUPPLY_STRIP, supply_pin, supply_text)
+    for name, box in PORTS:
+        draw(MET3, box)
+        pin(name, box, MET3_PIN, MET3_LABEL)
     return layout
 
 
@@ -174,5 +296,18 @@ def write_case(folder, name):
     return path
 
 
+def write_top_case(folder, name):
+    path = Path(folder) / f"{name}.gds"
+    if name == "top_truncated_file":
+        build_top().write(str(path))
+        stream = path.read_bytes()
+        path.write_bytes(stream[:len(stream) // 2])
+        return path
+    build_top(**TOP_CASES[name]).write(str(path))
+    return path
+
+
 def write_cases(folder):
-    return {name: write_case(folder, name) for name in CASES}
+    cases = {name: write_case(folder, name) for name in CASES}
+    cases.update({name: write_top_case(folder, name) for name in TOP_CASES})
+    return cases
