@@ -26,7 +26,7 @@ SIZER  := lysro/sizer.py lysro/devices.py lysro/equations.py lysro/ngspice.py \
           lysro/passives.py signoff/rosc.limits.toml
 
 .PHONY: all deps size netlist layout views build simulate publish ring check-guard \
-        check-antenna check-capm check-sizer check-sizer-extracted sizer-corners check-psrr crossings-loop pytest \
+        check-antenna check-capm check-sizer check-sizer-extracted sizer-corners check-psrr crossings pytest \
         signoff signoff-rosc signoff-adc pending test clean
 
 all: build simulate
@@ -109,12 +109,16 @@ sizer-corners: deps
 check-psrr: build
 	$(PYTHON) -m lysro.checks.psrr_transient --build $(BUILD)
 
-# Loop gain at the crossings of the corners, on the extracted netlists. Outside
-# CI; the crossings are the corners of signoff/crossings.toml beyond rosc.toml.
+# Supply benches at the crossings of the corners, on the extracted netlists.
+# Outside CI; the crossings are the corners of signoff/crossings.toml beyond
+# rosc.toml. BENCHES=loop runs one bench.
 CROSSINGS = $(shell sed -n 's/^name *= *"\(.*\)"/\1/p' signoff/crossings.toml | paste -sd, -)
+BENCHES  ?= osc line psrr loop
 
-crossings-loop: build
-	signoff sim signoff/crossings.toml loop --corner $(CROSSINGS)
+crossings: build
+	for bench in $(BENCHES); do \
+	    signoff sim signoff/crossings.toml $$bench --corner $(CROSSINGS) || exit 1; \
+	done
 
 pytest: deps
 	$(PYTHON) -m pytest -q
