@@ -12,6 +12,12 @@ Cload CLK 0 20f
 * Start from one stage low, away from the balanced DC point
 .ic v(xdut.xring.n1)=0
 
+* KLU solves the extracted top cell with wire resistance four times faster
+* than the default solver, to the same frequency (15.6 against 3.6 min at tt).
+* The AC benches keep the default, because KLU's source stepping fails at the
+* ring's balanced DC point there.
+.options klu
+
 * The ramp pushes the filtered reference VF up through the input pair, and
 * VF recovers with the filter's time constant (1.6 us). At ss_cold VREG is
 * within 1 mV of its final value from 2 us, so the frequency is measured over

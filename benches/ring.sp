@@ -11,6 +11,9 @@ Cload CLK 0 20f
 * Start from one stage low, away from the balanced DC point
 .ic v(xring.n1)=0
 
+* KLU, faster than the default solver on a netlist with wire resistance
+.options klu
+
 .tran 5p 120n
 
 .control
