@@ -34,33 +34,62 @@ if vin_corner < 1.619 or vin_corner > 1.981
   echo "Error: the corner's VIN lies outside 1.62 to 1.98 V"
 end
 
+* Operating point at each level. A regulator in dropout pulls VREG and FB
+* away from their targets and must be measured, so only a point that no real
+* state can give voids the run, such as the false one of gmin stepping (VREG
+* -0.15 V, FB near 1e15 V). The test is written as "not inside" so that a NaN
+* fails it too.
+
+* The follower's headroom is VIN - GATE at the same point. There the .ic holds
+* n1 against the stage that drives it, so the ring draws more than when it
+* runs and the headroom reads low (165 against 109 uA and 38 mV low at fs_hot
+* and 1.62 V). VREG is averaged over the measured periods.
+
 * VIN 1.62 V
 run
-if abs(v(vreg)[0] - 1) > 0.05 or abs(v(xdut.xldo.fb)[0] - v(xdut.xldo.vf)[0]) > 5e-3
-  echo "Error: the regulator settled on a false operating point at VIN 1.62 V"
+let vin_op  = v(vin)[0]
+let vreg_op = v(vreg)[0]
+let fb_op   = v(xdut.xldo.fb)[0]
+if not (vreg_op >= 0 and vreg_op <= vin_op and fb_op >= 0 and fb_op <= vin_op)
+  echo "Error: the regulator settled on an unphysical operating point at VIN 1.62 V"
 end
+let headroom_low_v = vin_op - v(xdut.xldo.gate)[0]
+print headroom_low_v
 meas tran t_low_first when v(clk)=0.5 rise=1 from=1.2u
 meas tran t_low_last when v(clk)=0.5 rise=21 from=1.2u
+meas tran vreg_low_v avg v(vreg) from=$&t_low_first to=$&t_low_last
 
 * VIN 1.80 V
 alterparam vin_level=1.80
 reset
 run
-if abs(v(vreg)[0] - 1) > 0.05 or abs(v(xdut.xldo.fb)[0] - v(xdut.xldo.vf)[0]) > 5e-3
-  echo "Error: the regulator settled on a false operating point at VIN 1.80 V"
+let vin_op  = v(vin)[0]
+let vreg_op = v(vreg)[0]
+let fb_op   = v(xdut.xldo.fb)[0]
+if not (vreg_op >= 0 and vreg_op <= vin_op and fb_op >= 0 and fb_op <= vin_op)
+  echo "Error: the regulator settled on an unphysical operating point at VIN 1.80 V"
 end
+let headroom_mid_v = vin_op - v(xdut.xldo.gate)[0]
+print headroom_mid_v
 meas tran t_mid_first when v(clk)=0.5 rise=1 from=1.2u
 meas tran t_mid_last when v(clk)=0.5 rise=21 from=1.2u
+meas tran vreg_mid_v avg v(vreg) from=$&t_mid_first to=$&t_mid_last
 
 * VIN 1.98 V
 alterparam vin_level=1.98
 reset
 run
-if abs(v(vreg)[0] - 1) > 0.05 or abs(v(xdut.xldo.fb)[0] - v(xdut.xldo.vf)[0]) > 5e-3
-  echo "Error: the regulator settled on a false operating point at VIN 1.98 V"
+let vin_op  = v(vin)[0]
+let vreg_op = v(vreg)[0]
+let fb_op   = v(xdut.xldo.fb)[0]
+if not (vreg_op >= 0 and vreg_op <= vin_op and fb_op >= 0 and fb_op <= vin_op)
+  echo "Error: the regulator settled on an unphysical operating point at VIN 1.98 V"
 end
+let headroom_high_v = vin_op - v(xdut.xldo.gate)[0]
+print headroom_high_v
 meas tran t_high_first when v(clk)=0.5 rise=1 from=1.2u
 meas tran t_high_last when v(clk)=0.5 rise=21 from=1.2u
+meas tran vreg_high_v avg v(vreg) from=$&t_high_first to=$&t_high_last
 
 * Change over the range, from the three runs (tran1 to tran3)
 let freq_low_mhz  = 20 / (tran1.t_low_last - tran1.t_low_first) / 1e6
