@@ -22,11 +22,17 @@ Cload CLK 0 20f
 * Start from one stage low, away from the balanced DC point
 .ic v(xdut.xring.n1)=0
 
+* KLU solves the extracted top cell about four times faster than the default
+* solver (osc at tt), and source stepping succeeds with it here, where the .ic
+* holds the ring away from its balanced point.
+.options klu
+
 * Each level is a run of its own from its operating point. A step of VIN in
 * one run kicks the filtered reference VF, which takes several us to recover,
-* while the loop alone settles in 1.2 us. The 50 ps step reads every level
-* low by the same 0.2 %, which nearly cancels in the change.
-.tran 50p 1.3u
+* while the loop alone settles in 1.2 us. Ten periods from 1.2 us fit down to
+* 110 MHz. The 100 ps step reads every level low by the same 0.4 %, which
+* cancels in the change (0.047 against 0.049 % with 50 ps at tt, extracted).
+.tran 100p 1.3u
 
 .control
 * The levels must cover the corner's own VIN
@@ -40,10 +46,9 @@ end
 * -0.15 V, FB near 1e15 V). The test is written as "not inside" so that a NaN
 * fails it too.
 
-* The follower's headroom is VIN - GATE at the same point. There the .ic holds
-* n1 against the stage that drives it, so the ring draws more than when it
-* runs and the headroom reads low (165 against 109 uA and 38 mV low at fs_hot
-* and 1.62 V). VREG is averaged over the measured periods.
+* The follower's headroom (VIN - GATE) and VREG are averaged over the
+* measured periods. At the operating point the .ic holds n1 against the stage
+* that drives it, so the ring draws more there than when it runs.
 
 * VIN 1.62 V
 run
@@ -53,11 +58,12 @@ let fb_op   = v(xdut.xldo.fb)[0]
 if not (vreg_op >= 0 and vreg_op <= vin_op and fb_op >= 0 and fb_op <= vin_op)
   echo "Error: the regulator settled on an unphysical operating point at VIN 1.62 V"
 end
-let headroom_low_v = vin_op - v(xdut.xldo.gate)[0]
-print headroom_low_v
 meas tran t_low_first when v(clk)=0.5 rise=1 from=1.2u
-meas tran t_low_last when v(clk)=0.5 rise=21 from=1.2u
+meas tran t_low_last when v(clk)=0.5 rise=11 from=1.2u
 meas tran vreg_low_v avg v(vreg) from=$&t_low_first to=$&t_low_last
+meas tran gate_low_v avg v(xdut.xldo.gate) from=$&t_low_first to=$&t_low_last
+let headroom_low_v = vin_op - gate_low_v
+print headroom_low_v
 
 * VIN 1.80 V
 alterparam vin_level=1.80
@@ -69,11 +75,12 @@ let fb_op   = v(xdut.xldo.fb)[0]
 if not (vreg_op >= 0 and vreg_op <= vin_op and fb_op >= 0 and fb_op <= vin_op)
   echo "Error: the regulator settled on an unphysical operating point at VIN 1.80 V"
 end
-let headroom_mid_v = vin_op - v(xdut.xldo.gate)[0]
-print headroom_mid_v
 meas tran t_mid_first when v(clk)=0.5 rise=1 from=1.2u
-meas tran t_mid_last when v(clk)=0.5 rise=21 from=1.2u
+meas tran t_mid_last when v(clk)=0.5 rise=11 from=1.2u
 meas tran vreg_mid_v avg v(vreg) from=$&t_mid_first to=$&t_mid_last
+meas tran gate_mid_v avg v(xdut.xldo.gate) from=$&t_mid_first to=$&t_mid_last
+let headroom_mid_v = vin_op - gate_mid_v
+print headroom_mid_v
 
 * VIN 1.98 V
 alterparam vin_level=1.98
@@ -85,16 +92,17 @@ let fb_op   = v(xdut.xldo.fb)[0]
 if not (vreg_op >= 0 and vreg_op <= vin_op and fb_op >= 0 and fb_op <= vin_op)
   echo "Error: the regulator settled on an unphysical operating point at VIN 1.98 V"
 end
-let headroom_high_v = vin_op - v(xdut.xldo.gate)[0]
-print headroom_high_v
 meas tran t_high_first when v(clk)=0.5 rise=1 from=1.2u
-meas tran t_high_last when v(clk)=0.5 rise=21 from=1.2u
+meas tran t_high_last when v(clk)=0.5 rise=11 from=1.2u
 meas tran vreg_high_v avg v(vreg) from=$&t_high_first to=$&t_high_last
+meas tran gate_high_v avg v(xdut.xldo.gate) from=$&t_high_first to=$&t_high_last
+let headroom_high_v = vin_op - gate_high_v
+print headroom_high_v
 
 * Change over the range, from the three runs (tran1 to tran3)
-let freq_low_mhz  = 20 / (tran1.t_low_last - tran1.t_low_first) / 1e6
-let freq_mid_mhz  = 20 / (tran2.t_mid_last - tran2.t_mid_first) / 1e6
-let freq_high_mhz = 20 / (t_high_last - t_high_first) / 1e6
+let freq_low_mhz  = 10 / (tran1.t_low_last - tran1.t_low_first) / 1e6
+let freq_mid_mhz  = 10 / (tran2.t_mid_last - tran2.t_mid_first) / 1e6
+let freq_high_mhz = 10 / (t_high_last - t_high_first) / 1e6
 let freq_max = max(max(freq_low_mhz, freq_mid_mhz), freq_high_mhz)
 let freq_min = min(min(freq_low_mhz, freq_mid_mhz), freq_high_mhz)
 let dfreq_pct = 100 * (freq_max - freq_min) / freq_mid_mhz

@@ -13,24 +13,27 @@ Cload CLK 0 20f
 .ic v(xdut.xring.n1)=0
 
 * KLU solves the extracted top cell with wire resistance four times faster
-* than the default solver, to the same frequency (15.6 against 3.6 min at tt).
+* than the default solver, to the same frequency (3.6 against 15.6 min at tt
+* with a 50 ps step).
 * The AC benches keep the default, because KLU's source stepping fails at the
 * ring's balanced DC point there.
 .options klu
 
 * The ramp pushes the filtered reference VF up through the input pair, and
-* VF recovers with the filter's time constant (1.6 us). At ss_cold VREG is
-* within 1 mV of its final value from 2 us, so the frequency is measured over
-* 20 periods from 2.1 us. The 50 ps step reads about 0.2 % low against 5 ps.
-.tran 50p 2.2u
+* VF recovers with the filter's time constant (1.6 us). The frequency is
+* measured over ten periods from 2.1 us, which fit down to 110 MHz. On the
+* extracted top cell at tt VREG is then still 3.4 mV high, and the frequency
+* reads 0.7 % above the same bench measured from 4.8 us. The 100 ps step reads
+* 0.4 % low against 50 ps.
+.tran 100p 2.2u
 
 .control
 run
 meas tran t_first when v(clk)=0.5 rise=1 from=2.1u
-meas tran t_last when v(clk)=0.5 rise=21 from=2.1u
+meas tran t_last when v(clk)=0.5 rise=11 from=2.1u
 meas tran i_avg avg i(vin) from=$&t_first to=$&t_last
 meas tran vreg_v avg v(vreg) from=$&t_first to=$&t_last
-let freq_mhz = 20 / (t_last - t_first) / 1e6
+let freq_mhz = 10 / (t_last - t_first) / 1e6
 let iin_ua = -i_avg * 1e6
 print freq_mhz
 print iin_ua
