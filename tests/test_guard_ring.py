@@ -27,6 +27,7 @@ FAILURES = {
     "no_tap":          "GUARD RING FAIL: no TAP shapes",
     "no_diff":         "GUARD RING FAIL: no DIFF shapes",
     "label_vdd":       "GUARD RING FAIL: ring not tied to VSS",
+    "label_vss_vdd":   "GUARD RING FAIL: ring tied to VSS and also to VDD",
     "wrong_cell":      "GUARD RING FAIL: cell lysro_ring7 not found",
     "missing_file":    "GUARD RING FAIL: cannot read",
     "garbled_file":    "GUARD RING FAIL: cannot read",
@@ -66,6 +67,8 @@ TOP_FAILURES = {
                          "(labels on the ring net: none)",
     "top_second_open":   f"GUARD RING FAIL: ring of lysro_ring7 at 34.000, 12.000 {NOT_TIED} "
                          "(labels on the ring net: none)",
+    "top_short_vreg":    "GUARD RING FAIL: ring of lysro_ring7 tied to VSS of lysro_rosc "
+                         "and also to VREG",
 }
 
 # Files that cannot be read, in either mode
@@ -119,6 +122,7 @@ def test_details(cases):
     ("top_reference",      3),
     ("top_met4",           3),
     ("top_two_placements", 6),
+    ("top_mim", 3),
 ])
 def test_top_passes(cases, name, devices):
     result = check(cases[name], **AROUND)

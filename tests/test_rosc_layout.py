@@ -111,11 +111,18 @@ def test_ring_clear_of_the_regulator_rows(drawn):
 
 
 def test_own_met3_clear_of_the_capacitors(drawn):
-    _, cell = drawn
+    """Own met3 keeps Magic's capm.11 from every plate, except the bridge onto
+    the decoupling's bottom plate."""
+    layout, cell = drawn
+    regulator = rosc.Regulator(layout.cell("lysro_ldo"))
+    plates = _region(layout.cell("lysro_ldo"), layers.MET3).merged()
     own = _region(cell, layers.MET3, recursive=False).merged()
+    bridge = own.interacting(plates & db.Region(regulator.bottom_plate.to_itype(layers.DBU)))
+    assert bridge.count() == 1
     capm = _region(cell, layers.CAPM).merged()
     clear = round(1.34 / layers.DBU)
-    assert (own.sized(clear) & capm).is_empty()
+    assert ((own - bridge).sized(clear) & capm).is_empty()
+    assert (bridge & capm).is_empty()
 
 
 def test_ring_that_does_not_fit_is_refused(write_design):
@@ -159,6 +166,10 @@ def test_supply_nets(drawn, nets, rails):
                                           layers.MET4_LABEL)) == vreg
     assert nets(layers.MET1, *rails["VSS"]) == vss
     assert vreg != vss
+
+    # The decoupling's bottom plate is on the ring's ground strap
+    plate = rosc.Regulator(regulator).bottom_plate
+    assert nets(layers.MET3, plate.left + 0.05, (plate.bottom + plate.top) / 2) == vss
 
 
 def test_signal_nets(drawn, nets, rails):

@@ -11,7 +11,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from lysro.layout.layers import (
-    DIFF, GRID, LI, LI_LABEL, LICON, MCON, MET1, MET1_LABEL, MET1_PIN, MET2,
+    CAPM, DIFF, GRID, LI, LI_LABEL, LICON, MCON, MET1, MET1_LABEL, MET1_PIN, MET2,
     MET2_LABEL, MET2_PIN, MET3, MET3_LABEL, MET3_PIN, MET4, MET4_LABEL, MET4_PIN,
     NWELL, PSDM, TAP, VIA1, VIA2, VIA3,
 )
@@ -35,8 +35,10 @@ LABEL_LAYERS = (
     (LI_LABEL,   LI),
 )
 
-# Conductors from the tap up, in contact order
-CONDUCTOR_STACK = (LICON, LI, MCON, MET1, VIA1, MET2, VIA2, MET3, VIA3, MET4)
+# Conductors from the tap up, in contact order. via3 joins met3 to met4,
+# except on a MIM plate, where it joins the plate (capm) to met4 and not the
+# bottom plate under it.
+CONDUCTOR_STACK = (LICON, LI, MCON, MET1, VIA1, MET2, VIA2, MET3)
 
 REQUIRED_LAYERS = (
     ("TAP",  TAP),
@@ -236,11 +238,22 @@ def ring_labels(layout, cell, rings, labels):
     netlist.register(ptap, "ptap")
     stack = [ptap] + [layer(pair) for pair in CONDUCTOR_STACK]
     conductors = dict(zip(CONDUCTOR_STACK, stack[1:]))
-
     for region in stack:
         netlist.connect(region)
     for lower, upper in zip(stack, stack[1:]):
         netlist.connect(lower, upper)
+
+    capm, via3, met4 = layer(CAPM), layer(VIA3), layer(MET4)
+    plate_cuts, wire_cuts = via3 & capm, via3 - capm
+    netlist.register(plate_cuts, "plate_cuts")
+    netlist.register(wire_cuts, "wire_cuts")
+    conductors[MET4] = met4
+    for region in (capm, plate_cuts, wire_cuts, met4):
+        netlist.connect(region)
+    netlist.connect(capm, plate_cuts)
+    netlist.connect(plate_cuts, met4)
+    netlist.connect(conductors[MET3], wire_cuts)
+    netlist.connect(wire_cuts, met4)
     netlist.extract_netlist()
 
     label_nets = []
@@ -308,6 +321,10 @@ def check_cell(layout, cell):
         found = ", ".join(names) if names else "none"
         return fail(f"ring not tied to {SUPPLY_LABEL} (labels on the ring net: {found})",
                     devices=devices)
+    others = [name for name in names if name != SUPPLY_LABEL]
+    if others:
+        return fail(f"ring tied to {SUPPLY_LABEL} and also to {', '.join(others)}",
+                    devices=devices)
 
     return Result(True, f"GUARD RING PASS: closed p+ ring tied to VSS around {devices} devices",
                   None, devices)
@@ -363,6 +380,10 @@ def check_around(layout, top, inner_name):
             found = ", ".join(names) if names else "none"
             return fail(f"ring of {where} not tied to {SUPPLY_LABEL} of {top.name} "
                         f"(labels on the ring net: {found})", devices=devices)
+        others = [name for name in names if name != SUPPLY_LABEL]
+        if others:
+            return fail(f"ring of {where} tied to {SUPPLY_LABEL} of {top.name} and also to "
+                        f"{', '.join(others)}", devices=devices)
 
     return Result(True, f"GUARD RING PASS: closed p+ ring of {inner_name} tied to "
                         f"{SUPPLY_LABEL} of {top.name} around {devices} devices", None, devices)

@@ -20,6 +20,9 @@ STACK_PITCH  = 4.0      # between via stacks along a rail
 STACK_CLEAR  = 1.2      # via stack to a signal riser on the same rail line
 WIRE_HALF    = 0.2      # SENSE and CLK on met3, as wide as a trunk
 PAD_HALF     = 0.7      # met3 landing of the VSS trunk under its strap
+BRIDGE_LAND  = 1.4      # VSS strap's end over the met3 bridge to the bottom plate
+BRIDGE_OVERLAP = 0.1    # bridge onto the bottom plate, short of its capm
+BRIDGE_CLEAR = 1.0      # last ground stack to the bridge, for met3.3d
 PORT_LENGTH  = 1.0
 
 # Cuts of each via stack, side by side along the rail
@@ -84,6 +87,7 @@ class Regulator:
         along = self._holding(db.Box(vreg.left, whole.bottom, vreg.right, whole.top), vreg)
         self.plate_box = db.DBox(_um_box(across).left, _um_box(along).bottom,
                                  _um_box(across).right, _um_box(along).top)
+        self.bottom_plate = _um_box(_piece(cell, layers.MET3, vreg).bbox())
 
         # Trunks of the two nets that the ring joins, each a met3 column up
         # from its port
@@ -223,12 +227,26 @@ def draw(design):
     _cut_array(top, vss_x, middle)
     top.rect(layers.MET4, snap(vss_x - PAD_HALF), strap_bottom,
              snap(x + ring_box.right), strap_top)
-    for place in stack_places(snap(row_left + 1.0), snap(row_right - 1.0), ()):
+
+    # The decoupling's bottom plate joins the VSS strap on met3, so the ring's
+    # ground reaches it directly and not through the regulator's trunks
+    bottom_plate = regulator.bottom_plate
+    if not (bottom_plate.bottom <= strap_bottom and strap_top <= bottom_plate.top):
+        raise RouteError("the VSS strap does not face the decoupling's bottom plate")
+    strap_right = snap(x + ring_box.right)
+    bridge_left = snap(strap_right - BRIDGE_LAND)
+    top.rect(layers.MET3, bridge_left, strap_bottom,
+             snap(bottom_plate.left + BRIDGE_OVERLAP), strap_top)
+    last = snap(min(row_right - 1.0, bridge_left - BRIDGE_CLEAR))
+    for place in stack_places(snap(row_left + 1.0), last, ()):
         stack(top, place, vss_rail)
+    for row in (snap(middle - VIA3_PITCH), middle, snap(middle + VIA3_PITCH)):
+        _cut_row(top, layers.VIA3, rules.VIA3, VIA3_PITCH, snap(strap_right - BRIDGE_LAND / 2),
+                 row, 2)
 
     # SENSE: its own riser from the middle of the supply rail, over the ring
     # and back to the top of the regulator's SENSE trunk
-    stack(top, sense_x, vdd_rail, top=layers.MET3, cuts=1)
+    stack(top, sense_x, vdd_rail, top=layers.MET3)
     trunk = regulator.trunks["SENSE"]
     sense_trunk = snap((trunk.left + trunk.right) / 2)
     turn = snap(y + ring_box.top + STRAP_OUTER / 2)

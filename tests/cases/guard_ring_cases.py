@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.db as db
 
 from lysro.layout.layers import (
-    DBU, DIFF, LI, LICON, MCON, MET1, MET1_LABEL, MET2, MET3, MET3_LABEL, MET3_PIN,
+    CAPM, DBU, DIFF, LI, LICON, MCON, MET1, MET1_LABEL, MET2, MET3, MET3_LABEL, MET3_PIN,
     MET4, MET4_LABEL, MET4_PIN, NSDM, NWELL, POLY, PSDM, TAP, VIA1, VIA2, VIA3,
 )
 
@@ -50,6 +50,7 @@ CASES = {
     "no_tap":             {"tap": False},
     "no_diff":            {"diff": False},
     "label_vdd":          {"label": "VDD"},
+    "label_vss_vdd":      {"second_label": "VDD"},
     "device_outside":     {"outside": True},
     "wrong_cell":         {"cell": "lysro_tile"},
     "missing_file":       None,
@@ -69,6 +70,7 @@ SUPPLY_STRIP    = (0.0, 6.0, 46.0, 7.0)
 STRAP_WIDTH     = 1.0
 VIA             = 0.2
 PORTS           = (("VREG", (48.0, 6.0, 50.0, 7.0)), ("CLK", (52.0, 6.0, 54.0, 7.0)))
+MIM_PLATE       = (40.0, 6.2, 44.0, 6.8)
 
 # Top case name and how it departs from the top reference
 TOP_CASES = {
@@ -86,6 +88,8 @@ TOP_CASES = {
     "top_label_in_cell":    {"label": None},
     "top_label_vdd":        {"label": "VDD"},
     "top_tie_open":         {"untied": (0,)},
+    "top_mim":              {"mim": True},
+    "top_short_vreg":       {"short": True},
     "top_truncated_file":   None,
 }
 
@@ -139,7 +143,7 @@ def build(cell=CELL, **options):
 
 
 def draw_ring_cell(layout, top, ring=True, gaps=(), psdm=True, tap=True, diff=True,
-                   label="VSS", outside=False):
+                   label="VSS", outside=False, second_label=None):
     def draw(layer, box):
         top.shapes(layout.layer(*layer)).insert(db.DBox(*box))
 
@@ -173,6 +177,10 @@ def draw_ring_cell(layout, top, ring=True, gaps=(), psdm=True, tap=True, diff=Tr
     draw(MET1, rail)
     text = db.DText(label, db.DTrans(db.DVector((rail[0] + rail[2]) / 2, (rail[1] + rail[3]) / 2)))
     top.shapes(layout.layer(*MET1_LABEL)).insert(text)
+    if second_label:
+        text = db.DText(second_label, db.DTrans(db.DVector(rail[0] + 1.0,
+                                                           (rail[1] + rail[3]) / 2)))
+        top.shapes(layout.layer(*MET1_LABEL)).insert(text)
 
     # Devices
     for box, gate_x in NMOS_DEVICES:
@@ -217,7 +225,7 @@ def draw_neighbour(layout, cell, outer):
 
 
 def build_top(ring=None, placements=1, wide_neighbour=False, tie="met3", label="VSS",
-              untied=()):
+              untied=(), mim=False, short=False):
     layout = db.Layout()
     layout.dbu = DBU
     ring_cell = layout.create_cell(CELL)
@@ -270,6 +278,18 @@ def build_top(ring=None, placements=1, wide_neighbour=False, tie="met3", label="
     for name, box in PORTS:
         draw(MET3, box)
         pin(name, box, MET3_PIN, MET3_LABEL)
+
+    # A MIM on the supply strip, its plate on met4 up to the VREG port. The
+    # via3 on the plate must not join the strip under it to VREG.
+    if mim:
+        draw(CAPM, MIM_PLATE)
+        draw(VIA3, (41.9, 6.4, 42.1, 6.6))
+        draw(MET4, (MIM_PLATE[0], MIM_PLATE[1], 49.3, MIM_PLATE[3]))
+        draw(VIA3, (48.9, 6.4, 49.1, 6.6))
+
+    # The supply strip run into the VREG port
+    if short:
+        draw(MET3, (45.0, 6.0, 49.0, 7.0))
     return layout
 
 
