@@ -29,11 +29,13 @@ LDO_PORTS   = (("VIN",   "INOUT",  "POWER"),
                ("VREF",  "INPUT",  "SIGNAL"),
                ("VREG",  "OUTPUT", "POWER"),
                ("SENSE", "INPUT",  "SIGNAL"))
+# VREG of the top cell is for observation only, so its LEF pin is no supply
+# that a power grid could be joined to
 ROSC_PORTS  = (("VIN",   "INOUT",  "POWER"),
                ("VSS",   "INOUT",  "GROUND"),
-               ("VREF",  "INPUT",  "SIGNAL"),
+               ("VREF",  "INPUT",  "ANALOG"),
                ("CLK",   "OUTPUT", "SIGNAL"),
-               ("VREG",  "OUTPUT", "POWER"))
+               ("VREG",  "OUTPUT", "ANALOG"))
 
 LDO_CELL  = "lysro_ldo"
 ROSC_CELL = "lysro_rosc"

@@ -140,6 +140,11 @@ def test_lef_pins_in_given_order(demo_gds, tmp_path):
         assert f"    USE {use} ;" in body
         assert "      LAYER met1 ;" in body
 
+    # An analog output, such as an observation pin, keeps its use
+    analog = [PORTS[0], PORTS[1], ("CLK", "OUTPUT", "ANALOG")]
+    text = lef_of(demo_gds, tmp_path, analog, "analog.lef").read_text()
+    assert re.search(r"^  PIN CLK\n    DIRECTION OUTPUT ;\n    USE ANALOG ;$", text, re.M)
+
     # Same order for another list
     reversed_ports = PORTS[::-1]
     text = lef_of(demo_gds, tmp_path, reversed_ports, "reversed.lef").read_text()
@@ -177,6 +182,32 @@ def test_lef_obstructions_cover_other_metal(demo_gds, tmp_path):
     names = {lef_layout.get_info(index).name
              for index in lef_layout.layer_indexes()}
     assert names <= known
+
+
+def test_lef_keepout(demo_gds, tmp_path):
+    """A keep-out obstructs its layer over the whole cell, less the spacing
+    around that layer's own pins; the other layers keep their drawn metal."""
+    lef = write_lef(demo_gds, CELL, PORTS, tmp_path / "keepout.lef", GENERATOR,
+                    keepout=("met1", "met5"))
+    layout, cell = read_gds(demo_gds)
+    lef_layout, macro = read_lef(lef)
+    outline = db.Region(cell.bbox())
+
+    obs = lef_region(lef_layout, macro, "met1.OBS")
+    pins = lef_region(lef_layout, macro, "met1.PIN")
+    assert (obs & pins).is_empty()
+    assert ((outline - obs) - pins.sized(140)).is_empty()
+    assert (outline - obs - pins).area() > 0
+    assert (lef_region(lef_layout, macro, "met5.OBS") ^ outline).is_empty()
+    metal = db.Region(cell.begin_shapes_rec(layout.layer(*MET2))).merged()
+    drawn = lef_region(lef_layout, macro, "met2.OBS") + lef_region(lef_layout, macro, "met2.PIN")
+    assert (drawn ^ metal).is_empty()
+
+
+def test_lef_keepout_refuses_an_unknown_layer(demo_gds, tmp_path):
+    with pytest.raises(ViewError, match="no keep-out on layer met9"):
+        write_lef(demo_gds, CELL, PORTS, tmp_path / "keepout.lef", GENERATOR,
+                  keepout=("met9",))
 
 
 def test_lef_is_repeatable(tmp_path):
@@ -259,7 +290,8 @@ SYMBOL_ORDERS = {
     "demo": PORTS,
     "mixed": [("CLK", "OUTPUT", "SIGNAL"), ("VDD", "INOUT", "POWER"),
               ("EN", "INPUT", "SIGNAL"), ("OUT_B", "INOUT", "SIGNAL"),
-              ("VSS", "INOUT", "GROUND")],
+              ("VSS", "INOUT", "GROUND"), ("VMON", "OUTPUT", "ANALOG"),
+              ("VBIAS", "INPUT", "ANALOG")],
 }
 
 
@@ -341,7 +373,7 @@ def test_symbol_layout(tmp_path):
     directions = {"INPUT": "in", "OUTPUT": "out", "INOUT": "inout"}
     for (name, direction, use), (_, pin_dir, x, _) in zip(ports, pins):
         assert pin_dir == directions[direction]
-        left = direction == "INPUT" or use != "SIGNAL"
+        left = direction == "INPUT" or use in ("POWER", "GROUND")
         assert (x < 0) == left, f"{name} on the wrong side"
 
     body = re.search(r"^P 4 5 (.*) \{\}$", text, re.M)

@@ -7,12 +7,13 @@ from pathlib import Path
 
 import klayout.db as db
 
+from lysro.layout import rules
 from lysro.layout.layers import (LI, MET1, MET1_LABEL, MET1_PIN, MET2,
                                  MET2_LABEL, MET2_PIN, MET3, MET3_LABEL,
                                  MET3_PIN, MET4, MET4_LABEL, MET4_PIN)
 
 DIRECTIONS = ("INPUT", "OUTPUT", "INOUT")
-USES       = ("SIGNAL", "POWER", "GROUND")
+USES       = ("SIGNAL", "ANALOG", "POWER", "GROUND")
 
 # LEF name, pin and label layers
 PIN_LAYERS = (
@@ -29,6 +30,18 @@ OBS_LAYERS = (
     ("met2", MET2),
     ("met3", MET3),
     ("met4", MET4),
+)
+
+
+# Layers that a keep-out can close over the whole cell, in LEF order, with
+# the spacing left open around each pin. met5 is never drawn here.
+KEEPOUT_LAYERS = (
+    ("li1",  rules.LI_SPACE),
+    ("met1", rules.MET1_SPACE),
+    ("met2", rules.MET2_SPACE),
+    ("met3", rules.MET3_SPACE),
+    ("met4", rules.MET4_SPACE),
+    ("met5", 1.6),              # met5.2
 )
 
 
@@ -79,8 +92,10 @@ def check_ports(ports):
 # Layout reading
 # ------------------------------------------------------------------------------
 
-def read_abstract(gds_path, cell):
-    """Read pins, obstructions and size of one cell from its GDS file."""
+def read_abstract(gds_path, cell, keepout=()):
+    """Read pins, obstructions and size of one cell from its GDS file. Each
+    layer named in keepout is obstructed over the whole cell but for the
+    pin spacing around its own pins."""
     gds_path = Path(gds_path)
     if not gds_path.is_file():
         raise ViewError(f"{gds_path}: no such GDS file")
@@ -140,10 +155,17 @@ def read_abstract(gds_path, cell):
         for name in layers:
             layers[name] = sorted(set(layers[name]), key=_box_key)
 
-    # Obstructions are the metal left over from the pins
-    for name, _ in OBS_LAYERS:
-        rest = metal[name] - pin_area.get(name, db.Region())
-        pieces = rest.decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids)
+    # Obstructions are the metal left over from the pins, and the keep-out
+    spacing = dict(KEEPOUT_LAYERS)
+    unknown = [name for name in keepout if name not in spacing]
+    if unknown:
+        raise ViewError(f"no keep-out on layer {', '.join(unknown)}")
+    for name in [name for name, _ in KEEPOUT_LAYERS]:
+        rest = metal.get(name, db.Region()) - pin_area.get(name, db.Region())
+        if name in keepout:
+            clear = round(spacing[name] / layout.dbu)
+            rest += db.Region(bbox) - pin_area.get(name, db.Region()).sized(clear)
+        pieces = rest.merged().decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids)
         shapes = [[(p.x * scale, p.y * scale) for p in polygon.each_point_hull()]
                   for polygon in pieces.each()]
         if shapes:
@@ -233,7 +255,7 @@ def lef_text(abstract, ports, generator, file_name):
 
     if abstract.obstructions:
         lines.append("  OBS")
-        for layer, _ in OBS_LAYERS:
+        for layer, _ in KEEPOUT_LAYERS:
             if layer not in abstract.obstructions:
                 continue
             lines.append(f"    LAYER {layer} ;")
@@ -249,11 +271,11 @@ def lef_text(abstract, ports, generator, file_name):
     return "\n".join(lines) + "\n"
 
 
-def write_lef(gds_path, cell, ports, out_path, generator):
+def write_lef(gds_path, cell, ports, out_path, generator, keepout=()):
     """Write the LEF abstract of cell from gds_path to out_path."""
     out_path = Path(out_path)
     ports = check_ports(ports)
-    text = lef_text(read_abstract(gds_path, cell), ports, generator,
+    text = lef_text(read_abstract(gds_path, cell, keepout), ports, generator,
                     out_path.name)
     out_path.parent.mkdir(parents=True, exist_ok=True)
     out_path.write_bytes(text.encode("ascii"))

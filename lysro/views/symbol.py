@@ -36,7 +36,7 @@ def symbol_text(cell, ports, generator, file_name):
         raise ViewError(f"generator {generator!r} cannot be quoted in a symbol")
 
     # Inputs and supplies on the left, the rest on the right
-    left  = [p for p in ports if p[1] == "INPUT" or p[2] != "SIGNAL"]
+    left  = [p for p in ports if p[1] == "INPUT" or p[2] in ("POWER", "GROUND")]
     right = [p for p in ports if p not in left]
     rows = max(len(left), len(right))
 
