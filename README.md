@@ -6,11 +6,12 @@ supply of 1.62 to 1.98 V, and a seven-stage ring of low-threshold inverters runs
 from that rail. The clock is about 250 MHz and swings from VSS to VREG. The
 users are a sensor-interface team.
 
-This release contains the sizer, the ring compiler with its two cells and the
-regulator lysro_ldo, which are laid out, extracted and signed off in CI, and
-the top cell lysro_rosc as a schematic, with its benches run at every corner.
-The top cell is not laid out yet, and the converter is not built yet. Every
-figure that waits for them is listed in signoff/pending.
+This release contains the sizer, the ring compiler with its two cells, the
+regulator lysro_ldo and the top cell lysro_rosc, which are laid out, extracted
+with wire resistance and signed off in CI, with the supply benches run on the
+extracted top cell at every corner. The converter is not built yet, and the
+Monte Carlo rows wait for their bench. Every figure that waits for them is
+listed in signoff/pending.
 
 ## 1 Cells
 
@@ -25,7 +26,7 @@ following cells are built.
 | lysro_inv   | stage inverter, MOS load, tap-off inverter, substrate and n-well tap strips | SPICE, GDS, LEF, xschem symbol |
 | lysro_ring7 | dummy stage, seven interleaved stages, output buffer, dummy stage, p+ guard ring tied to VSS | SPICE, GDS, LEF, xschem symbol |
 | lysro_ldo   | error amplifier, bias with start-up, native follower, divider, standing sink, filter, Miller and decoupling capacitors (section 4) | SPICE, GDS, LEF, xschem symbol |
-| lysro_rosc  | lysro_ldo and lysro_ring7 with SENSE joined to VREG, as a schematic | SPICE, xschem symbol |
+| lysro_rosc  | lysro_ldo with lysro_ring7 in the corner above its amplifier, VREG and VSS strapped over the ring's rails, SENSE taken from the middle of the ring's supply rail (section 6) | SPICE, GDS, LEF, xschem symbol |
 
 Every stage drives an identical tap-off inverter. On the stage at the row end
 (stage 4 of 7) it is the first buffer stage, and on the others it is the
@@ -59,14 +60,15 @@ Other targets are `make size`, `make ring` (extracted ring at TT),
 `make check-sizer` (rings of 5, 7 and 11 stages against ngspice),
 `make check-sizer-extracted`, `make sizer-corners` (a score at every corner,
 outside CI), `make check-psrr` (the AC rejection at 1 MHz against a transient
-sine, section 5), `make crossings-loop` (the loop on the extracted netlists at
-the crossings of signoff/crossings.toml, outside CI) and `make publish`, which
+sine, section 5), `make crossings` (osc, line, psrr and loop on the extracted
+netlists at the crossings of signoff/crossings.toml, outside CI;
+`BENCHES=loop` takes one bench) and `make publish`, which
 copies the built SPICE, LEF and symbol views over the committed ones in
 cells/, lef/ and symbols/.
 signoff checks that the committed views equal the built ones. While
-designing, `signoff sim signoff/rosc.toml BENCH` runs one of the benches osc,
-line, psrr, psrr_parts and loop at every corner, on the extracted cells where
-they are laid out (`--schematic` takes the schematics).
+designing, `signoff sim signoff/rosc.toml BENCH` runs one of the benches ring,
+osc, line, psrr, loop and startup at every corner of its rows, on the
+extracted cells (`--schematic` takes the schematics).
 
 The project needs these tools on the machine: `signoff` (the sign-off command),
 Magic, Netgen, ngspice 45, KLayout, xschem and python3 (3.11) with the PyPI
@@ -260,12 +262,17 @@ the least.
 ## 6 Layout
 
 All layout is drawn with klayout.db by the project's own drawers in
-lysro/layout/. No kit cell or PCell is used. lysro_inv, lysro_ring7 and
-lysro_ldo pass the kit's KLayout deck and Magic's full rules, LVS with Magic
-and Netgen, extraction and the LEF check, all in `signoff run
-signoff/rosc.toml`. The project's guard ring check (`make check-guard`)
-requires a closed p+ tap ring around every device of the ring, tied to VSS,
-and the fault guard_ring_removed shows it failing on a tiler without the ring.
+lysro/layout/. No kit cell or PCell is used. lysro_inv, lysro_ring7, lysro_ldo
+and lysro_rosc pass the kit's KLayout deck and Magic's full rules, LVS with
+Magic and Netgen, extraction and the LEF check, all in `signoff run
+signoff/rosc.toml`. lysro_ring7, lysro_ldo and lysro_rosc are extracted with
+wire resistance (parasitics = "rc"). The project's guard ring check (`make
+check-guard`) requires a closed p+ tap ring around every device of the ring,
+tied to VSS, both in lysro_ring7 alone and around the placement of lysro_ring7
+in lysro_rosc, where the ring's net must reach the top cell's VSS pin and no
+other port. A via3 on a MIM plate joins the plate to met4 in that check, not
+the bottom plate under it. The fault guard_ring_removed shows the check failing
+on a tiler without the ring.
 
 The drawers are listed below. Each refuses a size under the kit's minimums
 with one error before anything is drawn, and each new device is proven in a
@@ -280,6 +287,7 @@ which signoff checks for DRC and LVS on every run.
 | tap.py             | closed p+ guard rings                                                 |
 | leaf.py, ring.py   | the ring stage, buffer and ring tiler                                 |
 | ldo.py, router.py  | the regulator placer and its channel router                           |
+| rosc.py            | the top assembler                                                     |
 
 The regulator placer (lysro/layout/ldo.py) puts lysro_ldo together from the
 design file in three rows. The passive row holds the bias resistor, the divider
@@ -296,6 +304,27 @@ trunks at the left edge, and each capacitor plate reaches its trunk on a met4
 strap in the gap below its capacitor. The capacitors stand beside the rows,
 never over them. The faults comp_cap_short and divider_open patch the placer,
 redraw the layout in signoff's copy and are caught by lvs.
+
+The top assembler (lysro/layout/rosc.py) keeps the regulator's outline, 155.96
+by 98.565 um (15,372 um2). lysro_ring7 is placed in the empty corner above the
+amplifier's guard ring and 2 um left of the decoupling array. Its supply rail
+is fed by a met4 strap from the decoupling's top-plate sheet, and its ground
+rail by a met4 strap from the regulator's VSS trunk, each strap running the
+length of the ring with a via stack onto its rail every 4 um. A met3 bridge
+joins the decoupling's bottom plate to the ground strap. SENSE rises on its
+own via stack from the middle of the ring's supply rail and runs on met3 back
+to the top of the regulator's SENSE trunk, so the divider sees the voltage at
+the ring. CLK rises from the buffer to a met3 pin on the top edge. VIN, VSS,
+VREF and VREG are the regulator's met3 pins on the bottom edge, labelled again
+in the top cell. The assembler reads where the regulator's pins, trunks and
+plates lie from its drawn shapes, and refuses a ring that does not fit the
+corner.
+
+The LEF of lysro_rosc is the hand-over view. It obstructs li1 to met5 over the
+whole cell, except the spacing around its own pins, so nothing can be routed
+across the amplifier's high-impedance nodes (FB, VF). VREF and VREG are analog
+pins, because VREG is for observation only and must never be joined to a
+supply.
 
 signoff does not check antennas, so the project runs Magic's antenna check
 (`make check-antenna`) with the kit's tech file on every cell in build/gds.
