@@ -36,9 +36,9 @@ def test_odd_stage_counts(write_design, stages):
     (("stages = 7", 'stages = "7"'), "whole number"),
     (("length  = 0.35\nfingers = 2", "length  = 0.345\nfingers = 2"), "under the lvt minimum"),
     (("width     = 0.42", "width     = 0.415"), "under the lvt minimum"),
-    (("wiring_ff = 3.3", "length = 1.07"), "derived by the sizer"),
-    (("wiring_ff = 3.3", "wiring_ff = -0.1"), "zero or more"),
-    (("wiring_ff = 3.3\n", ""), "missing key 'wiring_ff'"),
+    (("wiring_ff = 4.5", "length = 1.07"), "derived by the sizer"),
+    (("wiring_ff = 4.5", "wiring_ff = -0.1"), "zero or more"),
+    (("wiring_ff = 4.5\n", ""), "missing key 'wiring_ff'"),
     (("nfet_w  = 0.42", "nfet_w  = 0.415"), "under the lvt minimum"),
     (("nfet_w  = 1.0", "nfet_w  = 0.8"), "under the lvt minimum"),
     (("pfet_w  = 2.0", "pfet_w  = 2.002"), "grid"),
@@ -102,14 +102,14 @@ def test_command_line_writes_nothing_on_error(write_design, tmp_path, step):
 
 
 def test_no_wiring_allowance(write_design):
-    path = write_design(("wiring_ff = 3.3", "wiring_ff = 0"))
+    path = write_design(("wiring_ff = 4.5", "wiring_ff = 0"))
     assert design.load(path).ring.load.wiring_ff == 0.0
 
 
 @pytest.mark.parametrize("value", ["nan", "inf", "-1e-9", "true"])
 def test_bad_wiring_allowance(write_design, value):
     with pytest.raises(DesignError, match="wiring_ff"):
-        design.load(write_design(("wiring_ff = 3.3", f"wiring_ff = {value}")))
+        design.load(write_design(("wiring_ff = 4.5", f"wiring_ff = {value}")))
 
 
 # ------------------------------------------------------------------------------
