@@ -115,10 +115,15 @@ check-psrr: build
 CROSSINGS = $(shell sed -n 's/^name *= *"\(.*\)"/\1/p' signoff/crossings.toml | paste -sd, -)
 BENCHES  ?= osc line psrr loop
 
+# signoff sim judges every row at each corner it is given, freq_tt too, whose
+# specification names tt only. Every bench runs, and the target fails if any
+# printed a missed row.
 crossings: build
+	@missed=""; \
 	for bench in $(BENCHES); do \
-	    signoff sim signoff/crossings.toml $$bench --corner $(CROSSINGS) || exit 1; \
-	done
+	    signoff sim signoff/crossings.toml $$bench --corner $(CROSSINGS) || missed="$$missed $$bench"; \
+	done; \
+	if [ -n "$$missed" ]; then echo "crossings: a row missed in:$$missed"; exit 1; fi
 
 pytest: deps
 	$(PYTHON) -m pytest -q

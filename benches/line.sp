@@ -29,13 +29,14 @@ Cload CLK 0 20f
 
 * Each level is a run of its own from its operating point. A step of VIN in
 * one run kicks the filtered reference VF, which takes several us to recover.
-* The loop settles after the ring starts within about 1.2 us, but the levels
-* settle alike, so ten periods from 0.9 us are measured, which fit down to
-* 110 MHz. On the extracted top cell that reads the change high against 1.2 us
-* (0.144 against 0.097 % at ss_cold, 0.107 against 0.104 % at sf_cold), never
-* low. The 100 ps step reads every level low by the same 0.4 %, which cancels
-* in the change (0.047 against 0.049 % with 50 ps at tt).
-.tran 100p 1.0u
+* When the ring starts, VREG moves by about 10 mV and the loop settles with a
+* time constant near 0.2 us, slowest at 1.62 V. Ten periods from 0.4 us are
+* measured, which fit down to 110 MHz, so the benches and the pass_w_cut
+* reruns stay inside the CI budget. On the extracted top cell that reads the
+* change high against a window from 1.2 us (0.34 against 0.09 % at ss_cold,
+* 0.27 against 0.05 % at tt, 0.25 against 0.03 % at fs_hot). The 100 ps step
+* reads every level low by the same 0.4 %, which cancels in the change.
+.tran 100p 0.5u
 
 .control
 * The levels must cover the corner's own VIN
@@ -61,8 +62,8 @@ let fb_op   = v(xdut.xldo.fb)[0]
 if not (vreg_op >= 0 and vreg_op <= vin_op and fb_op >= 0 and fb_op <= vin_op)
   echo "Error: the regulator settled on an unphysical operating point at VIN 1.62 V"
 end
-meas tran t_low_first when v(clk)=0.5 rise=1 from=0.9u
-meas tran t_low_last when v(clk)=0.5 rise=11 from=0.9u
+meas tran t_low_first when v(clk)=0.5 rise=1 from=0.4u
+meas tran t_low_last when v(clk)=0.5 rise=11 from=0.4u
 meas tran vreg_low_v avg v(vreg) from=$&t_low_first to=$&t_low_last
 meas tran gate_low_v avg v(xdut.xldo.gate) from=$&t_low_first to=$&t_low_last
 let headroom_low_v = vin_op - gate_low_v
@@ -78,8 +79,8 @@ let fb_op   = v(xdut.xldo.fb)[0]
 if not (vreg_op >= 0 and vreg_op <= vin_op and fb_op >= 0 and fb_op <= vin_op)
   echo "Error: the regulator settled on an unphysical operating point at VIN 1.80 V"
 end
-meas tran t_mid_first when v(clk)=0.5 rise=1 from=0.9u
-meas tran t_mid_last when v(clk)=0.5 rise=11 from=0.9u
+meas tran t_mid_first when v(clk)=0.5 rise=1 from=0.4u
+meas tran t_mid_last when v(clk)=0.5 rise=11 from=0.4u
 meas tran vreg_mid_v avg v(vreg) from=$&t_mid_first to=$&t_mid_last
 meas tran gate_mid_v avg v(xdut.xldo.gate) from=$&t_mid_first to=$&t_mid_last
 let headroom_mid_v = vin_op - gate_mid_v
@@ -95,8 +96,8 @@ let fb_op   = v(xdut.xldo.fb)[0]
 if not (vreg_op >= 0 and vreg_op <= vin_op and fb_op >= 0 and fb_op <= vin_op)
   echo "Error: the regulator settled on an unphysical operating point at VIN 1.98 V"
 end
-meas tran t_high_first when v(clk)=0.5 rise=1 from=0.9u
-meas tran t_high_last when v(clk)=0.5 rise=11 from=0.9u
+meas tran t_high_first when v(clk)=0.5 rise=1 from=0.4u
+meas tran t_high_last when v(clk)=0.5 rise=11 from=0.4u
 meas tran vreg_high_v avg v(vreg) from=$&t_high_first to=$&t_high_last
 meas tran gate_high_v avg v(xdut.xldo.gate) from=$&t_high_first to=$&t_high_last
 let headroom_high_v = vin_op - gate_high_v

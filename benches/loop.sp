@@ -8,6 +8,10 @@
 * step can meet a singular matrix at FB.
 .options gminsteps=0 noopiter
 
+* Source stepping from zero can swing a divider body far enough to overflow
+* its expression (ss, -40 C, res low), so it starts from VREG at its target
+.nodeset v(vreg_ring)=1 v(vreg_light)=1 v(sense_ring)=1 v(sense_light)=1
+
 * Run 1 injects a voltage, run 2 a current
 .param vac=1 iac=0
 

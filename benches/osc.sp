@@ -21,16 +21,18 @@ Cload CLK 0 20f
 
 * The ramp pushes the filtered reference VF up through the input pair, and
 * VF recovers with the filter's time constant (1.6 us). The frequency is
-* measured over ten periods from 2.1 us, which fit down to 110 MHz. On the
-* extracted top cell at tt VREG is then still 3.4 mV high, and the frequency
-* reads 0.7 % above the same bench measured from 4.8 us. The 100 ps step reads
-* 0.4 % low against 50 ps.
-.tran 100p 2.2u
+* measured over ten periods from 1.6 us, which fit down to 110 MHz. On the
+* extracted top cell VREG then lies within 0.2 mV of its value at 2.1 us at
+* ss_cold, and the frequency reads 0.3 % above a window from 2.1 us at tt and
+* ff_cold, and about 1 % above the settled one at tt. The 100 ps step reads
+* 0.4 % low against 50 ps. An earlier window would cost too much at ss_cold,
+* where VREG is still 2 mV low at 1.1 us.
+.tran 100p 1.7u
 
 .control
 run
-meas tran t_first when v(clk)=0.5 rise=1 from=2.1u
-meas tran t_last when v(clk)=0.5 rise=11 from=2.1u
+meas tran t_first when v(clk)=0.5 rise=1 from=1.6u
+meas tran t_last when v(clk)=0.5 rise=11 from=1.6u
 meas tran i_avg avg i(vin) from=$&t_first to=$&t_last
 meas tran vreg_v avg v(vreg) from=$&t_first to=$&t_last
 let freq_mhz = 10 / (t_last - t_first) / 1e6
