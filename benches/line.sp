@@ -29,11 +29,11 @@ Cload CLK 0 20f
 
 * Each level is a run of its own from its operating point. A step of VIN in
 * one run kicks the filtered reference VF, which takes several us to recover.
-* When the ring starts, VREG moves by about 10 mV and the loop settles with a
+* When the ring starts, VREG moves by 10 to 15 mV and the loop settles with a
 * time constant near 0.2 us, slowest at 1.62 V. Ten periods from 0.4 us are
-* measured, which fit down to 110 MHz, so the benches and the pass_w_cut
-* reruns stay inside the CI budget. On the extracted top cell that reads the
-* change high against a window from 1.2 us (0.34 against 0.09 % at ss_cold,
+* measured, which fit down to 110 MHz. The short run keeps the benches and the
+* pass_w_cut reruns inside the CI budget, and on the extracted top cell it
+* reads the change high against a window from 1.2 us (0.34 against 0.09 % at ss_cold,
 * 0.27 against 0.05 % at tt, 0.25 against 0.03 % at fs_hot). The 100 ps step
 * reads every level low by the same 0.4 %, which cancels in the change.
 .tran 100p 0.5u

@@ -25,8 +25,8 @@ Cload CLK 0 20f
 * extracted top cell VREG then lies within 0.2 mV of its value at 2.1 us at
 * ss_cold, and the frequency reads 0.3 % above a window from 2.1 us at tt and
 * ff_cold, and about 1 % above the settled one at tt. The 100 ps step reads
-* 0.4 % low against 50 ps. An earlier window would cost too much at ss_cold,
-* where VREG is still 2 mV low at 1.1 us.
+* 0.4 % low against 50 ps. An earlier window would read ss_cold low, where
+* VREG at 1.1 us still lies 6 mV under its value at 2.1 us.
 .tran 100p 1.7u
 
 .control

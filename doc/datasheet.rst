@@ -15,15 +15,14 @@ holds while its pad supply is noisy and low. A native NMOS follower
 of seven low-threshold inverters runs from that rail. The follower's gate is
 driven by a two-stage error amplifier, which compares VREF after an RC filter
 with VREG divided by a res_xhigh_po divider. The divider is fed from SENSE,
-which joins VREG at the ring. The output buffer also runs from VREG, so CLK
-swings from VSS to VREG.
+which joins VREG at the middle of the ring's supply rail. The output buffer
+also runs from VREG, so CLK swings from VSS to VREG.
 
 All supply figures in this datasheet are taken with an ideal 0.6 V source on
-VREF. In this release the regulator lysro_ldo is laid out, extracted and
-signed off, and the top cell exists as a schematic only. The supply figures
-of sections 4 and 5 are schematic figures, with the ring's schematic, which
-has no wiring capacitance (section 7). Section 6 gives the regulator after
-extraction.
+VREF. lysro_rosc is laid out, extracted with wire resistance and signed off in
+this release. Section 4 gives the schematic figures and section 6 the figures
+of the extracted top cell at every corner, which are the ones the
+specification judges.
 
 2 Ports
 =======
@@ -114,7 +113,9 @@ The corners are those of the locked specification file, given in Table 2.
      - 125
      - low
 
-The benches are as follows.
+The benches are listed in Table 3. The transient benches of the top cell use
+ngspice's KLU solver and a 100 ps step, which reads every frequency about
+0.4 % low against 50 ps.
 
 .. list-table:: Table 3  Benches
    :header-rows: 1
@@ -124,12 +125,13 @@ The benches are as follows.
      - Method
    * - osc
      - VIN ramps from 0 to the corner's VIN in 100 ns and the ring is started
-       by .ic. The frequency and the mean VIN current are taken over 20
-       periods from 2.1 us, with a 50 ps step.
+       by .ic. The frequency, the mean VIN current and the mean VREG are
+       taken over ten periods from 1.6 us.
    * - line
      - Three transients from their operating points at VIN 1.62, 1.80 and
-       1.98 V, each measured over 20 periods from 1.2 us, and
-       dfreq_pct = 100 (fmax - fmin) / f(1.80).
+       1.98 V, each measured over ten periods from 0.4 us, and
+       dfreq_pct = 100 (fmax - fmin) / f(1.80). The follower's headroom
+       (VIN - GATE) is averaged over the same periods.
    * - psrr
      - AC from VIN to VREG from 1 kHz to 1 GHz at the DC point, where every
        ring stage sits near mid-rail.
@@ -138,10 +140,15 @@ The benches are as follows.
        heavy load and with no ring as the light load, in the same two AC
        runs. pm_deg is the smaller margin. The driver's headroom is VIN less
        the follower's gate at the operating point.
-   * - psrr_parts
-     - As psrr, with lysro_ldo and lysro_ring7 instantiated apart (SENSE on
-       VREG), so that both are simulated from their own extractions until the
-       top cell is laid out.
+   * - startup
+     - lysro_ldo alone, VREG on SENSE. VIN rises over 1 ms, holds 1 ms, falls
+       in 100 us to 50 mV, stays there 100 us and returns over 1 ms. VREG is
+       averaged from 50 to 150 us after VIN reaches its value, on the ramp
+       and after the dip, and startup_error_mv is the larger distance from
+       1.0 V. Run at ss_cold and ff_hot, with a 200 ns step.
+   * - ring
+     - lysro_ring7 alone from an ideal 1.0 V supply, eight periods from the
+       fourth rising edge of CLK, with a 10 ps step.
 
 4 Schematic results
 ===================
@@ -149,10 +156,10 @@ The benches are as follows.
 4.1 Frequency and current
 -------------------------
 
-Table 4 was made by ``signoff sim signoff/rosc.toml osc --schematic`` on the
-tree of this release. The specification's freq_tt window is 200 to 300 MHz at
-tt, and freq_corners is 120 to 450 MHz. The stretch row supply_current allows
-200 uA.
+Table 4 was made by ``signoff sim signoff/rosc.toml osc --schematic`` at
+commit e5343c8. The specification's freq_tt window is 200 to 300 MHz
+at tt, and freq_corners is 120 to 450 MHz. The stretch row supply_current
+allows 200 uA.
 
 .. list-table:: Table 4  osc on the schematic
    :header-rows: 1
@@ -163,55 +170,51 @@ tt, and freq_corners is 120 to 450 MHz. The stretch row supply_current allows
      - iin_ua
      - VREG (V)
    * - tt
-     - 313.6
-     - 82.6
-     - 1.0006
+     - 338.6
+     - 83.5
+     - 1.0010
    * - ss_cold
-     - 253.8
-     - 57.1
-     - 1.0007
+     - 274.1
+     - 57.6
+     - 0.9995
    * - ss_hot
-     - 240.8
-     - 71.4
-     - 1.0008
+     - 260.2
+     - 72.2
+     - 1.0007
    * - ff_cold
-     - 407.1
-     - 102.3
-     - 1.0002
+     - 438.9
+     - 103.2
+     - 1.0007
    * - ff_hot
-     - 342.9
-     - 123.1
-     - 1.0002
+     - 368.1
+     - 124.1
+     - 1.0007
    * - sf_cold
-     - 296.8
-     - 70.3
-     - 1.0006
+     - 321.8
+     - 71.1
+     - 1.0011
    * - sf_hot
-     - 301.3
-     - 84.2
-     - 1.0009
+     - 324.9
+     - 85.1
+     - 1.0013
    * - fs_cold
-     - 309.5
-     - 78.5
-     - 1.0006
+     - 335.0
+     - 79.5
+     - 1.0010
    * - fs_hot
-     - 261.6
-     - 109.1
-     - 1.0001
+     - 282.2
+     - 109.9
+     - 1.0006
 
-freq_tt is missed on the schematic (313.6 MHz against 300 MHz), because the
-ring's schematic has none of the 3.3 fF of wiring on each node that the sizer
-allows for. The extracted ring alone gave 249.9 MHz at TT and 1.0 V in the
-signoff run of the ring (LYSRO README, section 5 Results). The same bench
-started from its operating point at full VIN, with no ramp, read 312.8 MHz at
-tt, 252.9 MHz at ss_cold and 308.3 MHz at fs_cold, so the osc figures lie 0.26
-to 0.40 % above the fully settled ones.
+freq_tt is missed on the schematic (338.6 MHz against 300 MHz), because
+the ring's schematic has none of the 4.5 fF of wiring on each node that the
+sizer allows for. On the extracted top cell it is met (section 6.1).
 
 4.2 Line regulation
 -------------------
 
-Table 5 was made by ``signoff sim signoff/rosc.toml line --schematic`` on the
-tree of this release. The specification allows 1 %.
+Table 5 was made by ``signoff sim signoff/rosc.toml line --schematic`` at the
+same commit. The specification allows 1 %.
 
 .. list-table:: Table 5  line on the schematic
    :header-rows: 1
@@ -223,66 +226,70 @@ tree of this release. The specification allows 1 %.
      - f at 1.98 V (MHz)
      - dfreq_pct
    * - tt
-     - 312.85
-     - 312.78
-     - 312.73
-     - 0.039
+     - 338.83
+     - 338.40
+     - 338.13
+     - 0.208
    * - ss_cold
-     - 252.91
-     - 252.80
-     - 252.72
-     - 0.077
+     - 275.28
+     - 274.89
+     - 274.58
+     - 0.253
    * - ss_hot
-     - 240.23
-     - 240.17
-     - 240.12
-     - 0.047
-   * - ff_cold
-     - 406.34
-     - 406.27
-     - 406.21
-     - 0.033
-   * - ff_hot
-     - 342.51
-     - 342.47
-     - 342.42
-     - 0.024
-   * - sf_cold
-     - 295.95
-     - 295.82
-     - 295.73
-     - 0.072
-   * - sf_hot
-     - 300.60
-     - 300.53
-     - 300.48
-     - 0.039
-   * - fs_cold
-     - 308.46
-     - 308.35
-     - 308.28
-     - 0.060
-   * - fs_hot
-     - 261.19
+     - 261.53
      - 261.15
-     - 261.12
-     - 0.025
+     - 260.81
+     - 0.276
+   * - ff_cold
+     - 438.29
+     - 438.01
+     - 437.72
+     - 0.129
+   * - ff_hot
+     - 367.92
+     - 368.02
+     - 367.80
+     - 0.060
+   * - sf_cold
+     - 320.38
+     - 320.21
+     - 320.11
+     - 0.086
+   * - sf_hot
+     - 325.28
+     - 325.02
+     - 324.77
+     - 0.158
+   * - fs_cold
+     - 336.67
+     - 335.81
+     - 335.18
+     - 0.446
+   * - fs_hot
+     - 282.63
+     - 282.34
+     - 282.11
+     - 0.187
+
+The largest change is 0.45 % at fs_cold. The window from 0.4 us reads it high,
+as on the extracted top cell (section 6.2).
 
 4.3 Supply rejection and loop
 -----------------------------
 
 Table 6 was made by ``signoff sim signoff/rosc.toml psrr --schematic`` and
-``signoff sim signoff/rosc.toml loop --schematic`` on the tree of this
-release. The specification requires 46 dB at 10 kHz and 45 degrees of phase
-margin. The stretch row psrr_worst asks for 20 dB from 1 kHz to 1 GHz.
+``signoff sim signoff/rosc.toml loop --schematic`` at the same commit. The
+specification requires 46 dB at 10 kHz and 45 degrees of phase margin. The
+stretch row psrr_worst asks for 20 dB from 1 kHz to 1 GHz.
 
 .. list-table:: Table 6  psrr and loop on the schematic
    :header-rows: 1
-   :widths: 12 12 12 12 12 12 12
+   :widths: 12 10 10 10 10 10 10 10
 
    * - Corner
      - psrr_10k_db
      - psrr_worst_db
+     - at (MHz)
      - pm, ring (deg)
      - pm, no ring (deg)
      - ugf, ring (MHz)
@@ -290,6 +297,7 @@ margin. The stretch row psrr_worst asks for 20 dB from 1 kHz to 1 GHz.
    * - tt
      - 60.0
      - 22.3
+     - 16.8
      - 80.9
      - 77.6
      - 0.73
@@ -297,6 +305,7 @@ margin. The stretch row psrr_worst asks for 20 dB from 1 kHz to 1 GHz.
    * - ss_cold
      - 56.9
      - 23.3
+     - 4.7
      - 78.9
      - 78.4
      - 0.53
@@ -304,6 +313,7 @@ margin. The stretch row psrr_worst asks for 20 dB from 1 kHz to 1 GHz.
    * - ss_hot
      - 54.9
      - 20.0
+     - 6.7
      - 81.3
      - 76.8
      - 0.53
@@ -311,6 +321,7 @@ margin. The stretch row psrr_worst asks for 20 dB from 1 kHz to 1 GHz.
    * - ff_cold
      - 64.5
      - 22.6
+     - 37.6
      - 80.4
      - 77.6
      - 1.12
@@ -318,6 +329,7 @@ margin. The stretch row psrr_worst asks for 20 dB from 1 kHz to 1 GHz.
    * - ff_hot
      - 61.2
      - 20.2
+     - 35.5
      - 82.1
      - 77.1
      - 1.01
@@ -325,6 +337,7 @@ margin. The stretch row psrr_worst asks for 20 dB from 1 kHz to 1 GHz.
    * - sf_cold
      - 56.5
      - 22.8
+     - 11.2
      - 79.6
      - 79.0
      - 0.83
@@ -332,6 +345,7 @@ margin. The stretch row psrr_worst asks for 20 dB from 1 kHz to 1 GHz.
    * - sf_hot
      - 58.6
      - 22.1
+     - 14.1
      - 80.7
      - 75.8
      - 0.63
@@ -339,6 +353,7 @@ margin. The stretch row psrr_worst asks for 20 dB from 1 kHz to 1 GHz.
    * - fs_cold
      - 62.3
      - 23.4
+     - 22.4
      - 80.0
      - 77.1
      - 0.70
@@ -346,14 +361,15 @@ margin. The stretch row psrr_worst asks for 20 dB from 1 kHz to 1 GHz.
    * - fs_hot
      - 58.1
      - 18.7
+     - 18.8
      - 82.9
      - 78.3
      - 0.86
      - 1.01
 
-The least rejection lies near 8 MHz, above the loop's unity gain, where only
-the follower and the decoupling act. psrr_worst misses its stretch limit at
-fs_hot (18.7 dB), and ss_hot sits on it (20.0 dB).
+The least rejection lies between 5 and 40 MHz, above the loop's unity gain,
+where only the follower and the decoupling act. psrr_worst misses its stretch
+limit at fs_hot (18.7 dB).
 
 5 Checks of the AC figures
 ==========================
@@ -365,7 +381,7 @@ tt, in which a 50 mV sine of 1 MHz on VIN rides on 1.8 V while the ring
 oscillates. The amplitude on VREG is fitted over two periods after 0.6 us,
 with an offset, slope and curvature fitted alongside. ``make check-psrr`` (in
 ``make test``) requires the two to agree within 3 dB, against 6 dB for a
-factor of 2. Table 7 was made by that run on the tree of this release.
+factor of 2. Table 7 was made by that run in .ci/run at commit e5343c8.
 
 .. list-table:: Table 7  Rejection at 1 MHz, tt
    :header-rows: 1
@@ -376,30 +392,232 @@ factor of 2. Table 7 was made by that run on the tree of this release.
    * - AC at the DC point
      - 26.05
    * - transient, ring running
-     - 25.41
+     - 25.39
    * - difference
-     - -0.64
+     - -0.66
 
-6 Regulator after extraction
-============================
+6 Top cell after extraction
+===========================
 
-lysro_ldo measures 155.96 by 98.57 um (15,372 um2). The amplifier and bias
-lie in an nfet row and a pfet row inside a p+ guard ring tied to VSS, and the
-divider, the filter resistor and the native follower lie in a row below
-them. The capacitors stand beside the rows, as two rows of MIM units (the
-Miller capacitor and the two filter units, then the six decoupling units), so
-that no plate edge crosses a device (capm.10). The ports VIN, VSS, VREF, VREG
-and SENSE are met3 pins on the bottom edge, and VREG is also a met4 pin on the
-decoupling array's top plate. The cell passes the kit's KLayout deck, Magic's
-full rules, lvs with device sizes, extraction with wire resistance
-(parasitics = "rc"), the LEF check, the project's antenna check and its capm
-check.
+lysro_rosc keeps the outline of lysro_ldo, 155.96 by 98.565 um (15,372 um2,
+against 20,000 um2 for the stretch row area). The amplifier and bias lie in an
+nfet row and a pfet row inside a p+ guard ring tied to VSS, and the divider,
+the filter resistor and the native follower lie in a row below them. The
+capacitors stand beside the rows, as two rows of MIM units, so that no plate
+edge crosses a device (capm.10). lysro_ring7 sits in the corner above the
+amplifier's guard ring, left of the decoupling array. Its supply rail is fed by
+a met4 strap from the decoupling's top plate and its ground rail by a met4
+strap from the VSS trunk, each with a via stack every 4 um, and a met3 bridge
+joins the decoupling's bottom plate to the ground strap. SENSE rises from the
+middle of the ring's supply rail. VIN, VSS, VREF and VREG are met3 pins on the
+bottom edge and CLK a met3 pin on the top edge.
 
-Table 8 was made by ``signoff run signoff/rosc.toml`` on the tree of this
-release, from the extracted lysro_ldo and lysro_ring7. The specification
-requires 45 degrees of phase margin at both loads.
+The top cell passes the kit's KLayout deck, Magic's full rules, lvs with
+device sizes (135 devices), extraction with wire resistance
+(parasitics = "rc") and the LEF check, and the project's antenna, capm and
+guard ring checks. Every table of this section was made by ``signoff run
+signoff/rosc.toml`` in .ci/run at commit e5343c8, on a machine limited
+to 2 cores.
 
-.. list-table:: Table 8  loop on the extracted lysro_ldo
+6.1 Frequency and current
+-------------------------
+
+Table 8 gives the osc bench on the extracted top cell.
+
+.. list-table:: Table 8  osc on the extracted lysro_rosc
+   :header-rows: 1
+   :widths: 12 14 14 14
+
+   * - Corner
+     - freq_mhz
+     - iin_ua
+     - VREG (V)
+   * - tt
+     - 254.3
+     - 81.2
+     - 1.0048
+   * - ss_cold
+     - 198.3
+     - 56.1
+     - 1.0046
+   * - ss_hot
+     - 199.3
+     - 70.8
+     - 1.0041
+   * - ff_cold
+     - 324.2
+     - 99.5
+     - 1.0042
+   * - ff_hot
+     - 287.0
+     - 121.5
+     - 1.0036
+   * - sf_cold
+     - 230.2
+     - 69.0
+     - 1.0047
+   * - sf_hot
+     - 247.4
+     - 83.2
+     - 1.0048
+   * - fs_cold
+     - 251.0
+     - 77.1
+     - 1.0054
+   * - fs_hot
+     - 221.9
+     - 108.3
+     - 1.0034
+
+The frequency at tt is 254.3 MHz, inside the freq_tt window, and the corners
+span 198.3 to 324.2 MHz. The largest VIN current is 121.5 uA at ff_hot,
+against 200 uA for the stretch row supply_current. VREG lies 3 to 6 mV above
+1.0 V at 1.6 us, because the VIN ramp pushes the filtered reference up and it
+recovers with the filter's time constant of 1.6 us. At tt this window reads
+about 1 % above a run of 5 us at a 50 ps step (252.7 MHz).
+
+6.2 Line regulation
+-------------------
+
+Table 9 gives the line bench on the extracted top cell, with the follower's
+headroom at VIN 1.62 V.
+
+.. list-table:: Table 9  line on the extracted lysro_rosc
+   :header-rows: 1
+   :widths: 12 12 12 12 10 12
+
+   * - Corner
+     - f at 1.62 V (MHz)
+     - f at 1.80 V (MHz)
+     - f at 1.98 V (MHz)
+     - dfreq_pct
+     - headroom at 1.62 V (V)
+   * - tt
+     - 252.74
+     - 252.36
+     - 252.06
+     - 0.270
+     - 0.699
+   * - ss_cold
+     - 196.19
+     - 195.79
+     - 195.53
+     - 0.337
+     - 0.585
+   * - ss_hot
+     - 199.39
+     - 199.04
+     - 198.72
+     - 0.339
+     - 0.776
+   * - ff_cold
+     - 321.67
+     - 321.35
+     - 321.13
+     - 0.169
+     - 0.656
+   * - ff_hot
+     - 285.85
+     - 285.90
+     - 285.64
+     - 0.093
+     - 0.862
+   * - sf_cold
+     - 226.81
+     - 226.66
+     - 226.53
+     - 0.122
+     - 0.685
+   * - sf_hot
+     - 246.47
+     - 246.21
+     - 245.97
+     - 0.204
+     - 0.895
+   * - fs_cold
+     - 249.88
+     - 249.08
+     - 248.47
+     - 0.568
+     - 0.556
+   * - fs_hot
+     - 221.16
+     - 220.83
+     - 220.61
+     - 0.245
+     - 0.740
+
+The largest change is 0.57 % at fs_cold, against the specification's 1 %.
+The window from 0.4 us lies inside the loop's settling after the ring starts,
+so the figures read high. ``signoff run signoff/rosc.toml`` in .ci/run at
+commit 67178fb, whose line bench measured from 0.9 us, gave at most 0.19 %
+(fs_cold). The decks of that run, extended to 1.3 us and measured from 1.2 us,
+gave 0.09 % at ss_cold, 0.05 % at tt and 0.03 % at fs_hot. The follower keeps
+at least 0.56 V of headroom at VIN 1.62 V (fs_cold), and 0.58 V at ss_cold.
+
+6.3 Supply rejection
+--------------------
+
+Table 10 gives the rejection from VIN to VREG of the extracted top cell.
+
+.. list-table:: Table 10  psrr on the extracted lysro_rosc
+   :header-rows: 1
+   :widths: 12 14 14 14
+
+   * - Corner
+     - psrr_10k_db
+     - psrr_worst_db
+     - at (MHz)
+   * - tt
+     - 58.8
+     - 21.3
+     - 12.6
+   * - ss_cold
+     - 56.0
+     - 22.3
+     - 5.0
+   * - ss_hot
+     - 53.7
+     - 19.3
+     - 6.7
+   * - ff_cold
+     - 63.0
+     - 21.7
+     - 23.7
+   * - ff_hot
+     - 60.0
+     - 19.4
+     - 21.1
+   * - sf_cold
+     - 56.5
+     - 21.7
+     - 9.4
+   * - sf_hot
+     - 57.4
+     - 21.0
+     - 11.2
+   * - fs_cold
+     - 59.6
+     - 22.1
+     - 14.1
+   * - fs_hot
+     - 56.9
+     - 18.1
+     - 14.1
+
+The rejection at 10 kHz is at least 53.7 dB (ss_hot) against the
+specification's 46 dB. The least rejection over the band is 18.1 dB at fs_hot
+near 14 MHz, under the stretch limit of 20 dB, as on the schematic. It is listed as lysro:stretch:psrr_worst on the pending list.
+
+6.4 Loop
+--------
+
+Table 11 gives the loop bench on the extracted lysro_ldo and lysro_ring7.
+The operating point starts from VREG at 1.0 V, because source stepping from
+zero at ss, -40 C and low resistors swung a divider body past the range of
+its expression.
+
+.. list-table:: Table 11  loop on the extracted lysro_ldo and lysro_ring7
    :header-rows: 1
    :widths: 12 12 12 12 12 12 12
 
@@ -467,198 +685,408 @@ requires 45 degrees of phase margin at both loads.
      - 0.96
      - 0.98
    * - fs_hot
-     - 82.4
+     - 82.3
      - 77.9
      - 0.74
      - 0.89
      - 0.71
      - 0.81
 
-The least margin is 75.2 degrees at sf_hot with no ring, against 75.8 degrees
-on the schematic. The driver keeps at least 0.62 V of headroom, at ss_cold.
+The least margin is 75.2 degrees (sf_hot, no ring), against the
+specification's 45 degrees, and the driver keeps at least 0.62 V of headroom
+at the operating point.
 
-Table 9 was made by ``make crossings-loop`` (``signoff sim
-signoff/crossings.toml loop`` at the eleven crossings of that file) on the tree
-of this release, outside CI. The first crossing is fast and hot at the lowest
-VIN, and the others set each process against the passives of its opposite
-corner. Every crossing holds the row, the least being 75.6 degrees at
-ff_hot_high with no ring, so none is added as a corner.
+6.5 Start-up
+------------
 
-.. list-table:: Table 9  loop at the crossings, extracted
+Table 12 gives the startup bench on the extracted lysro_ldo without the ring.
+
+.. list-table:: Table 12  startup on the extracted lysro_ldo
    :header-rows: 1
-   :widths: 14 8 8 8 10 10 10 10 10
+   :widths: 12 16 16 16
+
+   * - Corner
+     - VREG on the ramp (V)
+     - VREG after the dip (V)
+     - startup_error_mv
+   * - ss_cold
+     - 0.9986
+     - 0.9986
+     - 1.41
+   * - ff_hot
+     - 0.9983
+     - 0.9983
+     - 1.69
+
+VREG settles on the ramp and after the dip at both corners, well inside the
+10 mV of the project's row startup_vreg. The osc bench at every corner also
+starts from a VIN ramp of 100 ns.
+
+The fault startup_removed strips the start-up branch from a copy. The
+extracted lysro_ldo then missed startup_vreg at ss_cold (675 mV), but at
+ff_hot it still settled (1.69 mV), because there the bias leaves zero current
+by itself as VIN rises. This is listed as
+lysro:miss:startup_removed_ff_hot on the pending list.
+
+6.6 Pass device cut
+-------------------
+
+The fault pass_w_cut cuts the native follower from four W 10 um instances to
+two W 0.42 um ones in the design file of a copy, and the whole chain from
+sizing to extraction runs again. Table 13 gives its line figures from the
+same run. As built, the follower keeps 0.58 V of headroom at ss_cold and
+VIN 1.62 V.
+
+.. list-table:: Table 13  line with pass_w_cut, extracted
+   :header-rows: 1
+   :widths: 12 12 12 12 10 12
+
+   * - Corner
+     - f at 1.62 V (MHz)
+     - f at 1.80 V (MHz)
+     - f at 1.98 V (MHz)
+     - dfreq_pct
+     - headroom at 1.62 V (V)
+   * - tt
+     - 245.47
+     - 285.59
+     - 270.67
+     - 14.05
+     - -0.003
+   * - ss_cold
+     - 209.36
+     - 208.78
+     - 207.31
+     - 0.98
+     - -0.007
+   * - ss_hot
+     - 172.07
+     - 200.74
+     - 228.16
+     - 27.94
+     - -0.001
+   * - ff_cold
+     - 336.06
+     - 338.53
+     - 334.76
+     - 1.11
+     - -0.008
+   * - ff_hot
+     - 246.49
+     - 279.44
+     - 310.52
+     - 22.91
+     - 0.000
+   * - sf_cold
+     - 228.90
+     - 228.38
+     - 228.03
+     - 0.38
+     - 0.190
+   * - sf_hot
+     - 244.80
+     - 262.55
+     - 259.55
+     - 6.76
+     - -0.004
+   * - fs_cold
+     - 236.61
+     - 288.31
+     - 289.17
+     - 18.23
+     - -0.004
+   * - fs_hot
+     - 149.47
+     - 181.92
+     - 212.50
+     - 34.65
+     - 0.000
+
+line_dfreq fails at seven corners, up to 34.6 % at fs_hot, where the follower
+has no headroom left at VIN 1.62 V, so signoff counts the fault as caught. At
+ss_cold (0.98 %) and sf_cold (0.38 %) the cut follower still carries the ring
+in this window.
+
+7 Crossings
+===========
+
+The crossings of Tables 14 and 15 lie beyond the corners of the
+specification. The first is fast and hot at the lowest VIN, and the others set
+each process against the passives of its opposite corner. They are run
+outside CI by ``make crossings`` (``signoff sim signoff/crossings.toml`` for
+each of osc, line, psrr and loop), all at commit e5343c8.
+
+.. list-table:: Table 14  osc and line at the crossings, extracted
+   :header-rows: 1
+   :widths: 14 7 7 9 9 10 10 10 10
 
    * - Crossing
      - Process
      - VIN (V)
      - Temperature (C)
      - Resistors and capacitors
-     - pm, ring (deg)
-     - pm, no ring (deg)
-     - ugf, no ring (MHz)
-     - headroom, no ring (V)
+     - freq_mhz
+     - iin_ua
+     - dfreq_pct
+     - headroom at 1.62 V (V)
    * - ff_hot_vin_low
      - ff
      - 1.62
      - 125
      - low
-     - 82.2
-     - 77.2
-     - 0.92
-     - 0.94
+     - 287.1
+     - 116.3
+     - 0.093
+     - 0.862
    * - tt_high
      - tt
      - 1.80
      - 27
      - high
-     - 80.2
-     - 76.5
-     - 0.62
-     - 0.95
+     - 254.3
+     - 76.9
+     - 0.347
+     - 0.700
    * - tt_low
      - tt
      - 1.80
      - 27
      - low
-     - 80.2
-     - 77.1
-     - 0.95
-     - 0.94
+     - 253.8
+     - 87.1
+     - 0.203
+     - 0.697
    * - ss_cold_low
      - ss
      - 1.62
      - -40
      - low
-     - 78.1
-     - 77.7
-     - 0.81
-     - 0.61
+     - 198.2
+     - 64.5
+     - 0.207
+     - 0.581
    * - ss_hot_low
      - ss
      - 1.62
      - 125
      - low
-     - 80.9
-     - 77.1
-     - 0.85
-     - 0.82
+     - 199.1
+     - 81.9
+     - 0.209
+     - 0.771
    * - ff_cold_high
      - ff
      - 1.98
      - -40
      - high
-     - 79.4
-     - 76.0
-     - 0.74
-     - 1.08
+     - 325.2
+     - 89.6
+     - 0.318
+     - 0.658
    * - ff_hot_high
      - ff
      - 1.98
      - 125
      - high
-     - 81.3
-     - 75.6
-     - 0.71
-     - 1.34
+     - 287.6
+     - 108.8
+     - 0.315
+     - 0.865
    * - sf_cold_high
      - sf
      - 1.62
      - -40
      - high
-     - 78.1
-     - 77.4
-     - 0.51
-     - 0.73
+     - 229.9
+     - 60.5
+     - 0.187
+     - 0.689
    * - sf_hot_low
      - sf
      - 1.98
      - 125
      - low
-     - 80.1
-     - 75.9
-     - 1.02
-     - 1.33
+     - 246.9
+     - 95.3
+     - 0.121
+     - 0.889
    * - fs_cold_low
      - fs
      - 1.98
      - -40
      - low
-     - 79.6
-     - 77.2
-     - 1.08
-     - 0.97
+     - 249.9
+     - 86.9
+     - 0.303
+     - 0.555
    * - fs_hot_high
      - fs
      - 1.62
      - 125
      - high
-     - 82.3
-     - 77.2
-     - 0.60
-     - 0.83
+     - 222.2
+     - 96.4
+     - 0.432
+     - 0.742
 
-Table 10 was made by the same ``signoff run signoff/rosc.toml``. It gives the
-rejection from VIN to VREG of the extracted regulator feeding the extracted
-ring (stretch row psrr_10k_parts). The top cell's own wiring is not in it.
-
-.. list-table:: Table 10  psrr_parts on the extracted lysro_ldo and lysro_ring7
+.. list-table:: Table 15  psrr and loop at the crossings, extracted
    :header-rows: 1
-   :widths: 12 14 14 14
+   :widths: 14 9 9 9 10 10 10
 
-   * - Corner
+   * - Crossing
      - psrr_10k_db
      - psrr_worst_db
      - at (MHz)
-   * - tt
-     - 58.8
-     - 21.3
-     - 12.6
-   * - ss_cold
-     - 56.0
-     - 22.4
-     - 4.7
-   * - ss_hot
-     - 53.7
-     - 19.4
-     - 6.7
-   * - ff_cold
-     - 62.9
-     - 21.8
-     - 23.7
-   * - ff_hot
-     - 60.0
-     - 19.5
-     - 21.1
-   * - sf_cold
+     - pm, ring (deg)
+     - pm, no ring (deg)
+     - ugf, no ring (MHz)
+   * - ff_hot_vin_low
      - 56.4
+     - 17.5
+     - 15.8
+     - 82.1
+     - 77.2
+     - 0.92
+   * - tt_high
+     - 57.4
+     - 21.3
+     - 11.2
+     - 80.2
+     - 76.5
+     - 0.62
+   * - tt_low
+     - 60.2
+     - 21.2
+     - 15.0
+     - 80.2
+     - 77.1
+     - 0.95
+   * - ss_cold_low
+     - 58.0
      - 21.7
      - 8.9
-   * - sf_hot
-     - 57.4
+     - 78.1
+     - 77.7
+     - 0.81
+   * - ss_hot_low
+     - 56.8
+     - 19.2
+     - 8.9
+     - 80.8
+     - 77.1
+     - 0.85
+   * - ff_cold_high
+     - 59.8
+     - 21.6
+     - 16.8
+     - 79.4
+     - 76.0
+     - 0.74
+   * - ff_hot_high
+     - 57.0
+     - 19.3
+     - 16.8
+     - 81.2
+     - 75.6
+     - 0.71
+   * - sf_cold_high
+     - 55.2
+     - 22.3
+     - 5.0
+     - 78.1
+     - 77.4
+     - 0.51
+   * - sf_hot_low
+     - 60.1
      - 21.0
-     - 11.2
-   * - fs_cold
-     - 59.6
-     - 22.2
-     - 14.1
-   * - fs_hot
-     - 56.9
-     - 18.1
-     - 14.1
+     - 15.0
+     - 80.1
+     - 75.9
+     - 1.02
+   * - fs_cold_low
+     - 63.3
+     - 22.1
+     - 21.1
+     - 79.6
+     - 77.2
+     - 1.08
+   * - fs_hot_high
+     - 53.5
+     - 18.0
+     - 11.9
+     - 82.2
+     - 77.2
+     - 0.60
 
-The rejection at 10 kHz is at least 53.7 dB (ss_hot) against the
-specification's 46 dB, and it lies 0.1 to 2.7 dB under the schematic's
-(Table 6), most at fs_cold. The least rejection over the band is 18.1 dB at fs_hot near 14 MHz,
-under the stretch limit of 20 dB, as on the schematic.
+Every crossing holds freq_corners, line_dfreq, psrr_10k and loop_pm, the
+largest line change being 0.43 % at fs_hot_high and the least margin 75.6
+degrees at ff_hot_high. The two TT crossings hold the freq_tt window. ``signoff sim`` prints freq_tt at every
+crossing it runs, although the specification gives that window at tt only.
+psrr_worst misses its stretch limit at four crossings, the least being
+17.5 dB at ff_hot_vin_low, and that row stays on the pending list.
+No crossing is added as a corner.
 
-7 Start-up and caveats
-======================
+8 Budget
+========
 
-The osc bench at every corner starts from a VIN ramp of 100 ns and so proves
-the bias start-up there. With the start-up branch removed in a copy
-(tests/faults/startup_removed.patch, applied by pytest), osc at ss_cold finds
-no clock. A slower ramp is not run yet, and it is listed as
-lysro:miss:startup_slow_ramp on the pending list.
+Table 16 gives the core-minutes of the benches and fault reruns in the run of
+section 6, as the sum of the wall times of its logged steps. A step of a bench
+is one ngspice run on one thread, and a fault adds its patch, build and
+extraction steps. The project's budget
+is 90 core-minutes.
+
+.. list-table:: Table 16  Core-minutes of the benches and faults
+   :header-rows: 1
+   :widths: 30 12 16
+
+   * - Bench or fault
+     - Steps
+     - Core-minutes
+   * - ring
+     - 9
+     - 3.1
+   * - osc
+     - 9
+     - 18.4
+   * - line
+     - 9
+     - 15.7
+   * - psrr
+     - 9
+     - 0.7
+   * - loop
+     - 9
+     - 0.8
+   * - startup
+     - 2
+     - 1.0
+   * - fault comp_cap_short
+     - 14
+     - 0.1
+   * - fault divider_open
+     - 14
+     - 0.1
+   * - fault guard_ring_removed
+     - 3
+     - 0.1
+   * - fault pass_w_cut
+     - 15
+     - 35.0
+   * - fault startup_removed
+     - 8
+     - 1.5
+   * - total
+     - 
+     - 76.4
+
+The benches and faults took 76.4 core-minutes, and the whole of .ci/run took
+44 minutes (2659 s). The same run at commit 67178fb, whose osc measured from
+2.1 us and line from 0.9 us, took 136.6 core-minutes and 75 minutes, of which
+72.5 core-minutes were the line runs of pass_w_cut. A design whose follower
+is cut runs about twice as slowly per simulated microsecond.
+
+9 Caveats
+=========
 
 ngspice leaves out the temperature coefficients of the res_xhigh_po body. The
 sizer applies the model's drift itself when it counts the sink units, and
@@ -667,3 +1095,8 @@ ngspice). The benches cannot see the drift, so at -40 C the bias and divider
 currents of silicon would lie about 15 % under the simulated ones and at 125 C
 about 28 % over them. This is listed as lysro:miss:resistor_drift on the
 pending list.
+
+The AC benches linearize the ring at its DC point (section 5). The osc
+frequency reads about 1 % high and the line change reads high against longer
+runs (sections 6.1 and 6.2), because both windows are set by the budget of
+section 8.

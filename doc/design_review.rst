@@ -33,9 +33,8 @@ Table 1 gives each finding with its severity, the case that fails, the fix in
 the plan and the test or run that covers it in this release. Each row
 condenses the finding of the same number in Design review of the first plan.
 DR12 and DR13 were found later by a schematic probe and are given in the same
-table. In this release DR1, DR6, DR9, DR12 and DR13 are covered, DR2, DR8 and
-DR11 are covered in part, and the other rows wait for parts that are not built
-yet.
+table. In this release DR1, DR2, DR6, DR8, DR9, DR10, DR11, DR12 and DR13 are
+covered, and DR3, DR4, DR5 and DR7 wait for parts that are not built yet.
 
 .. list-table:: Table 1  Findings of the first review
    :header-rows: 1
@@ -65,9 +64,10 @@ yet.
        --schematic`` gave a margin of 75.8 to 79.0 degrees with no ring and
        78.9 to 82.9 degrees with the ring over the nine corners. On the
        extracted lysro_ldo and lysro_ring7, ``signoff run signoff/rosc.toml``
-       gave 75.2 to 77.9 degrees with no ring and 77.9 to 82.4 degrees with the
-       ring, and ``make crossings-loop`` gave 75.6 to 77.7 degrees at the eleven
-       crossings (lysro_rosc regulated ring oscillator, section 6).
+       at commit e5343c8 gave 75.2 to 77.9 degrees with no ring and
+       77.9 to 82.3 degrees with the ring, and ``make crossings`` gave 75.6 to
+       77.7 degrees at the eleven crossings (lysro_rosc regulated ring
+       oscillator, sections 6.4 and 7).
    * - DR2
      - high
      - A bias independent of VIN is self-biased and has a second operating
@@ -81,11 +81,15 @@ yet.
        Verification).
      - The beta multiplier has a start-up branch of a long pull-up, a sense
        device on the bias and a kick device on the pfet mirror. The osc bench
-       ramps VIN from 0 in 100 ns at all nine corners and found a clock at
-       each (``signoff sim signoff/rosc.toml osc --schematic``). pytest
-       applies tests/faults/startup_removed.patch to a copy, and osc at
-       ss_cold then finds no clock, with VREG near 0.4 V. Not built yet: the
-       mc bench, and the slow ramp of R2.1 in section 3.
+       ramps VIN from 0 in 100 ns and found a clock at all nine corners on the
+       extracted top cell in ``signoff run signoff/rosc.toml`` at commit
+       e5343c8. The startup bench of R2.1 gave 1.41 mV at ss_cold and
+       1.69 mV at ff_hot in the same run. The fault startup_removed
+       strips the branch from a copy and is caught there by startup_vreg at
+       ss_cold (675 mV). At ff_hot the bias starts without the branch
+       (1.69 mV), which is listed as lysro:miss:startup_removed_ff_hot.
+       pytest runs the same removal on the schematic. Not built yet: the mc
+       bench.
    * - DR3
      - high
      - A set of 37 samples at f and three at 1.2 f passes both locked rows,
@@ -138,13 +142,15 @@ yet.
        recorded, to place the extracted TT frequency within 5 % of 250 MHz
        (LYSRO architecture, section 6 Budgets).
      - The sizer derives the MOS load length from the frequency target with
-       the tap-off (balance) gate and a wiring allowance of 3.3 fF in the
-       stage load. ``make check-sizer`` holds the prediction within 25 % of
-       the schematic at TT for 5, 7 and 11 stages (-3.1 to -2.9 % on this
-       tree). With the derived load (1.075 um) the ring bench on the
-       extracted ring gave 249.9 MHz at TT against 249.9 MHz predicted
-       (``make check-sizer-extracted``), so the allowance set from the
-       extraction stays 3.3 fF. The ring bench prints all nine corners.
+       the tap-off (balance) gate and a wiring allowance in the stage load.
+       ``make check-sizer`` holds the prediction within 25 % of the schematic
+       at TT for 5, 7 and 11 stages (-3.0 to -2.8 % at commit e5343c8).
+       After the top cell's first extraction the allowance was raised from
+       3.3 to 4.5 fF, which its settled TT frequency implied, and the derived
+       load became 0.75 um. The extracted top cell then gave 254.3 MHz at
+       TT in ``signoff run signoff/rosc.toml`` at commit e5343c8, about
+       1 % above its settled frequency (lysro_rosc regulated ring oscillator,
+       section 6.1).
    * - DR7
      - medium
      - Every signoff row is judged on the extracted netlist, and a cell without
@@ -173,8 +179,11 @@ yet.
        from another version, while make sizes again whenever the design file
        or the sizer changes. The faults comp_cap_short and divider_open
        patch the regulator placer, and their build command ``make layout``
-       redraws lysro_ldo in the copy, where lvs catches both. Not built yet:
-       the pass_w_cut fault that reruns the chain from sizing (top cell).
+       redraws lysro_ldo in the copy, where lvs catches both. The fault
+       pass_w_cut cuts the pass device in the design file and its build
+       command ``make build`` reruns the chain from sizing. line_dfreq caught
+       it at seven of the nine corners in ``signoff run signoff/rosc.toml`` at
+       commit e5343c8.
    * - DR9
      - medium
      - The leaf relied on the ring's guard ring as its only substrate tie.
@@ -199,8 +208,11 @@ yet.
        that would remove a row. Any failing crossing becomes a project corner
        in that landing, which holds the row open until the fault is mended
        (LYSRO architecture, section 5 Corners).
-     - Not built yet: the crossing runs on the extracted block, held by the
-       pending row lysro:crossings:closed. R2.2 in section 3 widens this row.
+     - ``make crossings`` ran osc, line, psrr and loop at commit e5343c8
+       on the extracted netlists at the eleven crossings of
+       signoff/crossings.toml. No crossing misses a binding row, so none is
+       added as a corner and lysro:crossings:closed left the pending list
+       (lysro_rosc regulated ring oscillator, section 7).
    * - DR11
      - medium
      - A bench load of 35 minutes on 8 cores may amount to 280 core-minutes,
@@ -208,12 +220,13 @@ yet.
      - Benches and fault reruns may use no more than 90 core-minutes, and
        .ci/run reports how long each stage takes (LYSRO architecture,
        section 6 Budgets).
-     - Stage times are printed by .ci/run. On the schematic the benches of
-       ``signoff run signoff/rosc.toml`` took 8.9 core-minutes (osc), 14.6
-       (line), 0.1 (psrr) and 0.15 (loop) over the nine corners, about 24 of
-       the 90. The transient runs use a 50 ps step, which reads the frequency
-       about 0.2 % low against 5 ps and takes half the time of 20 ps. Not run
-       yet: the extracted block and the fault reruns.
+     - Stage times are printed by .ci/run. On the extracted block the
+       benches and fault reruns of ``signoff run signoff/rosc.toml`` in
+       .ci/run at commit e5343c8, limited to 2 cores, took 76.4
+       core-minutes, and the whole of .ci/run took 44 minutes (lysro_rosc
+       regulated ring oscillator, section 8). The same run with osc
+       measured from 2.1 us and line from 0.9 us took 75 minutes, so both
+       windows were moved (T1 in section 7).
    * - DR12
      - high
      - nfet_03v3_nvt is modelled only at discrete sizes. At L 0.5 um one
@@ -242,17 +255,16 @@ yet.
        W 8 um, L 0.5 um in two. The sizer prints a headroom (VIN - GATE, no
        ring) of 0.62 V at ss_cold and 0.81 V at fs_hot on the schematic. The
        loop bench prints it on the extracted lysro_ldo, 0.62 V at ss_cold and
-       0.81 V at fs_hot with no ring (0.62 and 0.71 V with the ring). The bench
-       psrr_parts of ``signoff run signoff/rosc.toml`` runs the extracted
-       lysro_ldo with the extracted ring and gave 56.0 dB at ss_cold and
-       56.9 dB at fs_hot at 10 kHz, against the specification's 46 dB.
+       0.81 V at fs_hot with no ring (0.62 and 0.71 V with the ring). The
+       psrr bench on the extracted top cell gave 56.0 dB at ss_cold and
+       56.9 dB at fs_hot at 10 kHz in ``signoff run signoff/rosc.toml``
+       at commit e5343c8, against the specification's 46 dB.
 
 3 Second reading
 ================
 
-Both cases of the second reading hold for the plan as written, and both concern
-parts that are not built yet. Table 2 gives each case with the rule that the
-part must meet and its status.
+Both cases of the second reading hold for the plan as written. Table 2 gives
+each case with the rule that the part must meet and its status.
 
 .. list-table:: Table 2  Cases from the second reading
    :header-rows: 1
@@ -272,8 +284,10 @@ part must meet and its status.
        over 1 ms, dipping close to 0 V and recovering slowly. VREG must settle
        at ss_cold and ff_hot, and the start-up removal test of DR2 is run on
        this case.
-     - Not built yet: the regulator. Listed on the pending list as
-       lysro:miss:startup_slow_ramp.
+     - Built. The startup bench runs this case at ss_cold and ff_hot (row
+       startup_vreg, 10 mV), and the fault startup_removed runs it without
+       the start-up branch. It is caught at ss_cold only, and the miss at
+       ff_hot is listed as lysro:miss:startup_removed_ff_hot (DR2).
    * - R2.2
      - Only the osc bench is run at the crossings, and its window of 120 to
        450 MHz accepts a regulator that no longer regulates. At SS, -40 C and
@@ -284,8 +298,8 @@ part must meet and its status.
      - Outside CI the line, psrr and loop benches are also run on the
        extracted netlists at each crossing before their rows leave the pending
        list. Each crossing that misses one of them is added as a corner.
-     - Not built yet: the regulator and its line, psrr and loop benches. Held
-       by the pending row lysro:crossings:closed.
+     - Built. ``make crossings`` runs osc, line, psrr and loop at every
+       crossing, and none misses a binding row (DR10).
 
 4 Ring stage change
 ====================
@@ -487,10 +501,10 @@ findings with what was done.
        left edge, about 100 um of met4, met3 and met2 away from the array
        (estimated 10 to 35 Ohm), so the array helps little above about
        0.5 GHz when the ring draws its edge currents.
-     - Open, for the top cell. VREG is also a pin on the array's met4 top
-       plate, where the top assembler of lysro_rosc joins the ring's supply
-       with a short, wide strap.
-     - Not run yet: the top cell and its benches after extraction.
+     - Fixed in the top cell. The top assembler feeds the ring's supply rail
+       from the array's met4 top plate with a strap along the ring, and a met3
+       bridge joins the bottom plate to the ring's ground strap (T3).
+     - lvs and pex of lysro_rosc, and its benches after extraction.
    * - L5
      - low
      - The follower, the divider and the filter resistor lie outside the
@@ -505,13 +519,84 @@ findings with what was done.
      - low
      - Only the phase margin was reported after extraction, and the proof
        cells check drc and lvs, which lysro_ldo is also checked for.
-     - The loop bench prints the unity gain and the driver headroom, the
-       bench psrr_parts gives the rejection of the extracted parts, and the
-       datasheet reports them. The proof cells stay, because each proves one
-       new device on its own before the regulator uses it.
-     - Tables 8 to 10 of lysro_rosc regulated ring oscillator, section 6.
+     - The loop bench prints the unity gain and the driver headroom, and the
+       line bench the follower's headroom at each level. The proof cells
+       stay, because each proves one new device on its own before the
+       regulator uses it.
+     - lysro_rosc regulated ring oscillator, section 6.
 
-7 Pending row
+7 Top cell
+==========
+
+The top assembler places lysro_ring7 in the corner of lysro_ldo above the
+amplifier rows, feeds its supply and ground rails from met4 straps off the
+decoupling array and the VSS trunk, and brings SENSE back from the middle of
+the ring's supply rail. The osc, line and psrr benches then moved from the
+schematic to the extracted top cell. A reviewer with no part in the design was
+given the requirements, the plan and a description of the top cell, read them
+and ran probes on the built layout and benches. It found the SENSE point about
+1.8 mV under 1.0 V at the ring, and no fault in electromigration, coupling or
+antennas. Table 6 gives its findings with what was done.
+
+.. list-table:: Table 6  Findings on the top cell
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - No.
+     - Severity
+     - Finding
+     - Disposition
+     - Test or run
+   * - T1
+     - high
+     - On the extracted top cell the transient benches at a 50 ps step with
+       ngspice's default solver took about 15.6 minutes for one osc corner,
+       and the fault pass_w_cut reruns line at all nine corners. The benches
+       and fault reruns would pass the 90 core-minutes of DR11, and a
+       machine with 2 cores would pass the 60 minutes of CI.
+     - Fixed. The transient benches use KLU (3.6 minutes for the same osc
+       corner, with the same frequency to five digits), a 100 ps step on the
+       top cell and 10 ps on the ring alone, and ten periods. A run of .ci/run
+       limited to 2 cores still took 75 minutes with osc measured from 2.1 us
+       and line from 0.9 us, because the line runs of pass_w_cut took about
+       twice as long as the design's. osc now measures from 1.6 us and line
+       from 0.4 us, and both read high (lysro_rosc regulated ring oscillator,
+       sections 6.1 and 6.2).
+     - Table 16 of lysro_rosc regulated ring oscillator, section 8, and the
+       stage times that .ci/run prints.
+   * - T2
+     - medium
+     - The hand-over LEF declared VREG a power pin, which a router may join
+       to a supply net, and left met4 and met5 open over the amplifier's
+       high-impedance nodes (FB, VF).
+     - Fixed. VREF and VREG are analog pins, and li1 to met5 are obstructed
+       over the whole cell but for the spacing around its pins.
+     - test_lef_keepout and the lef check of lysro_rosc in ``signoff run
+       signoff/rosc.toml``.
+   * - T3
+     - low
+     - The decoupling's bottom plate reached the ring's ground rail only
+       through the VSS trunk at the left edge, about 26 Ohm away.
+     - Fixed. A met3 bridge joins the bottom plate to the ring's met4 ground
+       strap. This also closes L4 of Table 5.
+     - test_rosc_layout, and lvs and pex of lysro_rosc.
+   * - T4
+     - low
+     - The guard ring check joined a MIM top plate to the bottom plate under
+       it through the via3 on the plate, so two supply nets could merge in the
+       check and a ring tied to both would pass.
+     - Fixed. A via3 on capm joins the plate to met4 only, and the check fails
+       a ring net that carries a second supply label.
+     - The guard ring check's cases top_mim, top_short_vreg and label_vss_vdd.
+   * - T5
+     - low
+     - osc measured 20 periods from 2.1 us, which cannot fit inside the run
+       below about 200 MHz, so a slow corner or fault would void the row
+       rather than read a low frequency.
+     - Fixed. osc and line measure ten periods, which fit down to 110 MHz.
+     - osc and line at all nine corners in ``signoff run signoff/rosc.toml``.
+
+8 Pending row
 =============
 
 The row lysro:review:table is kept on the pending list until each row of

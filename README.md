@@ -102,10 +102,10 @@ following on this tree.
 | Figure                      | Value      |
 |-----------------------------|------------|
 | Rn, Rp                      | 11.41 kOhm, 10.78 kOhm |
-| C (gate, Miller, drain, tap-off, load, wiring) | 6.03, 1.17, 1.14, 2.51, 4.25 and 3.30 fF |
-| MOS load length (derived)   | 1.075 um   |
-| T_D, period                 | 285.8 ps, 4.002 ns |
-| Predicted frequency         | 249.9 MHz (304.5 MHz without the wiring allowance) |
+| C (gate, Miller, drain, tap-off, load, wiring) | 6.03, 1.17, 1.14, 2.51, 3.04 and 4.50 fF |
+| MOS load length (derived)   | 0.75 um    |
+| T_D, period                 | 285.7 ps, 4.000 ns |
+| Predicted frequency         | 250.0 MHz (331.0 MHz without the wiring allowance) |
 
 Rn and Rp are measured with a step on the gate. In the ring every input is a
 ramp about as slow as the output, which at VREG 1.0 V lengthens each edge to
@@ -122,13 +122,13 @@ this tree, and CI runs it in `make test`.
 
 | N  | Load L (um) | Predicted (MHz) | ngspice (MHz) | Error (%) |
 |----|-------------|-----------------|---------------|-----------|
-| 5  |       1.075 |           426.3 |         439.9 |      -3.1 |
-| 7  |       1.075 |           304.5 |         313.8 |      -3.0 |
-| 11 |       1.075 |           193.8 |         199.6 |      -2.9 |
+| 5  |       0.750 |           463.4 |         477.8 |      -3.0 |
+| 7  |       0.750 |           331.0 |         340.8 |      -2.9 |
+| 11 |       0.750 |           210.7 |         216.7 |      -2.8 |
 
 With the paper's period N T_D planted in a copy of the sizer
 (tests/faults/period_without_factor.patch, applied by pytest), the same check
-fails with errors of +92.3 % at every length.
+fails with errors of +92.3 to +92.4 % at every length.
 
 `make sizer-corners` predicts the ring sized at TT from device runs at each
 corner and simulates its schematic there. It is a score and gates nothing. Its
@@ -136,15 +136,15 @@ last run on this tree gave the following.
 
 | Corner  | Predicted (MHz) | ngspice (MHz) | Error (%) |
 |---------|-----------------|---------------|-----------|
-| tt 27   |           304.5 |         313.8 |      -3.0 |
-| ss -40  |           256.4 |         253.6 |      +1.1 |
-| ss 125  |           225.9 |         240.7 |      -6.1 |
-| ff -40  |           400.5 |         408.1 |      -1.9 |
-| ff 125  |           318.9 |         343.9 |      -7.2 |
-| sf -40  |           286.4 |         296.9 |      -3.5 |
-| sf 125  |           283.7 |         301.5 |      -5.9 |
-| fs -40  |           300.3 |         309.2 |      -2.9 |
-| fs 125  |           240.1 |         261.9 |      -8.3 |
+| tt 27   |           331.0 |         340.8 |      -2.9 |
+| ss -40  |           278.8 |         275.9 |      +1.1 |
+| ss 125  |           245.6 |         261.4 |      -6.1 |
+| ff -40  |           435.4 |         443.2 |      -1.7 |
+| ff 125  |           346.8 |         373.1 |      -7.1 |
+| sf -40  |           312.3 |         323.6 |      -3.5 |
+| sf 125  |           308.9 |         327.9 |      -5.8 |
+| fs -40  |           325.9 |         335.0 |      -2.7 |
+| fs 125  |           261.0 |         283.8 |      -8.0 |
 
 The prediction is low at every hot corner by 6 to 8 %, outside the project's
 goal of 5 % though inside the specification's 25 %, which applies at TT only.
@@ -214,50 +214,56 @@ listed on signoff/pending as lysro:miss:resistor_drift.
 
 The ring bench (benches/ring.sp) runs the extracted lysro_ring7 from an ideal
 1.0 V supply with CLK loaded by 20 fF. The figures below come from
-`signoff run signoff/rosc.toml` (spec rows ring_freq and ring_current, written
-to build/signoff/rosc/spec/values.csv) on the tree of this release.
+`signoff run signoff/rosc.toml` in .ci/run at commit e5343c8 (spec rows
+ring_freq and ring_current, written to build/signoff/rosc/spec/values.csv).
 
 | Corner  | Frequency (MHz) | Current (uA) |
 |---------|-----------------|--------------|
-| tt      | 249.9           | 44.3         |
-| ss_cold | 193.0           | 30.3         |
-| ss_hot  | 193.5           | 35.8         |
-| ff_cold | 324.6           | 57.1         |
-| ff_hot  | 284.8           | 66.7         |
-| sf_cold | 225.0           | 34.7         |
-| sf_hot  | 242.0           | 44.1         |
-| fs_cold | 246.5           | 44.1         |
-| fs_hot  | 217.4           | 57.4         |
+| tt      |           257.3 |         43.0 |
+| ss_cold |           199.8 |         29.6 |
+| ss_hot  |           201.6 |         35.2 |
+| ff_cold |           329.3 |         54.6 |
+| ff_hot  |           292.2 |         64.8 |
+| sf_cold |           232.5 |         33.9 |
+| sf_hot  |           251.0 |         43.1 |
+| fs_cold |           252.0 |         42.6 |
+| fs_hot  |           224.6 |         56.2 |
 
-The wiring allowance of 3.3 fF in the design file is the wiring that the
-extraction of the first release put on every ring node (3.1 to 3.5 fF). With
-the load length that the sizer derived from it, the first extraction of this
-release gave 249.9 MHz at TT against 249.9 MHz predicted (`make
-check-sizer-extracted`, +0.0 %), which implies an allowance of 3.30 fF, so
-the allowance was kept. The current includes the tap-off inverters of every
-stage and the buffer into 20 fF.
+The wiring allowance of 4.5 fF in the design file stands for the wiring of
+each ring node as extracted in the top cell. With 3.3 fF the extracted
+lysro_rosc ran at 234.5 MHz at TT with VREG settled, which implied 4.51 fF.
+The ring alone, fed from an ideal supply, runs faster, and
+`make check-sizer-extracted` on the same run gives 257.3 MHz at TT against
+250.0 MHz predicted (-2.8 %), which implies 3.98 fF. The current includes the
+tap-off inverters of every stage and the buffer into 20 fF.
 
-The top cell lysro_rosc exists as a schematic in this release, so its
-benches (benches/osc.sp, line.sp and psrr.sp) run on the schematics at all nine
-corners in `signoff run signoff/rosc.toml`. The loop bench and the bench
-psrr_parts instantiate lysro_ldo and lysro_ring7 themselves and run on both
-extractions. Their tables are in the datasheet, doc/datasheet.rst. The table
-below summarises the runs of `signoff run signoff/rosc.toml` and
-`signoff sim signoff/rosc.toml loop --schematic` on the tree of this release.
+The osc, line and psrr benches run on the extracted lysro_rosc at all nine
+corners, and the loop bench on the extracted lysro_ldo and lysro_ring7. Their
+tables are in the datasheet, doc/datasheet.rst. The table below summarises
+`signoff run signoff/rosc.toml` in .ci/run at commit e5343c8 and the
+schematic runs of `signoff sim signoff/rosc.toml BENCH --schematic` at commit
+e5343c8.
 
 | Row          | Limit            | Schematic, worst corner                   | Extracted, worst corner |
 |--------------|------------------|-------------------------------------------|-------------------------|
-| freq_tt      | 200 to 300 MHz   | 313.6 MHz at tt, missed (no wiring on the schematic ring) | waits for the top cell |
-| freq_corners | 120 to 450 MHz   | 240.8 MHz (ss_hot) to 407.1 MHz (ff_cold) | waits for the top cell |
-| line_dfreq   | 1 %              | 0.077 % at ss_cold                        | waits for the top cell |
-| psrr_10k     | 46 dB            | 54.9 dB at ss_hot                         | 53.7 dB at ss_hot (psrr_parts, without the top cell's wiring) |
-| loop_pm      | 45 deg           | 75.8 deg at sf_hot (no ring)              | 75.2 deg at sf_hot (no ring), met |
-| supply_current (stretch) | 200 uA | 123.1 uA at ff_hot                   | waits for the top cell |
-| psrr_worst (stretch)     | 20 dB  | 18.7 dB at fs_hot, missed            | 18.1 dB at fs_hot (psrr_parts), missed |
+| freq_tt      | 200 to 300 MHz   | 338.6 MHz at tt, missed (no wiring on the schematic ring) | 254.3 MHz at tt, met |
+| freq_corners | 120 to 450 MHz   | 260.2 MHz (ss_hot) to 438.9 MHz (ff_cold) | 198.3 MHz (ss_cold) to 324.2 MHz (ff_cold), met |
+| line_dfreq   | 1 %              | 0.45 % at fs_cold | 0.57 % at fs_cold, met (reads high) |
+| psrr_10k     | 46 dB            | 54.9 dB at ss_hot | 53.7 dB at ss_hot, met |
+| loop_pm      | 45 deg           | 75.8 deg at sf_hot (no ring) | 75.2 deg at sf_hot (no ring), met |
+| startup_vreg | 10 mV            | run by pytest (tests/test_startup.py) | 1.69 mV at ff_hot, met |
+| supply_current (stretch) | 200 uA | 124.1 uA at ff_hot | 121.5 uA at ff_hot, met |
+| area (stretch) | 20,000 um2     | no layout | 15,372 um2, met |
+| psrr_worst (stretch) | 20 dB    | 18.7 dB at fs_hot, missed | 18.1 dB at fs_hot, missed |
 
-The loop also holds at the eleven crossings of signoff/crossings.toml on the
-extracted netlists (`make crossings-loop`, outside CI), with 75.6 degrees at
-the least.
+Every binding row holds after extraction at all nine corners. The run ends in
+SIGNOFF OPEN, because the Monte Carlo rows mc_oscillate and mc_spread have no
+bench yet. lock, rebuilt, lef, lvs, pex, drc and faults pass, and every
+fault is caught, pass_w_cut by line_dfreq at seven of the nine corners. The
+same benches run outside CI at the eleven crossings of signoff/crossings.toml
+(`make crossings`) hold every binding row too. The whole of .ci/run took 44
+minutes on 2 cores, and its benches and fault reruns 76.4 of the 90
+core-minutes that the plan allows (datasheet, section 8).
 
 ## 6 Layout
 
