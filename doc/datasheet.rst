@@ -375,7 +375,8 @@ limit at fs_hot (18.7 dB).
 ==========================
 
 The AC benches linearize the ring at its DC point, where the block draws less
-current than when the ring runs (65.5 uA against 82.6 uA at tt). The psrr
+current than when the ring runs (at tt on the schematic, 65.5 uA at the
+operating point of the psrr deck against 83.4 uA in Table 4). The psrr
 figure is therefore compared with a transient of the schematic lysro_rosc at
 tt, in which a 50 mV sine of 1 MHz on VIN rides on 1.8 V while the ring
 oscillates. The amplitude on VREG is fitted over two periods after 0.6 us,
