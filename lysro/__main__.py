@@ -91,10 +91,8 @@ def run_layout(design, build):
 
 
 def run_views(design, build):
-    from .views.lef import write_lef
+    from .views.lef import METAL_NAMES, write_lef
     from .views.symbol import write_symbol
-
-    from .views.lef import KEEPOUT_LAYERS
 
     generator = "python -m lysro views"
     for name, ports in _drawn(design):
@@ -102,7 +100,7 @@ def run_views(design, build):
         lef.parent.mkdir(parents=True, exist_ok=True)
 
         # The top cell is handed over, so no layer may be routed across it
-        keepout = [layer for layer, _ in KEEPOUT_LAYERS] if name == netlist.ROSC_CELL else []
+        keepout = METAL_NAMES if name == netlist.ROSC_CELL else ()
         write_lef(build / "gds" / f"{name}.gds", name, ports, lef, generator, keepout)
         print(f"wrote {lef}")
     for name, ports in _cells(design):

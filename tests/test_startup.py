@@ -40,14 +40,9 @@ def figure_of(name, output):
     return value if math.isfinite(value) else None
 
 
-def clock_of(output):
-    """freq_mhz that signoff sim printed for the run, or None."""
-    return figure_of("freq_mhz", output)
-
-
 def caught(returncode, output):
     """The removal is caught when osc finds no clock in the window."""
-    frequency = clock_of(output)
+    frequency = figure_of("freq_mhz", output)
     return returncode != 0 or frequency is None or not WINDOW[0] <= frequency <= WINDOW[1]
 
 
@@ -73,9 +68,9 @@ def slow_caught(output, limit):
 # Reading the runs
 # ------------------------------------------------------------------------------
 
-def test_clock_of_reads_the_last_figure():
-    assert clock_of("osc ss_cold: freq_mhz=251.2, iin_ua=80") == 251.2
-    assert clock_of("no figure here") is None
+def test_figure_of_reads_the_clock():
+    assert figure_of("freq_mhz", "osc ss_cold: freq_mhz=251.2, iin_ua=80") == 251.2
+    assert figure_of("freq_mhz", "no figure here") is None
 
 
 def test_figure_of_reads_the_last_of_two():
@@ -194,7 +189,7 @@ def test_startup_removal(patched_copy):
         assert MISS not in pending_keys(), f"the removal is caught, so {MISS} must go"
     else:
         assert MISS in pending_keys(), (f"osc found a clock without the start-up branch "
-                                        f"({clock_of(result.stdout)} MHz) and {MISS} is "
+                                        f"({figure_of('freq_mhz', result.stdout)} MHz) and {MISS} is "
                                         "not listed")
 
 

@@ -316,18 +316,24 @@ def check_cell(layout, cell):
         return fail("no closed guard ring (no p+ tap ring around the devices)",
                     devices=devices)
 
-    names = ring_labels(layout, cell, [ring], labels)[0]
-    if SUPPLY_LABEL not in names:
-        found = ", ".join(names) if names else "none"
-        return fail(f"ring not tied to {SUPPLY_LABEL} (labels on the ring net: {found})",
-                    devices=devices)
-    others = [name for name in names if name != SUPPLY_LABEL]
-    if others:
-        return fail(f"ring tied to {SUPPLY_LABEL} and also to {', '.join(others)}",
-                    devices=devices)
+    fault = tie_fault(ring_labels(layout, cell, [ring], labels)[0], SUPPLY_LABEL)
+    if fault:
+        return fail(f"ring {fault}", devices=devices)
 
     return Result(True, f"GUARD RING PASS: closed p+ ring tied to VSS around {devices} devices",
                   None, devices)
+
+
+def tie_fault(names, supply):
+    """Why a ring net carrying these labels is not tied to VSS alone (shown as
+    supply), or None."""
+    if SUPPLY_LABEL not in names:
+        found = ", ".join(names) if names else "none"
+        return f"not tied to {supply} (labels on the ring net: {found})"
+    others = [name for name in names if name != SUPPLY_LABEL]
+    if others:
+        return f"tied to {supply} and also to {', '.join(others)}"
+    return None
 
 
 def check_around(layout, top, inner_name):
@@ -376,14 +382,9 @@ def check_around(layout, top, inner_name):
         rings.append(ring)
 
     for where, names in zip(places, ring_labels(layout, top, rings, labels)):
-        if SUPPLY_LABEL not in names:
-            found = ", ".join(names) if names else "none"
-            return fail(f"ring of {where} not tied to {SUPPLY_LABEL} of {top.name} "
-                        f"(labels on the ring net: {found})", devices=devices)
-        others = [name for name in names if name != SUPPLY_LABEL]
-        if others:
-            return fail(f"ring of {where} tied to {SUPPLY_LABEL} of {top.name} and also to "
-                        f"{', '.join(others)}", devices=devices)
+        fault = tie_fault(names, f"{SUPPLY_LABEL} of {top.name}")
+        if fault:
+            return fail(f"ring of {where} {fault}", devices=devices)
 
     return Result(True, f"GUARD RING PASS: closed p+ ring of {inner_name} tied to "
                         f"{SUPPLY_LABEL} of {top.name} around {devices} devices", None, devices)

@@ -23,26 +23,17 @@ PIN_LAYERS = (
     ("met4", MET4_PIN, MET4_LABEL),
 )
 
-# LEF name and drawn metal
-OBS_LAYERS = (
-    ("li1",  LI),
-    ("met1", MET1),
-    ("met2", MET2),
-    ("met3", MET3),
-    ("met4", MET4),
+# LEF name, drawn metal and the spacing that a keep-out leaves open around
+# each pin, in LEF order. met5 is never drawn here.
+METAL_LAYERS = (
+    ("li1",  LI,   rules.LI_SPACE),
+    ("met1", MET1, rules.MET1_SPACE),
+    ("met2", MET2, rules.MET2_SPACE),
+    ("met3", MET3, rules.MET3_SPACE),
+    ("met4", MET4, rules.MET4_SPACE),
+    ("met5", None, 1.6),              # met5.2
 )
-
-
-# Layers that a keep-out can close over the whole cell, in LEF order, with
-# the spacing left open around each pin. met5 is never drawn here.
-KEEPOUT_LAYERS = (
-    ("li1",  rules.LI_SPACE),
-    ("met1", rules.MET1_SPACE),
-    ("met2", rules.MET2_SPACE),
-    ("met3", rules.MET3_SPACE),
-    ("met4", rules.MET4_SPACE),
-    ("met5", 1.6),              # met5.2
-)
+METAL_NAMES = tuple(name for name, _, _ in METAL_LAYERS)
 
 
 class ViewError(ValueError):
@@ -126,9 +117,9 @@ def read_abstract(gds_path, cell, keepout=()):
     abstract = Abstract(cell, bbox.right * scale, bbox.top * scale)
 
     metal = {}
-    for name, pair in OBS_LAYERS:
-        metal[name] = db.Region(
-            top.begin_shapes_rec(layout.layer(*pair))).merged()
+    for name, pair, _ in METAL_LAYERS:
+        if pair is not None:
+            metal[name] = db.Region(top.begin_shapes_rec(layout.layer(*pair))).merged()
 
     # Pins from the top cell only
     pin_area = {}
@@ -156,14 +147,13 @@ def read_abstract(gds_path, cell, keepout=()):
             layers[name] = sorted(set(layers[name]), key=_box_key)
 
     # Obstructions are the metal left over from the pins, and the keep-out
-    spacing = dict(KEEPOUT_LAYERS)
-    unknown = [name for name in keepout if name not in spacing]
+    unknown = [name for name in keepout if name not in METAL_NAMES]
     if unknown:
         raise ViewError(f"no keep-out on layer {', '.join(unknown)}")
-    for name in [name for name, _ in KEEPOUT_LAYERS]:
+    for name, _, spacing in METAL_LAYERS:
         rest = metal.get(name, db.Region()) - pin_area.get(name, db.Region())
         if name in keepout:
-            clear = round(spacing[name] / layout.dbu)
+            clear = round(spacing / layout.dbu)
             rest += db.Region(bbox) - pin_area.get(name, db.Region()).sized(clear)
         pieces = rest.merged().decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids)
         shapes = [[(p.x * scale, p.y * scale) for p in polygon.each_point_hull()]
@@ -255,7 +245,7 @@ def lef_text(abstract, ports, generator, file_name):
 
     if abstract.obstructions:
         lines.append("  OBS")
-        for layer, _ in KEEPOUT_LAYERS:
+        for layer in METAL_NAMES:
             if layer not in abstract.obstructions:
                 continue
             lines.append(f"    LAYER {layer} ;")
