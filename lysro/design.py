@@ -4,7 +4,7 @@
 
 import math
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 # lvt device limits of the kit's models, in um
@@ -146,13 +146,28 @@ class Decoupling:
 
 
 @dataclass(frozen=True)
+class Mismatch:
+    """VREG sigma budget, the divider's share of its variance, and the corner
+    at which the budget holds."""
+    vreg_sigma_pct: float
+    divider_share:  float
+    corner:         str
+
+
+@dataclass(frozen=True)
 class RegulatorSizes:
-    """Sizes that the sizer derives, in um or instances."""
+    """Sizes that the sizer derives, in um or instances. The pair, mirror and
+    divider unit sizes replace the least ones of the design file; None keeps
+    the design file's."""
     load_l:            float
     sink_count:        int
     filter_side:       float
     compensation_side: float
     decoupling_side:   float
+    input_w:           float = None
+    load_w:            float = None
+    divider_w:         float = None
+    divider_l:         float = None
 
 
 @dataclass(frozen=True)
@@ -168,7 +183,21 @@ class Regulator:
     divider:    Divider
     filter:     Filter
     decoupling: Decoupling
+    mismatch:   Mismatch
     sizes:      RegulatorSizes = None
+
+
+def with_sizes(regulator, sizes):
+    """The regulator with the sizer's sizes, its pair, mirror and divider unit
+    replaced where the sizer derived them."""
+    amplifier, divider = regulator.amplifier, regulator.divider
+    if sizes.input_w is not None:
+        amplifier = replace(amplifier, input=Device(sizes.input_w, amplifier.input.l))
+    if sizes.load_w is not None:
+        amplifier = replace(amplifier, load_w=sizes.load_w)
+    if sizes.divider_w is not None:
+        divider = replace(divider, unit=Device(sizes.divider_w, sizes.divider_l))
+    return replace(regulator, amplifier=amplifier, divider=divider, sizes=sizes)
 
 
 @dataclass(frozen=True)
@@ -336,10 +365,25 @@ def _divider(table, where, vref, vreg):
     return divider
 
 
+def _mismatch(table, where):
+    _no_extra(table, ("vreg_sigma_pct", "divider_share", "corner"), where)
+    budget = Mismatch(vreg_sigma_pct=_number(table, "vreg_sigma_pct", where),
+                      divider_share=_number(table, "divider_share", where),
+                      corner=table.get("corner"))
+    if not budget.divider_share < 1:
+        raise DesignError(f"{where}: 'divider_share' must lie between 0 and 1, not "
+                          f"{budget.divider_share!r}")
+    if not isinstance(budget.corner, str) or not budget.corner:
+        raise DesignError(f"{where}: 'corner' must name a corner of the specification, not "
+                          f"{budget.corner!r}")
+    return budget
+
+
 def _regulator(data, vreg, where):
     table = _table(data, "regulator", where)
     _no_extra(table, ("vref", "error_mv", "ugf_mhz", "filter_khz", "bias", "startup",
-                      "amplifier", "pass", "divider", "filter", "decoupling"), "[regulator]")
+                      "amplifier", "pass", "divider", "filter", "decoupling", "mismatch"),
+              "[regulator]")
     vref = _number(table, "vref", "[regulator]")
     if vref >= vreg:
         raise DesignError(f"[regulator]: VREF {vref:g} V must lie under the target VREG "
@@ -388,6 +432,7 @@ def _regulator(data, vreg, where):
         decoupling=Decoupling(
             capacitance_pf=_number(decoupling, "capacitance_pf", "[regulator.decoupling]"),
             count=_count(decoupling, "count", "[regulator.decoupling]")),
+        mismatch=_mismatch(_table(table, "mismatch", "[regulator]"), "[regulator.mismatch]"),
     )
 
 

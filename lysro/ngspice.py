@@ -75,6 +75,7 @@ class Run:
     figures:  tuple     # names the deck must print as "name = value"
     corner:   Corner = TT
     includes: tuple  = ()
+    seed:     int    = None   # a mismatch sample when set
 
 
 # ------------------------------------------------------------------------------
@@ -116,7 +117,11 @@ def models(corner):
 
 
 def deck(run):
-    lines = [f"* {run.name}", *SWITCHES]
+    switches = list(SWITCHES)
+    if run.seed is not None:
+        switches[0] = ".param MC_MM_SWITCH=1"
+        switches.append(f".option seed={run.seed:d}")
+    lines = [f"* {run.name}", *switches]
     lines += [f".include {path}" for path in models(run.corner)]
     lines += [f".temp {run.corner.temp:g}"]
     lines += [f".include {Path(path).resolve()}" for path in run.includes]

@@ -6,8 +6,8 @@ import dataclasses
 import math
 from pathlib import Path
 
-from . import equations, netlist, ngspice, passives
-from .design import RegulatorSizes
+from . import equations, mismatch, netlist, ngspice, passives
+from .design import GRID, XHIGH_PO_WIDTHS, RegulatorSizes, with_sizes
 from .sizer import SizingError
 
 # Amplifier load lengths tried for the gain, shortest first, in um
@@ -36,6 +36,13 @@ SHEET     = {"nominal": 2000.0, "high": 2300.0, "low": 1700.0}
 
 LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "rosc.limits.toml"
 TT_VIN = 1.8
+
+# Mismatch sizing. The areas are sized for MARGIN of the budget, so that the
+# gm ratio measured at the final sizes still leaves the sum within it. Widths
+# and lengths are rounded up to STEP, which keeps each of two fingers on grid.
+MARGIN     = 0.95
+ITERATIONS = 4
+STEP       = 2 * GRID
 
 
 def thermal_voltage(temp):
@@ -85,6 +92,27 @@ def gain_run(name, corner=ngspice.TT, vin=TT_VIN):
     return ngspice.Run(name, body, ("gain_db",), corner)
 
 
+def gm_run(name, corner, vin):
+    """Operating point with no ring: transconductance of the pair and of the
+    mirror device on the output side."""
+    pair = f"@m.xldo.xir1.m{netlist.PFET}[gm]"
+    mirror = f"@m.xldo.xlo1.m{netlist.NFET}[gm]"
+    body = "\n".join([
+        f"Vin VIN 0 {vin:g}",
+        "Vref VREF 0 0.6",
+        "Xldo VIN 0 VREF VREG VREG lysro_ldo",
+        ".options gminsteps=0 noopiter",
+        ".control",
+        "op",
+        f"let gm_pair = {pair}",
+        f"let gm_mirror = {mirror}",
+        "let v_reg = v(vreg)",
+        "print gm_pair gm_mirror v_reg",
+        ".endc",
+    ])
+    return ngspice.Run(name, body, ("gm_pair", "gm_mirror", "v_reg"), corner)
+
+
 def standing_run(name, regulator, corner, vin):
     """Operating point with no ring: follower, sink and bias unit currents."""
     passes = " + ".join(_fet_current(f"XPS{index}", netlist.NATIVE)
@@ -114,8 +142,7 @@ def standing_run(name, regulator, corner, vin):
 # ------------------------------------------------------------------------------
 
 def _cells(design, sizes, folder):
-    trial = dataclasses.replace(design, regulator=dataclasses.replace(design.regulator,
-                                                                      sizes=sizes))
+    trial = dataclasses.replace(design, regulator=with_sizes(design.regulator, sizes))
     path = Path(folder) / "lysro_ldo.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(netlist.ldo_lines(trial)))
@@ -140,30 +167,79 @@ def _capacitors(regulator, folder):
     }, resistance
 
 
-def _gain_length(design, sides, corners, folder):
+def _gains(design, sizes, corners, folder):
+    """Amplifier gain at every corner, in dB, for these sizes."""
+    cells = _cells(design, sizes, folder / f"cells_{sizes.load_l:g}")
+    jobs = {name: dataclasses.replace(gain_run(f"gain_{sizes.load_l:g}_{name}", corner, vin),
+                                      includes=cells)
+            for name, (corner, vin) in corners.items()}
+    results = ngspice.run_all(jobs.values(), folder)
+    return {name: results[job.name]["gain_db"] for name, job in jobs.items()}
+
+
+def _gain_length(design, sizes_at, corners, folder):
     """Shortest load length whose amplifier gain meets V_ref/error at every
-    corner, with the gain table (least over the corners) by length."""
+    corner, with its sizes from sizes_at(length) and the least gain (corner,
+    dB) of each length tried."""
     regulator = design.regulator
     needed = equations.gain_for_error(regulator.vref, regulator.error_mv * 1e-3)
-    jobs = {}
-    for length in GAIN_LENGTHS:
-        sizes = RegulatorSizes(load_l=length, sink_count=1, **sides)
-        cells = _cells(design, sizes, folder / f"cells_{length:g}")
-        for name, (corner, vin) in corners.items():
-            run = gain_run(f"gain_{length:g}_{name}", corner, vin)
-            jobs[(length, name)] = dataclasses.replace(run, includes=cells)
-    results = ngspice.run_all(jobs.values(), folder)
     least = {}
     for length in GAIN_LENGTHS:
-        gains = {name: results[jobs[(length, name)].name]["gain_db"] for name in corners}
+        sizes = sizes_at(length)
+        gains = _gains(design, sizes, corners, folder)
         least[length] = min(gains.items(), key=lambda item: item[1])
-    for length in GAIN_LENGTHS:
         if equations.gain_from_db(least[length][1]) >= needed:
-            return length, least
+            return length, sizes, least
     best = least[GAIN_LENGTHS[-1]]
     raise SizingError(f"the amplifier reaches {best[1]:.1f} dB at {best[0]} with load L "
                       f"{GAIN_LENGTHS[-1]} um, under the {equations.gain_to_db(needed):.1f} dB "
                       f"that an error of {regulator.error_mv:g} mV needs")
+
+
+def _gm_ratio(design, sizes, corner, vin, folder, tag):
+    run = gm_run(tag, corner, vin)
+    job = dataclasses.replace(run, includes=_cells(design, sizes, folder / tag))
+    value = ngspice.run(job, folder)
+    if not value["gm_pair"] > 0 or not value["gm_mirror"] > 0:
+        raise SizingError(f"the amplifier carries no current at the mismatch corner "
+                          f"(gm {value['gm_pair']:.3g} and {value['gm_mirror']:.3g} S)")
+    return value["gm_mirror"] / value["gm_pair"]
+
+
+def _up(value):
+    return round(math.ceil(value / STEP - 1e-6) * STEP, 6)
+
+
+def _divider_unit(design, kit, sigma):
+    """Narrowest kit width, at the design file's squares, whose unit area
+    leaves the divider a relative VREG sigma of at most sigma."""
+    divider = design.regulator.divider
+    area = mismatch.divider_area(kit, sigma, divider.top, divider.bottom)
+    squares = divider.unit.l / divider.unit.w
+    for width in XHIGH_PO_WIDTHS:
+        if width < divider.unit.w - 1e-9:
+            continue
+        length = max(divider.unit.l, _up(width * squares))
+        if width * length >= area:
+            return width, length
+    raise SizingError(f"the divider needs units of {area:.1f} um2, more than the widest kit "
+                      f"width of {XHIGH_PO_WIDTHS[-1]:g} um gives at {squares:.2f} squares")
+
+
+def _offset_sizes(design, base, kit, offset, budget_corner, folder):
+    """Pair and mirror widths at the base's load length whose input offset is
+    at most offset, with the gm ratio measured at the final widths."""
+    amplifier = design.regulator.amplifier
+    corner, vin = budget_corner
+    sizes = base
+    for step in range(ITERATIONS):
+        ratio = _gm_ratio(design, sizes, corner, vin, folder, f"gm_{base.load_l:g}_{step}")
+        pair_area, mirror_area = mismatch.offset_areas(kit, offset, ratio)
+        sizes = dataclasses.replace(
+            sizes, input_w=max(amplifier.input.w, _up(pair_area / amplifier.input.l)),
+            load_w=max(amplifier.load_w, _up(mirror_area / base.load_l)))
+    ratio = _gm_ratio(design, sizes, corner, vin, folder, f"gm_{base.load_l:g}_final")
+    return sizes, ratio
 
 
 def _standing(design, sizes, corners, folder, tag):
@@ -186,9 +262,46 @@ def size(design, folder, limits=LIMITS):
     regulator = design.regulator
     folder = Path(folder)
     corners = ngspice.project_corners(limits)
-
     sides, resistance = _capacitors(regulator, folder)
-    length, gains = _gain_length(design, sides, corners, folder)
+
+    # Mismatch budget: the divider's units first, then the offset that is left
+    budget = regulator.mismatch
+    if budget.corner not in corners:
+        raise SizingError(f"the mismatch corner '{budget.corner}' is not a corner of "
+                          f"{limits}")
+    try:
+        kit = mismatch.read_kit(ngspice.library().parent / "continuous")
+    except mismatch.MismatchError as error:
+        raise SizingError(str(error)) from None
+    sigma = budget.vreg_sigma_pct / 100 * design.vreg
+    divider = regulator.divider
+    unit = _divider_unit(design, kit, MARGIN * sigma * math.sqrt(budget.divider_share)
+                         / design.vreg)
+    divider_part = design.vreg * mismatch.divider_sigma(kit, *unit, divider.top, divider.bottom)
+    gain = 1 / divider.ratio
+    offset = math.sqrt((MARGIN * sigma) ** 2 - divider_part ** 2) / gain
+
+    # Pair and mirror sized for the offset at each load length tried
+    ratios = {}
+
+    def sizes_at(length):
+        base = RegulatorSizes(load_l=length, sink_count=1, **sides, divider_w=unit[0],
+                              divider_l=unit[1])
+        sizes, ratios[length] = _offset_sizes(design, base, kit, offset,
+                                              corners[budget.corner], folder)
+        return sizes
+
+    length, sized, gains = _gain_length(design, sizes_at, corners, folder)
+    ratio = ratios[length]
+
+    found = mismatch.parts(kit, design.vreg, gain,
+                           pair=(sized.input_w, regulator.amplifier.input.l),
+                           mirror=(sized.load_w, length), gm_ratio=ratio,
+                           unit=unit, top=divider.top, bottom=divider.bottom)
+    try:
+        mismatch.check(found, sigma)
+    except mismatch.MismatchError as error:
+        raise SizingError(str(error)) from None
 
     # Least standing current from the decoupling at high capacitance
     high = ngspice.Corner("tt", HOT, res="high", cap="high")
@@ -201,14 +314,13 @@ def size(design, folder, limits=LIMITS):
     # the resistor's drift that ngspice leaves out.
     drift = {name: resistor_drift(corner.temp, corner.res)
              for name, (corner, _) in corners.items()}
-    first = RegulatorSizes(load_l=length, sink_count=1, **sides)
-    measured = _standing(design, first, corners, folder, "one_sink")
+    measured = _standing(design, sized, corners, folder, "one_sink")
     count = 1
     for name, value in measured.items():
         divider = (value["i_pass"] - value["i_sink"]) / drift[name]
         count = max(count, math.ceil((needed - divider) / (value["i_unit"] / drift[name])))
 
-    sizes = RegulatorSizes(load_l=length, sink_count=count, **sides)
+    sizes = dataclasses.replace(sized, sink_count=count)
     final = _standing(design, sizes, corners, folder, "sized")
     standing = {name: value["i_pass"] / drift[name] for name, value in final.items()}
     least = min(standing, key=standing.get)
@@ -237,6 +349,19 @@ def size(design, folder, limits=LIMITS):
         "filter_kohm":      resistance / 1e3,
         "filter_pf":        filter_c * 1e12,
         "filter_khz":       equations.rc_corner(resistance, filter_c) / 1e3,
+        "mismatch": {
+            "corner":         budget.corner,
+            "budget_mv":      sigma * 1e3,
+            "total_mv":       found.total * 1e3,
+            "pair_mv":        found.pair * 1e3,
+            "mirror_mv":      found.mirror * 1e3,
+            "divider_mv":     found.divider * 1e3,
+            "gm_ratio":       ratio,
+            "divider_gain":   gain,
+            "kit":            {"pfet_lvt_mv_um": kit.pfet_lvt * 1e3,
+                               "nfet_lvt_mv_um": kit.nfet_lvt * 1e3,
+                               "xhigh_po_pct_um": kit.xhigh_po * 100},
+        },
     }
 
 
@@ -266,6 +391,18 @@ def report(design, figures):
         f"{sizes.sink_count} sink units",
         f"  least standing     {figures['standing_drift_ua'][least]:8.2f} uA at {least} "
         f"with the resistor drift ({figures['standing_ua'][least]:.2f} uA in ngspice)",
+    ]
+    spread = figures["mismatch"]
+    amplifier, divider = regulator.amplifier, regulator.divider
+    lines += [
+        f"  VREG mismatch      {spread['total_mv']:8.2f} mV sigma at {spread['corner']} "
+        f"(budget {spread['budget_mv']:.2f} mV, {regulator.mismatch.vreg_sigma_pct:g} %)",
+        f"    input pair       {spread['pair_mv']:8.2f} mV, W {sizes.input_w:g} um "
+        f"L {amplifier.input.l:g} um, x{spread['divider_gain']:.3g} through the divider",
+        f"    mirror           {spread['mirror_mv']:8.2f} mV, W {sizes.load_w:g} um "
+        f"L {sizes.load_l:g} um, gm ratio {spread['gm_ratio']:.3f} to the pair",
+        f"    divider ratio    {spread['divider_mv']:8.2f} mV, units W {sizes.divider_w:g} um "
+        f"L {sizes.divider_l:g} um",
     ]
     for name in ("ss_cold", "fs_hot"):
         if name in figures["headroom_v"]:

@@ -10,7 +10,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import devices, equations, ngspice
-from .design import GRID, LVT_MIN_LENGTH, DesignError, RegulatorSizes
+from .design import GRID, LVT_MIN_LENGTH, DesignError, RegulatorSizes, with_sizes
 
 # Load lengths tabulated before the solve, in um. The longest is the sizer's
 # own limit, well inside the lvt models' range.
@@ -161,6 +161,10 @@ def sizes_path(design, build):
     return Path(build) / design.name / "sizes.json"
 
 
+# Sizes that the mismatch budget sets by area, and None in a sizing that
+# keeps the design file's
+DERIVED_BY_AREA = ("input_w", "load_w", "divider_w", "divider_l")
+
 # Regulator sizes in the sizes file, by key
 REGULATOR_KEYS = {
     "regulator.amplifier.load_l":     "load_l",
@@ -168,6 +172,10 @@ REGULATOR_KEYS = {
     "regulator.filter_side":          "filter_side",
     "regulator.compensation_side":    "compensation_side",
     "regulator.decoupling_side":      "decoupling_side",
+    "regulator.amplifier.input_w":    "input_w",
+    "regulator.amplifier.load_w":     "load_w",
+    "regulator.divider.unit_w":       "divider_w",
+    "regulator.divider.unit_l":       "divider_l",
 }
 
 
@@ -229,8 +237,11 @@ def sized(design, build):
 
 
 def with_regulator_sizes(design, sizes):
-    for field in ("load_l", "filter_side", "compensation_side", "decoupling_side"):
+    for field in ("load_l", "filter_side", "compensation_side", "decoupling_side",
+                  "input_w", "load_w", "divider_w", "divider_l"):
         value = getattr(sizes, field)
+        if value is None and field in DERIVED_BY_AREA:
+            continue
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
             raise DesignError(f"regulator {field} must be a positive number, not {value!r}")
     if isinstance(sizes.sink_count, bool) or not isinstance(sizes.sink_count, int) \
@@ -240,8 +251,7 @@ def with_regulator_sizes(design, sizes):
     if sizes.load_l < LVT_MIN_LENGTH - 1e-9:
         raise DesignError(f"amplifier load length {sizes.load_l} um is under the lvt minimum "
                           f"of {LVT_MIN_LENGTH} um")
-    return dataclasses.replace(design, regulator=dataclasses.replace(design.regulator,
-                                                                     sizes=sizes))
+    return dataclasses.replace(design, regulator=with_sizes(design.regulator, sizes))
 
 
 def with_load_length(design, length):

@@ -11,6 +11,7 @@ import pytest
 
 from conftest import DEFAULT_DESIGN, ROOT
 from lysro import design, equations, regulator
+from lysro.design import RegulatorSizes
 from lysro.sizer import SizingError
 
 SIDES = {"filter_side": 28.155, "compensation_side": 25.35, "decoupling_side": 28.7}
@@ -64,6 +65,10 @@ def _fake_gains(monkeypatch, table):
     monkeypatch.setattr(regulator, "_cells", lambda *args: ())
 
 
+def _sizes_at(length):
+    return RegulatorSizes(load_l=length, sink_count=1, **SIDES)
+
+
 def _table(least_corner, values):
     """Gains of 70 dB except at one corner, by length."""
     return {(length, corner): (value if corner == least_corner else 70.0)
@@ -74,21 +79,22 @@ def _table(least_corner, values):
 def test_gain_length_takes_the_least_corner(monkeypatch, tmp_path, least_corner):
     _fake_gains(monkeypatch, _table(least_corner, [59.99, 60.01, 66.0, 72.0]))
     loaded = design.load(DEFAULT_DESIGN)
-    length, least = regulator._gain_length(loaded, SIDES, CORNERS, tmp_path)
+    length, _, least = regulator._gain_length(loaded, _sizes_at, CORNERS, tmp_path)
     assert length == 1.0
     assert least[0.5] == (least_corner, 59.99)
 
 
 def test_gain_length_takes_the_shortest(monkeypatch, tmp_path):
     _fake_gains(monkeypatch, _table("tt", [61.0, 60.5, 66.0, 72.0]))
-    length, _ = regulator._gain_length(design.load(DEFAULT_DESIGN), SIDES, CORNERS, tmp_path)
+    length, sizes, _ = regulator._gain_length(design.load(DEFAULT_DESIGN), _sizes_at, CORNERS,
+                                              tmp_path)
     assert length == 0.5
 
 
 def test_gain_out_of_reach(monkeypatch, tmp_path):
     _fake_gains(monkeypatch, _table("ss_cold", [50.0, 52.0, 55.0, 59.9]))
     with pytest.raises(SizingError, match=r"59\.9 dB at ss_cold .* under the 60\.0 dB"):
-        regulator._gain_length(design.load(DEFAULT_DESIGN), SIDES, CORNERS, tmp_path)
+        regulator._gain_length(design.load(DEFAULT_DESIGN), _sizes_at, CORNERS, tmp_path)
 
 
 # ------------------------------------------------------------------------------
