@@ -229,18 +229,35 @@ covered, and DR3, DR4, DR5 and DR7 wait for parts that are not built yet.
        windows were moved (T1 in section 7).
    * - DR12
      - high
-     - nfet_03v3_nvt is modelled only at discrete sizes. At L 0.5 um one
-       instance must be W 0.42, 0.7, 1, 4 or 10 um, and the plan's W 20 um in
-       four fingers stops ngspice with "could not find a valid modelname".
-     - The pass device is a set of repeated W 10 um, L 0.5 um instances, one
-       drawn finger each, and the design file and sizer refuse any other nvt
-       size (LYSRO architecture, section 3 First-cut sizing).
-     - test_bad_regulator refuses W 20 um and L 0.55 um with "not a modelled
-       size", and test_modelled_native_sizes accepts each listed width. The
-       placer draws one finger per instance, and lvs of lysro_ldo in
-       ``signoff run signoff/rosc.toml`` matches four W 10 um, L 0.5 um
-       devices. The combined library of this kit bins nvt continuously, so
-       the failing case of the probe does not reproduce here (Table 4, S4).
+     - In the kit's discrete ngspice library nfet_03v3_nvt is modelled only at
+       discrete sizes. At L 0.5 um one instance must be W 0.42, 0.7, 1, 4 or
+       10 um, and the plan's W 20 um in four fingers stops ngspice with
+       "could not find a valid modelname". That list belongs to the discrete
+       library. The combined sky130.lib.spice that this project uses bins the
+       device continuously over L 0.5 to 0.908 um and W 0.42 to 101 um, and
+       W 20 um at L 0.5 um simulates there (Design review of the first plan,
+       DR12, correction of the second review).
+     - The pass device stays a set of repeated W 10 um, L 0.5 um instances,
+       one drawn finger each. The design reader refuses an nvt size outside
+       the combined library's range with one error line that names the
+       range, and a size off the 5 nm grid. ngspice takes a bin up to but
+       not including its upper edges, so W 101 um and L 0.908 um are refused
+       too, and the largest sizes on the grid are W 100.995 um and
+       L 0.905 um. A longer follower, up to L 0.905 um, is open to the
+       design (LYSRO architecture, section 3 First-cut sizing).
+     - test_native_range_is_the_models reads the eight bins of
+       ntvnative_model in the combined library and checks that their outer
+       edges are the reader's range and that they leave no gap.
+       test_native_range_simulates runs an operating point in ngspice at both
+       lower edges, one grid step under both upper edges and at W 20 um,
+       L 0.5 um, and finds no model one grid step under each lower edge and
+       at each upper edge. test_native_sizes_inside_the_models accepts each
+       edge or the last grid step inside it and W 20 um at L 0.5 um,
+       test_native_sizes_outside_the_models refuses the sizes just outside
+       each edge, and test_native_sizes_off_the_grid refuses sizes off the
+       grid. The placer draws one finger per instance, and lvs of lysro_ldo
+       in ``signoff run signoff/rosc.toml`` matches four W 10 um, L 0.5 um
+       devices.
    * - DR13
      - high
      - At VIN 1.62 V the follower's gate sits at 1.14 to 1.28 V, which leaves
@@ -427,8 +444,9 @@ findings of Table 4. None changes the plan.
        runs there.
      - The plan's sizes are kept, because the extracted layout will hold one
        drawn finger an instance. The design file refuses any nvt size outside
-       those of DR12.
-     - test_bad_regulator and test_modelled_native_sizes.
+       the combined library's range (DR12).
+     - test_native_sizes_inside_the_models and
+       test_native_sizes_outside_the_models.
    * - S5
      - low
      - The AC benches linearize the ring at its DC point, where the block

@@ -13,10 +13,13 @@ LVT_MIN_WIDTH  = 0.42
 LVT_MAX_LENGTH = 20.0
 GRID           = 0.005
 
-# nfet_03v3_nvt sizes that the kit models, as (L, W) in um (DR12)
-NVT_SIZES = {0.5: (0.42, 0.7, 1.0, 4.0, 10.0),
-             0.6: (0.42, 0.7, 1.0),
-             0.8: (0.42,)}
+# nfet_03v3_nvt range of the kit's combined models, in um (DR12). ngspice
+# takes a bin from its lower edges up to but not including its upper ones, so
+# W 101 um or L 0.908 um finds no model and the upper ends are refused.
+NVT_MIN_LENGTH = 0.5
+NVT_MAX_LENGTH = 0.908
+NVT_MIN_WIDTH  = 0.42
+NVT_MAX_WIDTH  = 101.0
 
 # res_xhigh_po widths of the kit, in um
 XHIGH_PO_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
@@ -314,13 +317,15 @@ def _pass(table, where):
     _no_extra(table, ("w", "l", "count"), where)
     device = Pass(w=_number(table, "w", where), l=_number(table, "l", where),
                   count=_count(table, "count", where))
-    widths = next((widths for length, widths in NVT_SIZES.items()
-                   if _one_of(device.l, (length,))), ())
-    if not _one_of(device.w, widths):
-        sizes = "; ".join(f"L {length:g}: W {', '.join(f'{w:g}' for w in widths)}"
-                          for length, widths in NVT_SIZES.items())
+    inside = (NVT_MIN_LENGTH - 1e-9 <= device.l < NVT_MAX_LENGTH - 1e-9
+              and NVT_MIN_WIDTH - 1e-9 <= device.w < NVT_MAX_WIDTH - 1e-9)
+    if not inside:
         raise DesignError(f"{where}: nfet_03v3_nvt W {device.w:g} um L {device.l:g} um is "
-                          f"not a modelled size ({sizes}); repeat instances for more width")
+                          f"outside the range of the kit's combined models (L from "
+                          f"{NVT_MIN_LENGTH:g} um to under {NVT_MAX_LENGTH:g} um, W from "
+                          f"{NVT_MIN_WIDTH:g} um to under {NVT_MAX_WIDTH:g} um)")
+    _on_grid(device.w, "w", where)
+    _on_grid(device.l, "l", where)
     return device
 
 

@@ -2,13 +2,15 @@
 # test_design.py         Design file reader and its errors
 # ==============================================================================
 
+import math
+import re
 import subprocess
 import sys
 
 import pytest
 
 from conftest import ROOT
-from lysro import design
+from lysro import design, netlist, ngspice
 from lysro.design import DesignError
 
 
@@ -129,8 +131,6 @@ def test_default_regulator(default_design):
     (("vref       = 0.6", "vref       = 1.2"), "must lie under the target VREG"),
     (("vref       = 0.6", "vref       = 1.0"), "must lie under the target VREG"),
     (("top    = 2", "top    = 0"), "at least 1"),
-    (("w     = 10.0", "w     = 20.0"), "not a modelled size"),
-    (("l     = 0.5\ncount", "l     = 0.55\ncount"), "not a modelled size"),
     (("count = 4", "count = 0"), "at least 1"),
     (("ratio    = 4", "ratio    = 1"), "at least 2"),
     (("unit   = {w = 0.35, l = 2.75}", "unit   = {w = 0.5, l = 2.75}"), "not one of the kit's"),
@@ -147,10 +147,120 @@ def test_bad_regulator(write_design, replacement, message):
         design.load(write_design(replacement))
 
 
-@pytest.mark.parametrize("width", [0.42, 0.7, 1.0, 4.0, 10.0])
-def test_modelled_native_sizes(write_design, width):
-    path = write_design(("w     = 10.0", f"w     = {width}"))
-    assert design.load(path).regulator.pass_fet.w == width
+def _native(write_design, width, length):
+    return write_design(("w     = 10.0\nl     = 0.5",
+                         f"w     = {width}\nl     = {length}"))
+
+
+def _native_bins():
+    """lmin, lmax, wmin and wmax of each ntvnative_model bin, in um."""
+    text = (ngspice.library().parent / "continuous" / "models_fet.spice").read_text()
+    bins = []
+    for block in re.split(r"^\.model ", text, flags=re.MULTILINE)[1:]:
+        if not block.startswith("ntvnative_model."):
+            continue
+        limits = dict(re.findall(r"\b([lw](?:min|max)) = (\S+)", block.split("version")[0]))
+        bins.append(tuple(float(limits[key]) * 1e6 for key in ("lmin", "lmax", "wmin", "wmax")))
+    return bins
+
+
+def test_native_range_is_the_models():
+    bins = _native_bins()
+    assert len(bins) == 8
+    assert min(item[0] for item in bins) == pytest.approx(design.NVT_MIN_LENGTH)
+    assert max(item[1] for item in bins) == pytest.approx(design.NVT_MAX_LENGTH)
+    assert min(item[2] for item in bins) == pytest.approx(design.NVT_MIN_WIDTH)
+    assert max(item[3] for item in bins) == pytest.approx(design.NVT_MAX_WIDTH)
+
+    # The bins tile the range, so every size inside it has a model
+    lengths = sorted({(item[0], item[1]) for item in bins})
+    widths = sorted({(item[2], item[3]) for item in bins})
+    for edges in (lengths, widths):
+        for (_, upper), (lower, _) in zip(edges, edges[1:]):
+            assert lower == pytest.approx(upper)
+    assert len(bins) == len(lengths) * len(widths)
+
+
+def _native_run(name, sizes):
+    """An operating point of one native device per size, each printing its current."""
+    lines = ["VG g 0 1.0"]
+    for index, (width, length) in enumerate(sizes):
+        lines += [f"VD{index} d{index} 0 1.8",
+                  f"X{index} d{index} g 0 0 {netlist.NATIVE} W={width:g} L={length:g}"]
+    lines += [".control", "op"]
+    lines += [f"let i{index} = -i(VD{index})" for index in range(len(sizes))]
+    lines += [f"print i{index}" for index in range(len(sizes))]
+    lines += [".endc"]
+    return ngspice.Run(name, "\n".join(lines), tuple(f"i{index}" for index in range(len(sizes))))
+
+
+def _last_on_grid(edge):
+    """The largest size on the grid under an upper edge."""
+    return round((math.ceil(edge / design.GRID - 1e-6) - 1) * design.GRID, 4)
+
+
+def test_native_range_simulates(tmp_path):
+    lengths = (design.NVT_MIN_LENGTH, _last_on_grid(design.NVT_MAX_LENGTH))
+    widths = (design.NVT_MIN_WIDTH, _last_on_grid(design.NVT_MAX_WIDTH))
+    assert (lengths[1], widths[1]) == (0.905, 100.995)
+    inside = [(width, length) for width in widths for length in lengths] + [(20.0, 0.5)]
+    currents = ngspice.run(_native_run("inside", inside), tmp_path)
+    assert all(current > 0 for current in currents.values())
+
+    # One grid step under each lower edge, and each upper edge itself
+    step = design.GRID
+    outside = [(10.0, design.NVT_MIN_LENGTH - step), (10.0, design.NVT_MAX_LENGTH),
+               (design.NVT_MIN_WIDTH - step, 0.5), (design.NVT_MAX_WIDTH, 0.5)]
+    for index, size in enumerate(outside):
+        name = f"outside{index}"
+        with pytest.raises(ngspice.SpiceError):
+            ngspice.run(_native_run(name, [size]), tmp_path)
+        assert "could not find a valid modelname" in (tmp_path / name / "run.log").read_text()
+
+
+@pytest.mark.parametrize("width, length", [
+    (10.0,    0.5),
+    (10.0,    0.505),
+    (10.0,    0.905),
+    (0.42,    0.5),
+    (0.425,   0.5),
+    (20.0,    0.5),
+    (100.995, 0.5),
+    (100.995, 0.905),
+    (0.42,    0.905),
+])
+def test_native_sizes_inside_the_models(write_design, width, length):
+    device = design.load(_native(write_design, width, length)).regulator.pass_fet
+    assert (device.w, device.l) == (width, length)
+
+
+@pytest.mark.parametrize("width, length", [
+    (10.0,    0.495),
+    (10.0,    0.908),
+    (10.0,    0.91),
+    (0.415,   0.5),
+    (101.0,   0.5),
+    (101.005, 0.5),
+    (10.0,    0.3),
+    (200.0,   1.0),
+])
+def test_native_sizes_outside_the_models(write_design, width, length):
+    with pytest.raises(DesignError) as refused:
+        design.load(_native(write_design, width, length))
+    message = str(refused.value)
+    assert "\n" not in message
+    assert f"nfet_03v3_nvt W {width:g} um L {length:g} um is outside" in message
+    assert "(L from 0.5 um to under 0.908 um, W from 0.42 um to under 101 um)" in message
+
+
+@pytest.mark.parametrize("width, length, key", [
+    (10.0,   0.907, "'l' = 0.907"),
+    (10.002, 0.5,   "'w' = 10.002"),
+    (20.0,   0.501, "'l' = 0.501"),
+])
+def test_native_sizes_off_the_grid(write_design, width, length, key):
+    with pytest.raises(DesignError, match=f"{key} is not on the 0.005 um grid"):
+        design.load(_native(write_design, width, length))
 
 
 def _without_regulator(text):
