@@ -27,10 +27,11 @@ def _drawn(design):
 
 
 def _proofs():
-    """Cells that prove one new device each, by module."""
+    """Cells that prove one new device each, with their drawer and netlister."""
     from .layout import mim, proof_nvt, resistor
-    return (("lysro_proof_nvt", proof_nvt), ("lysro_proof_res", resistor),
-            ("lysro_proof_mim", mim))
+    return (("lysro_proof_nvt", proof_nvt.draw_proof, netlist.proof_nvt_netlist),
+            ("lysro_proof_res", resistor.draw_proof, resistor.proof_netlist),
+            ("lysro_proof_mim", mim.draw_proof, mim.proof_netlist))
 
 
 def _cells(design):
@@ -63,9 +64,9 @@ def run_simulate(design, build):
 def run_netlist(design, build):
     for path in netlist.write(design, build / "cells"):
         print(f"wrote {path}")
-    for name, module in _proofs():
+    for name, _, netlister in _proofs():
         path = build / "cells" / f"{name}.spice"
-        path.write_text(module.proof_netlist(design))
+        path.write_text(netlister(design))
         print(f"wrote {path}")
 
 
@@ -82,7 +83,7 @@ def run_layout(design, build):
     folder.mkdir(parents=True, exist_ok=True)
     drawers = [(ring.draw_stage, "lysro_inv"), (ring.draw_ring, design.ring.cell),
                (ldo.draw, netlist.LDO_CELL), (rosc.draw, netlist.ROSC_CELL)]
-    drawers += [(module.draw_proof, name) for name, module in _proofs()]
+    drawers += [(draw, name) for name, draw, _ in _proofs()]
     for draw, name in drawers:
         layout, cell = draw(design)
         path = folder / f"{name}.gds"
@@ -114,7 +115,7 @@ def run_publish(design, build):
     for folder, suffix in PUBLISHED:
         cells = _drawn(design) if folder == "lef" else _cells(design)
         if folder == "cells":
-            cells += tuple((name, None) for name, _ in _proofs())
+            cells += tuple((name, None) for name, _, _ in _proofs())
         for name, _ in cells:
             source = build / folder / f"{name}.{suffix}"
             if not source.is_file():

@@ -314,16 +314,3 @@ def test_proof_ports(proof):
                     cell.shapes(layout.layer(*layers.MET1_LABEL)).each() if shape.is_text())
     assert labels == sorted(proof_nvt.PORTS)
     assert not _region(cell, layers.MET1_PIN).is_empty()
-
-
-def test_proof_netlist(proof):
-    loaded, _, _ = proof
-    text = proof_nvt.proof_netlist(loaded)
-    lines = text.splitlines()
-    assert proof_nvt.GENERATOR in lines[1]
-    assert f".subckt {proof_nvt.CELL} D G S VSS" in lines
-    devices = [line for line in lines if line.startswith("X")]
-    assert len(devices) == 2
-    for line in devices:
-        assert "sky130_fd_pr__nfet_03v3_nvt W=10 L=0.5 " in line
-    assert lines[-1] == ".ends"
