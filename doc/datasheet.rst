@@ -19,9 +19,11 @@ which joins VREG at the middle of the ring's supply rail. The output buffer
 also runs from VREG, so CLK swings from VSS to VREG.
 
 All supply figures in this datasheet are taken with an ideal 0.6 V source on
-VREF. lysro_rosc is laid out, extracted with wire resistance and signed off in
-this release. Section 4 gives the schematic figures and section 6 the figures
-of the extracted top cell at every corner, which are the ones the
+VREF. lysro_rosc is laid out and extracted with wire resistance in this
+release, and it passes drc, lvs, pex and the LEF check of signoff. Its run
+ends in SIGNOFF OPEN, because the Monte Carlo rows have no bench yet, and so it
+is not signed off. Section 4 gives the schematic figures and section 6 the
+figures of the extracted top cell at every corner, which are the ones the
 specification judges.
 
 2 Ports

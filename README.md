@@ -7,11 +7,12 @@ from that rail. The clock is about 250 MHz and swings from VSS to VREG. The
 users are a sensor-interface team.
 
 This release contains the sizer, the ring compiler with its two cells, the
-regulator lysro_ldo and the top cell lysro_rosc, which are laid out, extracted
-with wire resistance and signed off in CI, with the supply benches run on the
-extracted top cell at every corner. The converter is not built yet, and the
-Monte Carlo rows wait for their bench. Every figure that waits for them is
-listed in signoff/pending.
+regulator lysro_ldo and the top cell lysro_rosc. They are laid out and
+extracted with wire resistance, and in CI they pass drc, lvs, pex and the LEF
+check. The supply benches run on the extracted top cell at every corner and
+meet every binding row that has a bench. The converter is not built yet and
+the Monte Carlo rows wait for their bench, so the signoff runs end in SIGNOFF
+OPEN. Every figure that waits for them is listed in signoff/pending.
 
 ## 1 Cells
 
