@@ -26,7 +26,7 @@ SIZER  := lysro/sizer.py lysro/devices.py lysro/equations.py lysro/ngspice.py \
           lysro/passives.py signoff/rosc.limits.toml
 
 .PHONY: all deps size netlist layout views build simulate publish ring check-guard \
-        check-antenna check-capm check-sizer check-sizer-extracted sizer-corners check-psrr crossings pytest \
+        check-antenna check-capm check-mc check-sizer check-sizer-extracted sizer-corners check-psrr crossings pytest \
         signoff signoff-rosc signoff-adc pending test clean
 
 all: build simulate
@@ -91,6 +91,11 @@ check-antenna: layout
 check-capm: layout
 	$(PYTHON) -m lysro.checks.capm $(BUILD)/gds/*.gds
 
+# The specification's count of Monte Carlo samples that oscillate within the
+# spread of the mean, read from the mc bench's runs of signoff's last rosc run
+check-mc:
+	$(PYTHON) -m lysro.checks.mc_count $(BUILD)/signoff/rosc/report.json
+
 # Sizer prediction against ngspice for rings of 5, 7 and 11 stages
 check-sizer: deps
 	$(PYTHON) -m lysro.checks.accuracy $(DESIGN) --build $(BUILD)
@@ -149,6 +154,7 @@ test:
 	$(call timed,pytest,$(MAKE) --no-print-directory pytest)
 	$(call timed,psrr against a transient,$(MAKE) --no-print-directory check-psrr)
 	$(call timed,signoff rosc,$(MAKE) --no-print-directory signoff-rosc)
+	$(call timed,exact Monte Carlo count,$(MAKE) --no-print-directory check-mc)
 	$(call timed,extracted sizer error,$(MAKE) --no-print-directory check-sizer-extracted)
 	$(call timed,signoff adc,$(MAKE) --no-print-directory signoff-adc)
 	@$(MAKE) --no-print-directory pending
