@@ -26,7 +26,7 @@ SIZER  := lysro/sizer.py lysro/devices.py lysro/equations.py lysro/ngspice.py \
           lysro/passives.py signoff/rosc.limits.toml
 
 .PHONY: all deps size netlist layout views build simulate publish ring check-guard \
-        check-antenna check-capm check-mc check-sizer check-sizer-extracted sizer-corners check-psrr crossings pytest \
+        check-antenna check-capm check-mc check-mismatch check-sizer check-sizer-extracted sizer-corners check-psrr crossings settling pytest \
         signoff signoff-rosc signoff-adc pending test clean
 
 all: build simulate
@@ -100,6 +100,10 @@ check-mc:
 check-sizer: deps
 	$(PYTHON) -m lysro.checks.accuracy $(DESIGN) --build $(BUILD)
 
+# The sizer's VREG sigma against Monte Carlo samples of the regulator alone
+check-mismatch: netlist
+	$(PYTHON) -m lysro.checks.mismatch $(DESIGN) --build $(BUILD)
+
 # The same prediction against the extracted ring of signoff's last run
 check-sizer-extracted: size
 	$(PYTHON) -m lysro.checks.accuracy $(DESIGN) --build $(BUILD) \
@@ -130,6 +134,11 @@ crossings: build
 	done; \
 	if [ -n "$$missed" ]; then echo "crossings: a row missed in:$$missed"; exit 1; fi
 
+# VREG and the filtered reference after the VIN ramp on the extracted top
+# cell, outside CI
+settling: build
+	signoff sim signoff/settling.toml settling --corner ss_cold,tt
+
 pytest: deps
 	$(PYTHON) -m pytest -q
 
@@ -151,6 +160,7 @@ test:
 	$(call timed,antenna check,$(MAKE) --no-print-directory check-antenna)
 	$(call timed,capm check,$(MAKE) --no-print-directory check-capm)
 	$(call timed,sizer check,$(MAKE) --no-print-directory check-sizer)
+	$(call timed,mismatch check,$(MAKE) --no-print-directory check-mismatch)
 	$(call timed,pytest,$(MAKE) --no-print-directory pytest)
 	$(call timed,psrr against a transient,$(MAKE) --no-print-directory check-psrr)
 	$(call timed,signoff rosc,$(MAKE) --no-print-directory signoff-rosc)

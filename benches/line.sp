@@ -22,6 +22,11 @@ Cload CLK 0 20f
 * Start from one stage low, away from the balanced DC point
 .ic v(xdut.xring.n1)=0
 
+* Source stepping from zero can swing a divider body far enough to overflow
+* its expression (sf, 125 C, with the divider units of the mismatch budget),
+* so it starts from VREG at its target
+.nodeset v(vreg)=1
+
 * KLU solves the extracted top cell about four times faster than the default
 * solver (osc at tt), and source stepping succeeds with it here, where the .ic
 * holds the ring away from its balanced point.
