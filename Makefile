@@ -26,7 +26,7 @@ SIZER  := lysro/sizer.py lysro/devices.py lysro/equations.py lysro/ngspice.py \
           lysro/passives.py signoff/rosc.limits.toml
 
 .PHONY: all deps size netlist layout views build simulate publish ring check-guard \
-        check-antenna check-capm check-mc check-mismatch check-sizer check-sizer-extracted sizer-corners check-psrr crossings settling pytest \
+        check-antenna check-capm check-mc budget check-mismatch check-sizer check-sizer-extracted sizer-corners check-psrr crossings settling pytest \
         signoff signoff-rosc signoff-adc pending test clean
 
 all: build simulate
@@ -95,6 +95,11 @@ check-capm: layout
 # spread of the mean, read from the mc bench's runs of signoff's last rosc run
 check-mc:
 	$(PYTHON) -m lysro.checks.mc_count $(BUILD)/signoff/rosc/report.json
+
+# Core-minutes of ngspice analysis in the benches and fault reruns of the last
+# rosc run, against the budget of 90 (DR11)
+budget:
+	$(PYTHON) -m lysro.checks.budget $(BUILD)/signoff/rosc
 
 # Sizer prediction against ngspice for rings of 5, 7 and 11 stages
 check-sizer: deps
@@ -165,6 +170,7 @@ test:
 	$(call timed,psrr against a transient,$(MAKE) --no-print-directory check-psrr)
 	$(call timed,signoff rosc,$(MAKE) --no-print-directory signoff-rosc)
 	$(call timed,exact Monte Carlo count,$(MAKE) --no-print-directory check-mc)
+	$(call timed,bench budget,$(MAKE) --no-print-directory budget)
 	$(call timed,extracted sizer error,$(MAKE) --no-print-directory check-sizer-extracted)
 	$(call timed,signoff adc,$(MAKE) --no-print-directory signoff-adc)
 	@$(MAKE) --no-print-directory pending

@@ -53,10 +53,12 @@ end
 
 * Voltage and current injection. Start each run afresh. From the last
 * solution its own operating point can fall onto the false point.
+rusage time
 reset
 ac dec 40 10 10g
 alterparam vac=0
 alterparam iac=1
+rusage time
 reset
 ac dec 40 10 10g
 
@@ -83,6 +85,7 @@ print pm_ring_deg
 print pm_light_deg
 print ugf_ring_mhz
 print ugf_light_mhz
+rusage time
 .endc
 
 .end

@@ -39,6 +39,7 @@ let freq_mhz = 10 / (t_last - t_first) / 1e6
 let iin_ua = -i_avg * 1e6
 print freq_mhz
 print iin_ua
+rusage time
 .endc
 
 .end

@@ -28,11 +28,13 @@ end
 
 * Start the small-signal run afresh. From the last solution its own operating
 * point can fall onto the false point.
+rusage time
 reset
 ac dec 40 1k 1g
 let rejection_db = -db(v(vreg))
 meas ac psrr_10k_db find rejection_db at=10k
 meas ac psrr_worst_db min rejection_db from=1k to=1g
+rusage time
 .endc
 
 .end

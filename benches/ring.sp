@@ -26,6 +26,7 @@ let freq_mhz = 8 / (t_last - t_first) / 1e6
 let idd_ua = -i_avg * 1e6
 print freq_mhz
 print idd_ua
+rusage time
 .endc
 
 .end

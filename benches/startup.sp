@@ -41,6 +41,7 @@ let startup_error_mv = 1e3 * max(abs(vreg_plateau_v - vreg_ideal), abs(vreg_end_
 print vreg_plateau_v
 print vreg_end_v
 print startup_error_mv
+rusage time
 .endc
 
 .end
