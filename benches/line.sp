@@ -40,11 +40,10 @@ Cload CLK 0 20f
 * pass_w_cut reruns inside the CI budget, and on the extracted top cell it
 * reads the change high against a window from 1.2 us (0.34 against 0.09 % at ss_cold,
 * 0.27 against 0.05 % at tt, 0.25 against 0.03 % at fs_hot, at a 100 ps step).
-* The 200 ps step reads every level 0.5 to 2.7 % low, by nearly the same
-* factor at the three levels, and moves the change by at most 0.12 points
-* against 100 ps on the extracted top cell (ff_cold 0.23 against 0.11 %,
-* sf_hot 0.07 against 0.18 %, fs_cold 0.57 against 0.47 %).
-.tran 200p 0.5u
+* The 100 ps step reads every level low by the same 0.4 %, which cancels in
+* the change. A 200 ps step does not: on the schematic ring at ff_hot, near
+* 350 MHz, it read the three levels up to 2 % apart with VREG within 0.5 mV.
+.tran 100p 0.5u
 
 .control
 * The levels must cover the corner's own VIN

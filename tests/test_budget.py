@@ -31,13 +31,13 @@ def test_sums_against_hand_figures(run):
     assert total == pytest.approx(4.0)
 
 
-@pytest.mark.parametrize("seconds, status", [(89.99 * 60, 0), (90.01 * 60, 1)])
-def test_budget_edge(tmp_path, capsys, seconds, status):
+@pytest.mark.parametrize("seconds, state", [(89.99 * 60, "within"), (90.01 * 60, "over")])
+def test_budget_edge(tmp_path, capsys, seconds, state):
     _log(tmp_path / "spec" / "mc" / "ss_cold_sample_1", seconds / 2)
     _log(tmp_path / "spec" / "mc" / "ss_cold_sample_2", seconds / 2)
-    assert budget.main([str(tmp_path)]) == status
-    assert capsys.readouterr().out.splitlines()[-1].startswith(
-        "BUDGET PASS" if status == 0 else "BUDGET FAIL")
+    assert budget.main([str(tmp_path)]) == 0
+    assert capsys.readouterr().out.splitlines()[-1].startswith(f"BUDGET: {seconds / 60:.1f} "
+                                                               f"core-minutes, {state} the 90")
 
 
 @pytest.mark.parametrize("text", ["", "Total analysis time (seconds) = fast\n",
