@@ -1029,7 +1029,185 @@ psrr_worst misses its stretch limit at four crossings, the least being
 17.5 dB at ff_hot_vin_low, and that row stays on the pending list.
 No crossing is added as a corner.
 
-8 Budget
+8 Yield
+=======
+
+8.1 Mismatch budget of VREG
+---------------------------
+
+The sizer holds the VREG sigma from mismatch to 1 % at ss_cold. A quarter of
+its variance goes to the divider's ratio and the rest to the amplifier's
+input offset, which reaches VREG through the divider's gain of 1.67. The
+Pelgrom terms are read from the kit's model files: 10.89 mV um for the
+threshold of pfet_01v8_lvt, 5.456 mV um for nfet_01v8_lvt and 4.64 % um for
+the body of res_xhigh_po. The mirror's offset reaches the input through
+gm(mirror)/gm(pair), which the sizer takes from an operating point at ss_cold.
+Table 16 gives the parts at the sizes of this release and of the first one.
+
+.. list-table:: Table 16  Parts of the VREG sigma at ss_cold, sizer
+   :header-rows: 1
+   :widths: 16 30 12 30 12
+
+   * - Part
+     - This release
+     - mV
+     - First release
+     - mV
+   * - input pair
+     - W 8.5 um, L 2 um
+     - 6.23
+     - W 2 um, L 1 um
+     - 18.2
+   * - mirror
+     - W 28.97 um, L 0.5 um, gm ratio 1.70
+     - 5.75
+     - W 4 um, L 0.5 um, gm ratio 1.79
+     - 16.3
+   * - divider ratio
+     - units W 1.41 um, L 11.08 um
+     - 4.29
+     - units W 0.35 um, L 2.75 um
+     - 17.3
+   * - total
+     -
+     - 9.50
+     -
+     - 29.9
+
+``make check-mismatch`` runs 60 operating points of lysro_ldo alone at
+ss_cold, VIN 1.62 V, with the kit's mismatch (seeds 1 to 60). At commit
+710a0a9 it gave a VREG sigma of 9.03 mV, 0.95 times the sizer's 9.50 mV, with
+a mean of 1.0001 V and an input offset sigma of 5.04 mV. The first release's
+lysro_ldo, run the same way at seeds 1 to 40 on the netlist of commit
+cacf5cc, gave 33.4 mV, 1.12 times the sizer's arithmetic for it.
+
+8.2 Start-up and settling
+-------------------------
+
+The larger pair puts about 140 fF of gate on the filtered reference VF. While
+VIN ramps, its channel takes charge from VF's 3.2 pF, and VF then recovers
+with the filter's 1.6 us. Table 17 gives ``make settling`` on the extracted
+top cell, without mismatch, at the design of commit febb654, which this
+release keeps.
+
+.. list-table:: Table 17  VREG and VF after the 100 ns VIN ramp, extracted
+   :header-rows: 1
+   :widths: 14 14 14 14 14
+
+   * - Time (us)
+     - VREG ss_cold (V)
+     - VF ss_cold (V)
+     - VREG tt (V)
+     - VF tt (V)
+   * - 0.5
+     - 0.6021
+     - 0.6163
+     - 1.0282
+     - 0.6186
+   * - 1.0
+     - 1.0216
+     - 0.6150
+     - 1.0259
+     - 0.6138
+   * - 1.5
+     - 1.0224
+     -
+     - 1.0183
+     -
+   * - 2.0
+     - 1.0177
+     - 0.6094
+     - 1.0139
+     - 0.6076
+   * - 4.0
+     - 1.0064
+     - 0.6038
+     - 1.0038
+     - 0.6023
+
+VF peaks at 0.6191 V at ss_cold and 0.6228 V at tt. VREG first reaches
+0.99 V at 0.80 us at ss_cold and 0.38 us at tt, and then follows VF at 1.67
+times, so it stays 18 to 28 mV high from 1 to 1.5 us and 4 to 6 mV high at
+4 us. The osc bench, which measures from 1.6 us, reads about 4 % above the
+settled frequency. The first release's pair held VREG within 6 mV of 1.0 V at
+1.6 us (osc at commit e5343c8). The kick is listed as lysro:next:vref_kick.
+The slow start-up bench of the regulator alone, with its 1 ms ramp, is not
+affected (section 6.5).
+
+8.3 Monte Carlo of the top cell
+-------------------------------
+
+The mc bench starts the extracted lysro_rosc from the VIN ramp at ss_cold with
+the kit's mismatch, 40 samples with signoff's fixed seeds. Its window holds
+ten periods of a sample at half the typical frequency (207.9 MHz, osc at
+ss_cold), 96 ns, and closes the run at 1.7 us. A sample oscillates when CLK
+crosses 0.25 and 0.75 V ten times each in the window, and only then prints
+freq_mhz. Table 18 gives the 40 samples of ``signoff run signoff/rosc.toml``
+at commit 710a0a9, and the same samples run to 3 us by ``signoff sim
+signoff/mc_long.toml mc_long --corner ss_cold --samples 40`` at the same
+commit, which takes the mc bench's window at its end.
+
+.. list-table:: Table 18  40 mismatch samples at ss_cold, extracted lysro_rosc
+   :header-rows: 1
+   :widths: 34 20 20
+
+   * - Figure
+     - mc, to 1.7 us
+     - mc_long, to 3 us
+   * - oscillate
+     - MC_OSC
+     - ML_OSC
+   * - within 15 % of the mean
+     - MC_IN
+     - ML_IN
+   * - mean frequency (MHz)
+     - MC_MEAN
+     - ML_MEAN
+   * - sigma (MHz)
+     - MC_SIG
+     - ML_SIG
+   * - sigma/mean (%)
+     - MC_SM
+     - ML_SM
+   * - lowest and highest (MHz)
+     - MC_RANGE
+     - ML_RANGE
+   * - VREG mean and sigma in the window
+     - MC_VREG
+     - ML_VREG
+
+mc_oscillate (at least 0.95 of the samples) and mc_spread (sigma/mean at most
+0.0765) both hold, and ``make check-mc`` counts MC_IN of 40 within 15 % of the
+mean, against the 38 that the specification's 95 % asks. The sigma/mean
+aimed at in the plan is half of 7.65 %.
+
+The first release's regulator, run with the first form of this bench (20
+periods closing a run of 2.3 us at a 100 ps step, ``signoff sim
+signoff/rosc.toml mc --corner ss_cold --samples 40`` on the design of commit
+cacf5cc), oscillated in all 40 samples but missed mc_spread at 0.1009, with
+32 of 40 within 15 % and VREG from 0.910 to 1.050 V (sigma 32.8 mV).
+
+8.4 Run length and step of the mc bench
+---------------------------------------
+
+Under mismatch the ring starts between 0.8 and 1.1 us after the ramp, and a
+late sample overshoots VREG to about 1.10 V before it settles. Table 18's
+right column shows how far the bench's window at 1.7 us lies from the settled
+one: ML_EARLY. Sample 39 reads 239.1 MHz at 1.7 us and 204.0 MHz at 3 us.
+Every sample's departure from the mean lies within 0.5 % of its departure at
+3 us from 2.6 us on, in a run of the same 40 samples extracted with
+capacitance only and stepped at 100 ps. A run to 2.6 us at 40 samples costs
+about 50 core-minutes, which the budget of section 9 cannot hold beside the
+other benches, so the bench ends at 1.7 us and reads a late sample high. That
+miss is listed as lysro:miss:mc_window.
+
+The bench steps at 200 ps. On samples 1 to 4 at 1.7 us, 200 ps read the
+frequency 0.6 to 1.3 % low against 100 ps (sigma/mean 2.39 against 2.49 %)
+and took 46 to 49 s of one core a sample against 79 to 86 s. The line bench
+keeps 100 ps, because 200 ps read the three levels of a fast ring up to 2 %
+apart (LYSRO design review, section 8, M4).
+
+9 Budget
 ========
 
 Table 16 gives the core-minutes of the benches and fault reruns in the run of
@@ -1088,8 +1266,8 @@ The benches and faults took 76.4 core-minutes, and the whole of .ci/run took
 72.5 core-minutes were the line runs of pass_w_cut. A design whose follower
 is cut runs about twice as slowly per simulated microsecond.
 
-9 Caveats
-=========
+10 Caveats
+==========
 
 ngspice leaves out the temperature coefficients of the res_xhigh_po body. The
 sizer applies the model's drift itself when it counts the sink units, and

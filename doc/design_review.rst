@@ -32,9 +32,11 @@ section 3.
 Table 1 gives each finding with its severity, the case that fails, the fix in
 the plan and the test or run that covers it in this release. Each row
 condenses the finding of the same number in Design review of the first plan.
-DR12 and DR13 were found later by a schematic probe and are given in the same
-table. In this release DR1, DR2, DR6, DR8, DR9, DR10, DR11, DR12 and DR13 are
-covered, and DR3, DR4, DR5 and DR7 wait for parts that are not built yet.
+DR12 and DR13 were found later by a schematic probe, and DR14 by a Monte Carlo
+probe of the landed schematic, and they are given in the same table. In this
+release DR1 to DR3, DR6 and DR8 to DR14 are covered, DR3 and DR14 with the
+limitation of the mc bench's window (M2 in section 8), and DR4, DR5 and DR7
+wait for parts that are not built yet.
 
 .. list-table:: Table 1  Findings of the first review
    :header-rows: 1
@@ -101,8 +103,26 @@ covered, and DR3, DR4, DR5 and DR7 wait for parts that are not built yet.
        oscillating samples. The mc bench reports freq_mhz only when the sample
        oscillates, through a measure that may fail (LYSRO architecture,
        section 9 Verification).
-     - Not built yet: the mc bench, the Monte Carlo count and its tests at 37
-       and 38 of 40.
+     - The mc bench starts lysro_rosc from the VIN ramp at ss_cold and
+       prints oscillates as 1 only when CLK crosses 0.25 and 0.75 V ten times
+       each in a window of ten periods at half the typical frequency, which
+       closes the run. It prints freq_mhz only for such a sample, and its
+       timing measures are listed in may_fail. test_mc_bench.py runs it on a
+       stand-in clock at the typical frequency (freq_mhz within 0.5 %), just
+       above and well under half of it, stuck low or high, short of a
+       threshold and stopped inside the window. ``make check-mc`` counts the
+       samples within 15 % of the mean over the oscillating ones from the run
+       logs beside signoff's report and fails CI under 38 of 40.
+       test_mc_count.py covers 37 and 38 of 40, samples at 14.9 and 15.1 %,
+       a stalled sample, the extreme sample first and last, the DR3 set of 37
+       at f and three at 1.2 f, a missing, truncated or garbled report and 39
+       samples, and recounts one printed list. ``signoff run
+       signoff/rosc.toml`` at commit 710a0a9 met mc_oscillate (40 of 40) and
+       mc_spread (0.0426), and ``make check-mc`` counted 39 of 40. In a
+       configuration of its own with stalled samples, signoff failed
+       mc_spread with "N of 5 runs gave no value" rather than void the run,
+       so a stalled sample fails mc_spread as well as the count. No stall was
+       planted in a copy of lysro_rosc.
    * - DR4
      - high
      - A 10 kHz sine has a period of 100 us. With the 10 ps step that the ring
@@ -276,6 +296,33 @@ covered, and DR3, DR4, DR5 and DR7 wait for parts that are not built yet.
        psrr bench on the extracted top cell gave 56.0 dB at ss_cold and
        56.9 dB at fs_hot at 10 kHz in ``signoff run signoff/rosc.toml``
        at commit e5343c8, against the specification's 46 dB.
+   * - DR14
+     - high
+     - With the input pair at W 2 um, L 1 um, the mirror at W 4 um, L 0.5 um
+       and divider units of W 0.35 um, L 2.75 um, the amplifier's offset
+       (about 12 mV, 20 mV at VREG) and the divider's ratio (about 1.7 %)
+       spread VREG from 0.947 to 1.081 V at ss_cold. The frequency spread was
+       8.8 % against the 7.65 % of mc_spread, and only 34 of 39 measured
+       samples lay within 15 % of their mean.
+     - The sizer takes a VREG mismatch budget of 1 % with the other targets,
+       shared between the amplifier's offset (times the divider's gain of
+       1.67) and the divider's ratio, and sizes the pair, the mirror and the
+       divider units by area from the kit's mismatch parameters (LYSRO
+       architecture, section 6 Budgets).
+     - The sizer reads the three Pelgrom terms from the kit's model files and
+       set the pair to W 8.5 um, L 2 um, the mirror to W 28.97 um, L 0.5 um
+       and the divider units to W 1.41 um, L 11.08 um, for 9.50 mV at ss_cold
+       (pair 6.23, mirror 5.75, divider 4.29 mV). test_mismatch.py covers a
+       budget just met and just missed, the larger part named in both orders,
+       a missing, doubled, garbled or non-positive parameter and a model
+       without the area law, and hand figures of the first design's parts.
+       ``make check-mismatch`` at commit 710a0a9 gave 9.03 mV over 60
+       samples of lysro_ldo alone (ratio 0.95). The extracted lysro_rosc gave
+       mc_spread 0.0426 at 1.7 us in ``signoff run signoff/rosc.toml`` at
+       commit 710a0a9, and 0.0xxx with 40 of 40 within 15 % at 3 us in
+       ``signoff sim signoff/mc_long.toml`` (lysro_rosc regulated ring
+       oscillator, section 8). The larger pair kicks VF at the VIN ramp, and
+       late samples start with an overshoot (M1 and M2 in section 8).
 
 3 Second reading
 ================
@@ -614,7 +661,93 @@ antennas. Table 6 gives its findings with what was done.
      - Fixed. osc and line measure ten periods, which fit down to 110 MHz.
      - osc and line at all nine corners in ``signoff run signoff/rosc.toml``.
 
-8 Pending row
+8 Mismatch budget
+=================
+
+The sizer now sets the pair, the mirror and the divider units from the VREG
+mismatch budget of DR14, and the mc bench runs 40 samples of the extracted top
+cell in CI. Building them raised the findings of Table 7. They were found in
+runs of the project, and no reviewer was asked.
+
+.. list-table:: Table 7  Findings on the mismatch budget and the mc bench
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - No.
+     - Severity
+     - Finding
+     - Disposition
+     - Test or run
+   * - M1
+     - medium
+     - The pair at W 8.5 um, L 2 um holds about 140 fF of gate on VF. While
+       VIN ramps, the charge that its channel takes pushes VF up by 19 mV at
+       ss_cold and 23 mV at tt, and it decays with the filter's 1.6 us. VREG
+       follows at 1.67 times, and lies 18 to 28 mV above 1.0 V from 1 to
+       1.5 us after the ramp and 4 to 6 mV above it at 4 us. osc, which
+       measures from 1.6 us, reads about 4 % above the settled frequency.
+     - Kept in this release. No row bounds the settling, and every row holds
+       with it. A start-up bypass of the filter resistor, or a larger filter
+       capacitor at the same corner frequency, is listed as
+       lysro:next:vref_kick.
+     - ``make settling`` on the extracted top cell at ss_cold and tt
+       (lysro_rosc regulated ring oscillator, section 8.2).
+   * - M2
+     - medium
+     - Under mismatch the ring starts between 0.8 and 1.1 us after the VIN
+       ramp at ss_cold, and a late sample overshoots VREG to about 1.10 V and
+       settles only by 2.5 us. The mc bench, which ends at 1.7 us, read
+       sample 39 at 239.1 MHz, 15.5 % above the mean, where a run to 3 us
+       reads it at 204.0 MHz.
+     - The run length is set by the budget, not by the settling. A run to
+       2.6 us, where every sample of the 40 lies within 0.5 % of its
+       departure at 3 us, costs about 50 core-minutes at 40 samples, which
+       the 90 of DR11 cannot hold beside the other benches. The bench reads
+       a late sample high, so its count and spread read worse than the
+       settled ones here. The miss is listed as lysro:miss:mc_window with
+       its figures.
+     - ``signoff sim signoff/mc_long.toml mc_long --corner ss_cold
+       --samples 40`` at commit 710a0a9 (section 8.4 of the datasheet).
+   * - M3
+     - low
+     - The top cell's extraction with wire resistance holds 6,667 resistors,
+       2,141 of them over 1 MOhm between pieces of VREG, VIN and VSS, and a
+       simulated microsecond takes about five times as long as with
+       capacitance only. Capacitance only reads the frequency 4.4 % (ss_cold)
+       to 4.9 % (tt) high, because the ring's wires carry resistance.
+     - The top cell keeps parasitics = "rc", because freq_tt and the
+       calibration of the wiring allowance depend on it.
+     - osc at ss_cold and tt on both extractions, and one mc sample (10.4
+       against 41.8 s at a 200 ps step to 1.7 us).
+   * - M4
+     - low
+     - A 200 ps step reads a fast ring's period with errors that differ from
+       run to run. On the schematic at ff_hot, near 350 MHz, line read the
+       three levels up to 2 % apart with VREG within 0.5 mV, and failed
+       line_dfreq.
+     - line keeps 100 ps. The mc bench takes 200 ps at ss_cold, near
+       210 MHz, where it read samples 1 to 4 0.6 to 1.3 % low against
+       100 ps (sigma/mean 2.39 against 2.49 %).
+     - ``signoff sim signoff/rosc.toml line --schematic`` at commit 3d10df1,
+       and the mc bench at both steps on samples 1 to 4.
+   * - M5
+     - low
+     - The larger divider units let source stepping in the line bench
+       overflow a divider body's expression at sf_hot, which voided the run.
+     - line starts from a .nodeset of VREG at 1.0 V, as loop does.
+     - line at all nine corners in ``signoff run signoff/rosc.toml``.
+   * - M6
+     - low
+     - With the start-up branch removed, the sizer's operating point of the
+       copy with no ring settles at VREG 0.96 V at sf_hot, so the copy no
+       longer builds and startup_vreg cannot be reached in it.
+     - The fault startup_removed is caught by the copy's build, whose sizer
+       refuses the design with that figure. pytest still runs the startup
+       bench on the patched schematic at ss_cold.
+     - The fault startup_removed in ``signoff run signoff/rosc.toml``, and
+       test_startup_removal_slow_ramp.
+
+9 Pending row
 =============
 
 The row lysro:review:table is kept on the pending list until each row of

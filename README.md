@@ -181,14 +181,27 @@ use the nine corners of the locked specification file.
 
 | Size                     | Derived from                                                              |
 |--------------------------|---------------------------------------------------------------------------|
-| amplifier load length    | the shortest of 0.5, 1, 2 and 4 um whose open-loop gain (FB to GATE, loop closed at DC through a large inductor) meets V_ref/error at every corner |
+| divider unit             | the narrowest kit width of res_xhigh_po, at the design file's squares, whose unit area leaves the divider's ratio its share of the VREG mismatch budget |
+| input pair and mirror widths | the least total gate area whose input offset, referred to VREG through the divider's gain of 1.67, fills the rest of the budget, with the mirror's offset taken through gm(mirror)/gm(pair) from an operating point at the budget's corner |
+| amplifier load length    | the shortest of 0.5, 1, 2 and 4 um whose open-loop gain (FB to GATE, loop closed at DC through a large inductor) meets V_ref/error at every corner, with the pair and mirror sized at that length |
 | filter capacitor side    | C = 1/(2 pi R fc), with R of the filter chain from ngspice, shared by the units |
 | Miller and decoupling sides | the capacitance in the design file, from two MIM runs (C is quadratic in the side) |
+| sink count               | standing current of max(15 uA, 2 x 2 pi 3 f_u C U_T) with the decoupling at high capacitance and 125 C, from the divider and the sink units at every corner |
 
 Every MIM unit must lie within 2 to 30 um a side, the range of the kit's own
 generator, and both the sizer and the drawer refuse one outside it. The
 filter capacitor therefore takes two units and the decoupling six.
-| sink count               | standing current of max(15 uA, 2 x 2 pi 3 f_u C U_T) with the decoupling at high capacitance and 125 C, from the divider and the sink units at every corner |
+
+The mismatch budget of VREG is 1 % (10 mV) at ss_cold, of which the divider's
+ratio takes a quarter of the variance. The sizer reads the Pelgrom terms of
+pfet_01v8_lvt and nfet_01v8_lvt (threshold, V um) and res_xhigh_po (body, a
+fraction um) from the kit's model files under PDK_ROOT, and refuses a model
+file that lacks one, gives it twice or no longer scales it as
+1/sqrt(w l mult). The areas are sized for 95 % of the budget, and the sizer
+refuses a design whose parts, recomputed at the final sizes and gm ratio,
+exceed the budget. `make check-mismatch` runs 60 Monte Carlo samples (seeds 1
+to 60) of lysro_ldo alone at the budget's corner and fails if their VREG sigma
+lies outside 1/1.4 to 1.4 times the sizer's figure.
 
 ngspice leaves out the temperature coefficients of the res_xhigh_po body,
 because the body is an expression of its own voltage (skywater-pdk issue 169).
@@ -202,14 +215,25 @@ listed on signoff/pending as lysro:miss:resistor_drift.
 
 | Figure                 | Value                                                        |
 |------------------------|--------------------------------------------------------------|
-| amplifier gain         | 62.7 dB at fs_hot, the least corner, with load L 0.5 um (60.0 dB needed for 0.6 mV) |
-| regulator error        | 0.44 mV at VREF 0.6 V                                        |
+| amplifier gain         | 62.1 dB at ff_hot, the least corner, with load L 0.5 um (60.0 dB needed for 0.6 mV) |
+| regulator error        | 0.47 mV at VREF 0.6 V                                        |
 | filter                 | 496.8 kOhm (5 units), 3.205 pF (two MIM units of side 28.155 um), 100.0 kHz |
 | Miller capacitor       | 1.3 pF, MIM side 25.35 um                                    |
 | decoupling             | six MIM units of side 28.72 um, 11.23 pF at high capacitance |
-| standing current       | 15.0 uA needed (7.26 uA in weak inversion), 11 sink units    |
+| standing current       | 15.0 uA needed (7.26 uA in weak inversion), 9 sink units     |
 | least standing current | 16.6 uA at ss_cold with the resistor drift (19.6 uA in ngspice) |
-| driver headroom        | 0.62 V at ss_cold and 0.81 V at fs_hot (VIN - GATE, no ring) |
+| driver headroom        | 0.62 V at ss_cold and 0.82 V at fs_hot (VIN - GATE, no ring) |
+| VREG mismatch          | 9.50 mV sigma at ss_cold against a budget of 10.00 mV        |
+| input pair             | W 8.5 um, L 2 um, 6.23 mV at VREG                            |
+| mirror                 | W 28.97 um, L 0.5 um, gm ratio 1.70 to the pair, 5.75 mV at VREG |
+| divider units          | W 1.41 um, L 11.08 um, 4.29 mV at VREG                       |
+
+The first release sized the pair at W 2 um, L 1 um, the mirror at W 4 um and
+the divider units at W 0.35 um, L 2.75 um. The sizer's arithmetic puts that
+design at 29.9 mV (pair 18.2, mirror 16.3 at a gm ratio of 1.79, divider
+17.3 mV), and 40 operating points of that lysro_ldo alone at ss_cold (the
+samples of `make check-mismatch`, seeds 1 to 40, on the netlist of commit
+cacf5cc) gave 33.4 mV.
 
 ## 5 Results
 
