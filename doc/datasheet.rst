@@ -1155,31 +1155,33 @@ commit, which takes the mc bench's window at its end.
      - mc, to 1.7 us
      - mc_long, to 3 us
    * - oscillate
-     - MC_OSC
-     - ML_OSC
+     - 40 of 40
+     - 40 of 40
    * - within 15 % of the mean
-     - MC_IN
-     - ML_IN
+     - 39 of 40
+     - 40 of 40
    * - mean frequency (MHz)
-     - MC_MEAN
-     - ML_MEAN
+     - 206.9
+     - 200.0
    * - sigma (MHz)
-     - MC_SIG
-     - ML_SIG
+     - 8.82
+     - 5.89
    * - sigma/mean (%)
-     - MC_SM
-     - ML_SM
+     - 4.26
+     - 2.95
    * - lowest and highest (MHz)
-     - MC_RANGE
-     - ML_RANGE
+     - 194.4 and 239.1
+     - 189.6 and 214.7
    * - VREG mean and sigma in the window
-     - MC_VREG
-     - ML_VREG
+     - 1.0212 V, 13.7 mV
+     - 1.0099 V, 9.8 mV
 
 mc_oscillate (at least 0.95 of the samples) and mc_spread (sigma/mean at most
-0.0765) both hold, and ``make check-mc`` counts MC_IN of 40 within 15 % of the
-mean, against the 38 that the specification's 95 % asks. The sigma/mean
-aimed at in the plan is half of 7.65 %.
+0.0765) both hold, and ``make check-mc`` counts 39 of 40 within 15 % of the
+mean, against the 38 that the specification's 95 % asks. The plan aims at
+half of 7.65 %, which the settled samples meet at 2.95 % and the bench's own
+window misses at 4.26 % (section 8.4). The VREG sigma of the settled samples,
+9.8 mV, lies 3 % above the sizer's 9.50 mV.
 
 The first release's regulator, run with the first form of this bench (20
 periods closing a run of 2.3 us at a 100 ps step, ``signoff sim
@@ -1191,15 +1193,20 @@ cacf5cc), oscillated in all 40 samples but missed mc_spread at 0.1009, with
 ---------------------------------------
 
 Under mismatch the ring starts between 0.8 and 1.1 us after the ramp, and a
-late sample overshoots VREG to about 1.10 V before it settles. Table 18's
-right column shows how far the bench's window at 1.7 us lies from the settled
-one: ML_EARLY. Sample 39 reads 239.1 MHz at 1.7 us and 204.0 MHz at 3 us.
-Every sample's departure from the mean lies within 0.5 % of its departure at
-3 us from 2.6 us on, in a run of the same 40 samples extracted with
-capacitance only and stepped at 100 ps. A run to 2.6 us at 40 samples costs
-about 50 core-minutes, which the budget of section 9 cannot hold beside the
-other benches, so the bench ends at 1.7 us and reads a late sample high. That
-miss is listed as lysro:miss:mc_window.
+late sample overshoots VREG to about 1.10 V before it settles. mc_long also
+takes the mc bench's own window at 1.7 us, which gives the left column of
+Table 18 again sample for sample. Between the two windows the departure of a
+sample from its mean changes by more than 1 % in 12 of the 40 samples and by
+more than 3 % in 3 of them. Sample 39 reads 239.1 MHz at 1.7 us, 15.5 %
+above the mean and out of the count, and 204.0 MHz at 3 us. A run of the
+same 40 samples on a copy of the top cell extracted with capacitance only, at
+a 100 ps step and with the waveforms kept, placed every sample's departure
+within 0.5 % of its departure at 3 us from 2.6 us on. A run to 2.6 us at 40
+samples costs about 50 core-minutes, which the budget of section 9 cannot hold
+beside the other benches, so the bench ends at 1.7 us and reads a late sample
+high. In this run that puts sample 39 out of the count and widens the spread,
+but a sample that is truly slow and starts late would read nearer the mean.
+That miss is listed as lysro:miss:mc_window.
 
 The bench steps at 200 ps. On samples 1 to 4 at 1.7 us, 200 ps read the
 frequency 0.6 to 1.3 % low against 100 ps (sigma/mean 2.39 against 2.49 %)
