@@ -20,10 +20,12 @@ also runs from VREG, so CLK swings from VSS to VREG.
 
 All supply figures in this datasheet are taken with an ideal 0.6 V source on
 VREF. lysro_rosc is laid out and extracted with wire resistance in this
-release, and it passes drc, lvs, pex and the LEF check of signoff. Its run
-ends in SIGNOFF OPEN, because the Monte Carlo rows have no bench yet, and so it
-is not signed off. Section 4 gives the schematic figures and section 6 the
-figures of the extracted top cell at every corner, which are the ones the
+release. ``signoff run signoff/rosc.toml`` at commit 710a0a9 passes drc, lvs,
+pex, the LEF check and every binding row of the specification, catches every
+fault and ends in SIGNOFF PASS. The project as a whole is not signed off,
+because the converter is not built and ``signoff run signoff/adc.toml`` ends in
+SIGNOFF OPEN. Section 4 gives the schematic figures and section 6 the figures
+of the extracted top cell at every corner, which are the ones the
 specification judges.
 
 2 Ports
@@ -117,7 +119,8 @@ The corners are those of the locked specification file, given in Table 2.
 
 The benches are listed in Table 3. The transient benches of the top cell use
 ngspice's KLU solver and a 100 ps step, which reads every frequency about
-0.4 % low against 50 ps.
+0.4 % low against 50 ps. The mc bench steps at 200 ps (section 8.4). Every
+deck prints ngspice's total analysis time, which ``make budget`` sums.
 
 .. list-table:: Table 3  Benches
    :header-rows: 1
@@ -133,7 +136,8 @@ ngspice's KLU solver and a 100 ps step, which reads every frequency about
      - Three transients from their operating points at VIN 1.62, 1.80 and
        1.98 V, each measured over ten periods from 0.4 us, and
        dfreq_pct = 100 (fmax - fmin) / f(1.80). The follower's headroom
-       (VIN - GATE) is averaged over the same periods.
+       (VIN - GATE) is averaged over the same periods. The operating
+       points start from VREG at 1.0 V.
    * - psrr
      - AC from VIN to VREG from 1 kHz to 1 GHz at the DC point, where every
        ring stage sits near mid-rail.
@@ -151,6 +155,10 @@ ngspice's KLU solver and a 100 ps step, which reads every frequency about
    * - ring
      - lysro_ring7 alone from an ideal 1.0 V supply, eight periods from the
        fourth rising edge of CLK, with a 10 ps step.
+   * - mc
+     - As osc at ss_cold with the kit's mismatch, 40 samples, over a window
+       of ten periods at half the typical frequency that closes the run at
+       1.7 us (section 8.3).
 
 4 Schematic results
 ===================
@@ -159,9 +167,10 @@ ngspice's KLU solver and a 100 ps step, which reads every frequency about
 -------------------------
 
 Table 4 was made by ``signoff sim signoff/rosc.toml osc --schematic`` at
-commit e5343c8. The specification's freq_tt window is 200 to 300 MHz
-at tt, and freq_corners is 120 to 450 MHz. The stretch row supply_current
-allows 200 uA.
+commit 3d10df1, whose design and osc, psrr and loop benches are those of
+commit 710a0a9. The specification's freq_tt window is 200 to 300 MHz at tt,
+and freq_corners is 120 to 450 MHz. The stretch row supply_current allows
+200 uA.
 
 .. list-table:: Table 4  osc on the schematic
    :header-rows: 1
@@ -172,51 +181,57 @@ allows 200 uA.
      - iin_ua
      - VREG (V)
    * - tt
-     - 338.6
-     - 83.5
-     - 1.0010
+     - 347.0
+     - 84.6
+     - 1.0132
    * - ss_cold
-     - 274.1
-     - 57.6
-     - 0.9995
+     - 285.7
+     - 59.9
+     - 1.0152
    * - ss_hot
-     - 260.2
-     - 72.2
-     - 1.0007
+     - 266.2
+     - 72.7
+     - 1.0133
    * - ff_cold
-     - 438.9
-     - 103.2
-     - 1.0007
+     - 449.1
+     - 104.4
+     - 1.0114
    * - ff_hot
-     - 368.1
-     - 124.1
-     - 1.0007
+     - 373.6
+     - 123.5
+     - 1.0103
    * - sf_cold
-     - 321.8
-     - 71.1
-     - 1.0011
+     - 332.3
+     - 72.9
+     - 1.0125
    * - sf_hot
-     - 324.9
-     - 85.1
-     - 1.0013
+     - 332.4
+     - 85.5
+     - 1.0154
    * - fs_cold
-     - 335.0
-     - 79.5
-     - 1.0010
+     - 347.5
+     - 81.5
+     - 1.0151
    * - fs_hot
-     - 282.2
-     - 109.9
-     - 1.0006
+     - 286.6
+     - 109.3
+     - 1.0089
 
-freq_tt is missed on the schematic (338.6 MHz against 300 MHz), because
+freq_tt is missed on the schematic (347.0 MHz against 300 MHz), because
 the ring's schematic has none of the 4.5 fF of wiring on each node that the
 sizer allows for. On the extracted top cell it is met (section 6.1).
+freq_corners holds, with 449.1 MHz at ff_cold just under its upper limit.
+VREG lies 9 to 15 mV above 1.0 V in the window from 1.6 us, because the input
+pair's gate charge lifts the filtered reference at the VIN ramp (section 8.2),
+and the frequencies read high with it.
 
 4.2 Line regulation
 -------------------
 
-Table 5 was made by ``signoff sim signoff/rosc.toml line --schematic`` at the
-same commit. The specification allows 1 %.
+Table 5 was made by ``signoff sim signoff/rosc.toml line --schematic`` at
+commit 710a0a9. The specification allows 1 %, and the project's row
+line_dfreq_vin_low applies the same limit at the four corners whose own VIN
+is 1.62 V (ss_cold, ss_hot, sf_cold and fs_hot).
 
 .. list-table:: Table 5  line on the schematic
    :header-rows: 1
@@ -228,59 +243,60 @@ same commit. The specification allows 1 %.
      - f at 1.98 V (MHz)
      - dfreq_pct
    * - tt
-     - 338.83
-     - 338.40
-     - 338.13
-     - 0.208
+     - 338.19
+     - 337.88
+     - 337.66
+     - 0.159
    * - ss_cold
-     - 275.28
      - 274.89
-     - 274.58
-     - 0.253
+     - 274.56
+     - 274.29
+     - 0.218
    * - ss_hot
-     - 261.53
-     - 261.15
-     - 260.81
-     - 0.276
+     - 260.71
+     - 260.36
+     - 260.09
+     - 0.240
    * - ff_cold
-     - 438.29
-     - 438.01
-     - 437.72
-     - 0.129
+     - 437.92
+     - 437.74
+     - 437.61
+     - 0.070
    * - ff_hot
-     - 367.92
-     - 368.02
-     - 367.80
-     - 0.060
+     - 367.59
+     - 367.46
+     - 367.30
+     - 0.079
    * - sf_cold
-     - 320.38
-     - 320.21
-     - 320.11
-     - 0.086
+     - 320.29
+     - 320.16
+     - 320.15
+     - 0.043
    * - sf_hot
-     - 325.28
-     - 325.02
-     - 324.77
-     - 0.158
+     - 324.72
+     - 324.48
+     - 324.26
+     - 0.142
    * - fs_cold
-     - 336.67
-     - 335.81
-     - 335.18
-     - 0.446
+     - 335.53
+     - 334.84
+     - 334.41
+     - 0.334
    * - fs_hot
-     - 282.63
-     - 282.34
-     - 282.11
-     - 0.187
+     - 281.84
+     - 281.69
+     - 281.58
+     - 0.092
 
-The largest change is 0.45 % at fs_cold. The window from 0.4 us reads it high,
-as on the extracted top cell (section 6.2).
+The largest change is 0.33 % at fs_cold, and 0.24 % (ss_hot) at the corners
+of line_dfreq_vin_low. The window from 0.4 us reads it high, as on the
+extracted top cell (section 6.2).
 
 4.3 Supply rejection and loop
 -----------------------------
 
 Table 6 was made by ``signoff sim signoff/rosc.toml psrr --schematic`` and
-``signoff sim signoff/rosc.toml loop --schematic`` at the same commit. The
+``signoff sim signoff/rosc.toml loop --schematic`` at commit 3d10df1. The
 specification requires 46 dB at 10 kHz and 45 degrees of phase margin. The
 stretch row psrr_worst asks for 20 dB from 1 kHz to 1 GHz.
 
@@ -297,94 +313,98 @@ stretch row psrr_worst asks for 20 dB from 1 kHz to 1 GHz.
      - ugf, ring (MHz)
      - ugf, no ring (MHz)
    * - tt
-     - 60.0
-     - 22.3
-     - 16.8
-     - 80.9
-     - 77.6
-     - 0.73
-     - 0.83
+     - 54.7
+     - 21.8
+     - 21.1
+     - 77.9
+     - 73.6
+     - 0.90
+     - 1.02
    * - ss_cold
-     - 56.9
-     - 23.3
-     - 4.7
-     - 78.9
-     - 78.4
-     - 0.53
-     - 0.54
+     - 52.4
+     - 23.5
+     - 8.4
+     - 76.2
+     - 75.6
+     - 0.64
+     - 0.65
    * - ss_hot
-     - 54.9
-     - 20.0
-     - 6.7
-     - 81.3
-     - 76.8
-     - 0.53
-     - 0.62
+     - 51.5
+     - 19.97
+     - 7.9
+     - 78.2
+     - 72.4
+     - 0.65
+     - 0.76
    * - ff_cold
-     - 64.5
-     - 22.6
-     - 37.6
-     - 80.4
-     - 77.6
-     - 1.12
-     - 1.24
-   * - ff_hot
-     - 61.2
-     - 20.2
+     - 57.8
+     - 22.0
      - 35.5
-     - 82.1
-     - 77.1
-     - 1.01
-     - 1.19
+     - 77.2
+     - 73.6
+     - 1.39
+     - 1.54
+   * - ff_hot
+     - 56.6
+     - 19.4
+     - 37.6
+     - 78.6
+     - 71.8
+     - 1.27
+     - 1.50
    * - sf_cold
-     - 56.5
-     - 22.8
-     - 11.2
-     - 79.6
-     - 79.0
-     - 0.83
-     - 0.85
-   * - sf_hot
-     - 58.6
-     - 22.1
-     - 14.1
-     - 80.7
-     - 75.8
-     - 0.63
-     - 0.73
-   * - fs_cold
-     - 62.3
-     - 23.4
+     - 54.4
      - 22.4
-     - 80.0
-     - 77.1
-     - 0.70
-     - 0.78
-   * - fs_hot
-     - 58.1
-     - 18.7
      - 18.8
-     - 82.9
-     - 78.3
-     - 0.86
+     - 76.5
+     - 75.8
      - 1.01
+     - 1.04
+   * - sf_hot
+     - 53.6
+     - 21.5
+     - 20.0
+     - 77.6
+     - 71.3
+     - 0.76
+     - 0.89
+   * - fs_cold
+     - 55.2
+     - 22.9
+     - 22.4
+     - 77.2
+     - 73.5
+     - 0.87
+     - 0.97
+   * - fs_hot
+     - 54.7
+     - 18.4
+     - 25.1
+     - 79.4
+     - 73.1
+     - 1.11
+     - 1.31
 
-The least rejection lies between 5 and 40 MHz, above the loop's unity gain,
-where only the follower and the decoupling act. psrr_worst misses its stretch
-limit at fs_hot (18.7 dB).
+The rejection at 10 kHz is at least 51.5 dB (ss_hot), and the least margin is
+71.3 degrees (sf_hot, no ring). The least rejection over the band lies between
+8 and 38 MHz, above the loop's unity gain, where only the follower and the
+decoupling act. psrr_worst misses its stretch limit at ss_hot (19.97 dB),
+ff_hot (19.4 dB) and fs_hot (18.4 dB).
 
 5 Checks of the AC figures
 ==========================
 
 The AC benches linearize the ring at its DC point, where the block draws less
-current than when the ring runs (at tt on the schematic, 65.5 uA at the
-operating point of the psrr deck against 83.4 uA in Table 4). The psrr
-figure is therefore compared with a transient of the schematic lysro_rosc at
-tt, in which a 50 mV sine of 1 MHz on VIN rides on 1.8 V while the ring
+current than when the ring runs (at tt on the schematic of commit e5343c8,
+65.5 uA at the operating point of the psrr deck against 83.4 uA from osc). The
+psrr figure is therefore compared with a transient of the schematic lysro_rosc
+at tt, in which a 50 mV sine of 1 MHz on VIN rides on 1.8 V while the ring
 oscillates. The amplitude on VREG is fitted over two periods after 0.6 us,
 with an offset, slope and curvature fitted alongside. ``make check-psrr`` (in
 ``make test``) requires the two to agree within 3 dB, against 6 dB for a
-factor of 2. Table 7 was made by that run in .ci/run at commit e5343c8.
+factor of 2. Table 7 was made by that run in .ci/run at commit e5343c8, whose
+input pair, mirror and divider units were still those of the first release
+(section 8.1). The table has not been made again at the sizes of this release.
 
 .. list-table:: Table 7  Rejection at 1 MHz, tt
    :header-rows: 1
@@ -402,7 +422,7 @@ factor of 2. Table 7 was made by that run in .ci/run at commit e5343c8.
 6 Top cell after extraction
 ===========================
 
-lysro_rosc keeps the outline of lysro_ldo, 155.96 by 98.565 um (15,372 um2,
+lysro_rosc keeps the outline of lysro_ldo, 161.96 by 98.565 um (15,963.6 um2,
 against 20,000 um2 for the stretch row area). The amplifier and bias lie in an
 nfet row and a pfet row inside a p+ guard ring tied to VSS, and the divider,
 the filter resistor and the native follower lie in a row below them. The
@@ -415,12 +435,11 @@ joins the decoupling's bottom plate to the ground strap. SENSE rises from the
 middle of the ring's supply rail. VIN, VSS, VREF and VREG are met3 pins on the
 bottom edge and CLK a met3 pin on the top edge.
 
-The top cell passes the kit's KLayout deck, Magic's full rules, lvs with
-device sizes (135 devices), extraction with wire resistance
-(parasitics = "rc") and the LEF check, and the project's antenna, capm and
-guard ring checks. Every table of this section was made by ``signoff run
-signoff/rosc.toml`` in .ci/run at commit e5343c8, on a machine limited
-to 2 cores.
+Every table of this section was made by ``signoff run signoff/rosc.toml`` at
+commit 710a0a9 on 8 cores. In that run the top cell passes the kit's KLayout
+deck, Magic's full rules, lvs with device sizes, extraction with wire
+resistance (parasitics = "rc") and the LEF check. The project's antenna, capm
+and guard ring checks are run by ``make test`` and are not part of that run.
 
 6.1 Frequency and current
 -------------------------
@@ -436,54 +455,59 @@ Table 8 gives the osc bench on the extracted top cell.
      - iin_ua
      - VREG (V)
    * - tt
-     - 254.3
-     - 81.2
-     - 1.0048
+     - 261.0
+     - 81.8
+     - 1.0177
    * - ss_cold
-     - 198.3
-     - 56.1
-     - 1.0046
+     - 207.9
+     - 57.9
+     - 1.0209
    * - ss_hot
-     - 199.3
-     - 70.8
-     - 1.0041
+     - 204.4
+     - 70.9
+     - 1.0177
    * - ff_cold
-     - 324.2
-     - 99.5
-     - 1.0042
+     - 332.0
+     - 100.1
+     - 1.0157
    * - ff_hot
-     - 287.0
-     - 121.5
-     - 1.0036
+     - 291.6
+     - 120.4
+     - 1.0143
    * - sf_cold
-     - 230.2
-     - 69.0
-     - 1.0047
+     - 238.1
+     - 70.3
+     - 1.0167
    * - sf_hot
-     - 247.4
-     - 83.2
-     - 1.0048
+     - 253.3
+     - 83.0
+     - 1.0194
    * - fs_cold
-     - 251.0
-     - 77.1
-     - 1.0054
+     - 260.6
+     - 78.4
+     - 1.0204
    * - fs_hot
-     - 221.9
-     - 108.3
-     - 1.0034
+     - 225.9
+     - 107.5
+     - 1.0132
 
-The frequency at tt is 254.3 MHz, inside the freq_tt window, and the corners
-span 198.3 to 324.2 MHz. The largest VIN current is 121.5 uA at ff_hot,
-against 200 uA for the stretch row supply_current. VREG lies 3 to 6 mV above
-1.0 V at 1.6 us, because the VIN ramp pushes the filtered reference up and it
-recovers with the filter's time constant of 1.6 us. At tt this window reads
-about 1 % above a run of 5 us at a 50 ps step (252.7 MHz).
+The frequency at tt is 261.0 MHz, inside the freq_tt window, and the corners
+span 204.4 MHz (ss_hot) to 332.0 MHz (ff_cold). The largest VIN current is
+120.4 uA at ff_hot, against 200 uA for the stretch row supply_current. VREG
+lies 13 to 21 mV above 1.0 V at 1.6 us, because the input pair's gate charge
+lifts the filtered reference at the VIN ramp and it recovers with the filter's
+time constant of 1.6 us (section 8.2). The frequencies of Table 8 read high
+with it. The line bench, whose transients start from their operating points,
+holds VREG within 1 mV of 1.0 V at VIN 1.80 V and gives 252.1 MHz at tt
+(Table 9), 3.4 % under osc.
 
 6.2 Line regulation
 -------------------
 
 Table 9 gives the line bench on the extracted top cell, with the follower's
-headroom at VIN 1.62 V.
+headroom at VIN 1.62 V. Its operating points start from VREG at 1.0 V,
+because source stepping from zero let the larger divider units swing a
+divider body past the range of its expression at sf_hot.
 
 .. list-table:: Table 9  line on the extracted lysro_rosc
    :header-rows: 1
@@ -496,67 +520,70 @@ headroom at VIN 1.62 V.
      - dfreq_pct
      - headroom at 1.62 V (V)
    * - tt
-     - 252.74
-     - 252.36
-     - 252.06
-     - 0.270
-     - 0.699
+     - 252.43
+     - 252.12
+     - 251.91
+     - 0.207
+     - 0.701
    * - ss_cold
-     - 196.19
-     - 195.79
-     - 195.53
-     - 0.337
+     - 196.25
+     - 195.86
+     - 195.63
+     - 0.314
      - 0.585
    * - ss_hot
-     - 199.39
-     - 199.04
-     - 198.72
-     - 0.339
-     - 0.776
+     - 198.88
+     - 198.54
+     - 198.27
+     - 0.306
+     - 0.779
    * - ff_cold
-     - 321.67
-     - 321.35
-     - 321.13
-     - 0.169
+     - 321.54
+     - 321.30
+     - 321.18
+     - 0.110
      - 0.656
    * - ff_hot
-     - 285.85
-     - 285.90
+     - 285.67
+     - 285.65
      - 285.64
-     - 0.093
-     - 0.862
+     - 0.008
+     - 0.865
    * - sf_cold
+     - 227.01
+     - 226.86
      - 226.81
-     - 226.66
-     - 226.53
-     - 0.122
+     - 0.089
      - 0.685
    * - sf_hot
-     - 246.47
-     - 246.21
-     - 245.97
-     - 0.204
-     - 0.895
+     - 246.17
+     - 245.91
+     - 245.71
+     - 0.185
+     - 0.897
    * - fs_cold
-     - 249.88
-     - 249.08
-     - 248.47
-     - 0.568
-     - 0.556
+     - 249.19
+     - 248.51
+     - 248.03
+     - 0.467
+     - 0.557
    * - fs_hot
-     - 221.16
-     - 220.83
-     - 220.61
-     - 0.245
-     - 0.740
+     - 220.67
+     - 220.50
+     - 220.37
+     - 0.139
+     - 0.743
 
-The largest change is 0.57 % at fs_cold, against the specification's 1 %.
-The window from 0.4 us lies inside the loop's settling after the ring starts,
-so the figures read high. ``signoff run signoff/rosc.toml`` in .ci/run at
-commit 67178fb, whose line bench measured from 0.9 us, gave at most 0.19 %
-(fs_cold). The decks of that run, extended to 1.3 us and measured from 1.2 us,
-gave 0.09 % at ss_cold, 0.05 % at tt and 0.03 % at fs_hot. The follower keeps
-at least 0.56 V of headroom at VIN 1.62 V (fs_cold), and 0.58 V at ss_cold.
+The largest change is 0.47 % at fs_cold, against the specification's 1 %.
+At the four corners of the project's row line_dfreq_vin_low it is at most
+0.31 % (ss_cold). The window from 0.4 us lies inside the loop's settling after
+the ring starts, so the figures read high. On the first release's regulator,
+``signoff run signoff/rosc.toml`` in .ci/run at commit 67178fb, whose line
+bench measured from 0.9 us, gave at most 0.19 % (fs_cold), and the decks of
+that run, extended to 1.3 us and measured from 1.2 us, gave 0.09 % at ss_cold,
+0.05 % at tt and 0.03 % at fs_hot. Those comparisons precede the sizes of this
+release. The follower keeps at least 0.56 V of headroom at VIN 1.62 V
+(fs_cold), and 0.58 V at ss_cold.
 
 6.3 Supply rejection
 --------------------
@@ -572,45 +599,48 @@ Table 10 gives the rejection from VIN to VREG of the extracted top cell.
      - psrr_worst_db
      - at (MHz)
    * - tt
-     - 58.8
-     - 21.3
-     - 12.6
-   * - ss_cold
-     - 56.0
-     - 22.3
-     - 5.0
-   * - ss_hot
-     - 53.7
-     - 19.3
-     - 6.7
-   * - ff_cold
-     - 63.0
-     - 21.7
-     - 23.7
-   * - ff_hot
-     - 60.0
-     - 19.4
+     - 53.6
      - 21.1
+     - 15.0
+   * - ss_cold
+     - 51.2
+     - 21.9
+     - 2.5
+   * - ss_hot
+     - 50.4
+     - 18.8
+     - 4.5
+   * - ff_cold
+     - 56.6
+     - 21.5
+     - 28.2
+   * - ff_hot
+     - 55.4
+     - 18.9
+     - 22.4
    * - sf_cold
-     - 56.5
-     - 21.7
-     - 9.4
+     - 53.5
+     - 21.4
+     - 3.8
    * - sf_hot
-     - 57.4
-     - 21.0
-     - 11.2
+     - 52.6
+     - 20.4
+     - 13.3
    * - fs_cold
-     - 59.6
-     - 22.1
-     - 14.1
+     - 53.4
+     - 22.0
+     - 15.0
    * - fs_hot
-     - 56.9
-     - 18.1
-     - 14.1
+     - 53.6
+     - 17.6
+     - 9.4
 
-The rejection at 10 kHz is at least 53.7 dB (ss_hot) against the
-specification's 46 dB. The least rejection over the band is 18.1 dB at fs_hot
-near 14 MHz, under the stretch limit of 20 dB, as on the schematic. It is listed as lysro:stretch:psrr_worst on the pending list.
+The rejection at 10 kHz is at least 50.4 dB (ss_hot) against the
+specification's 46 dB. The least rejection over the band lies between 2.5 and
+28 MHz, above the loop's unity gain. It falls under the stretch limit of 20 dB
+at ss_hot (18.8 dB), ff_hot (18.9 dB) and fs_hot (17.6 dB near 9.4 MHz), the
+same corners as on the schematic. psrr_worst is listed as
+lysro:stretch:psrr_worst on the pending list.
 
 6.4 Loop
 --------
@@ -632,72 +662,72 @@ its expression.
      - headroom, ring (V)
      - headroom, no ring (V)
    * - tt
-     - 80.2
-     - 76.8
-     - 0.66
-     - 0.76
+     - 76.9
+     - 72.4
+     - 0.82
+     - 0.94
      - 0.91
      - 0.94
    * - ss_cold
-     - 77.9
-     - 77.4
-     - 0.50
-     - 0.51
+     - 74.9
+     - 74.3
+     - 0.60
+     - 0.62
      - 0.62
      - 0.62
    * - ss_hot
-     - 80.8
-     - 76.5
-     - 0.47
-     - 0.56
+     - 77.4
+     - 71.6
+     - 0.59
+     - 0.70
      - 0.78
      - 0.84
    * - ff_cold
-     - 79.4
-     - 76.6
-     - 1.01
-     - 1.13
+     - 76.0
+     - 72.2
+     - 1.26
+     - 1.41
      - 1.05
      - 1.08
    * - ff_hot
-     - 81.4
-     - 76.3
-     - 0.89
-     - 1.07
+     - 77.8
+     - 70.9
+     - 1.12
+     - 1.35
      - 1.22
-     - 1.32
+     - 1.33
    * - sf_cold
-     - 78.2
-     - 77.6
-     - 0.78
-     - 0.80
+     - 74.9
+     - 74.1
+     - 0.94
+     - 0.97
      - 0.71
      - 0.72
    * - sf_hot
-     - 80.1
-     - 75.2
-     - 0.57
-     - 0.67
+     - 76.7
+     - 70.3
+     - 0.70
+     - 0.82
      - 1.28
      - 1.35
    * - fs_cold
-     - 79.5
-     - 76.6
-     - 0.64
-     - 0.71
+     - 76.3
+     - 72.5
+     - 0.80
+     - 0.89
      - 0.96
      - 0.98
    * - fs_hot
-     - 82.3
-     - 77.9
-     - 0.74
-     - 0.89
+     - 78.6
+     - 72.3
+     - 0.97
+     - 1.16
      - 0.71
      - 0.81
 
-The least margin is 75.2 degrees (sf_hot, no ring), against the
+The least margin is 70.3 degrees (sf_hot, no ring), against the
 specification's 45 degrees, and the driver keeps at least 0.62 V of headroom
-at the operating point.
+at the operating point (ss_cold).
 
 6.5 Start-up
 ------------
@@ -713,32 +743,39 @@ Table 12 gives the startup bench on the extracted lysro_ldo without the ring.
      - VREG after the dip (V)
      - startup_error_mv
    * - ss_cold
-     - 0.9986
-     - 0.9986
-     - 1.41
+     - 0.9992
+     - 0.9992
+     - 0.77
    * - ff_hot
-     - 0.9983
-     - 0.9983
-     - 1.69
+     - 0.9988
+     - 0.9988
+     - 1.25
 
 VREG settles on the ramp and after the dip at both corners, well inside the
 10 mV of the project's row startup_vreg. The osc bench at every corner also
 starts from a VIN ramp of 100 ns.
 
-The fault startup_removed strips the start-up branch from a copy. The
-extracted lysro_ldo then missed startup_vreg at ss_cold (675 mV), but at
-ff_hot it still settled (1.69 mV), because there the bias leaves zero current
-by itself as VIN rises. This is listed as
-lysro:miss:startup_removed_ff_hot on the pending list.
+The fault startup_removed strips the start-up branch from the netlister and
+the placer of a copy. The copy's build then stops in the sizer, whose
+operating point of lysro_ldo with no ring holds VREG at 0.9595 V at sf_hot,
+and the sizer refuses the design. signoff counts the fault as caught by that
+refusal, so no bench of the copy runs and startup_vreg is not reached. The
+earlier miss at ff_hot, where the first release's copy still settled
+(1.69 mV at commit e5343c8) because there the bias leaves zero current by
+itself as VIN rises, has not been run again, and it stays listed as
+lysro:miss:startup_removed_ff_hot on the pending list. pytest runs the
+removal on the schematic with the osc and startup benches at ss_cold.
 
 6.6 Pass device cut
 -------------------
 
 The fault pass_w_cut cuts the native follower from four W 10 um instances to
 two W 0.42 um ones in the design file of a copy, and the whole chain from
-sizing to extraction runs again. Table 13 gives its line figures from the
-same run. As built, the follower keeps 0.58 V of headroom at ss_cold and
-VIN 1.62 V.
+sizing to extraction runs again. The copy's line bench runs at the four
+corners of the row line_dfreq_vin_low, whose own VIN is 1.62 V, where a narrow
+follower drops out first. Table 13 gives its figures from the same run. As
+built, the follower keeps 0.58 V of headroom at ss_cold and VIN 1.62 V
+(Table 9).
 
 .. list-table:: Table 13  line with pass_w_cut, extracted
    :header-rows: 1
@@ -750,65 +787,36 @@ VIN 1.62 V.
      - f at 1.98 V (MHz)
      - dfreq_pct
      - headroom at 1.62 V (V)
-   * - tt
-     - 245.47
-     - 285.59
-     - 270.67
-     - 14.05
-     - -0.003
    * - ss_cold
-     - 209.36
-     - 208.78
+     - 209.90
      - 207.31
-     - 0.98
-     - -0.007
-   * - ss_hot
-     - 172.07
-     - 200.74
-     - 228.16
-     - 27.94
-     - -0.001
-   * - ff_cold
-     - 336.06
-     - 338.53
-     - 334.76
-     - 1.11
+     - 205.77
+     - 1.99
      - -0.008
-   * - ff_hot
-     - 246.49
-     - 279.44
-     - 310.52
-     - 22.91
+   * - ss_hot
+     - 174.10
+     - 202.96
+     - 229.67
+     - 27.38
      - 0.000
    * - sf_cold
-     - 228.90
-     - 228.38
-     - 228.03
-     - 0.38
-     - 0.190
-   * - sf_hot
-     - 244.80
-     - 262.55
-     - 259.55
-     - 6.76
-     - -0.004
-   * - fs_cold
-     - 236.61
-     - 288.31
-     - 289.17
-     - 18.23
-     - -0.004
+     - 228.76
+     - 228.21
+     - 227.82
+     - 0.41
+     - 0.192
    * - fs_hot
-     - 149.47
-     - 181.92
-     - 212.50
-     - 34.65
-     - 0.000
+     - 153.17
+     - 185.44
+     - 215.98
+     - 33.87
+     - 0.001
 
-line_dfreq fails at seven corners, up to 34.6 % at fs_hot, where the follower
-has no headroom left at VIN 1.62 V, so signoff counts the fault as caught. At
-ss_cold (0.98 %) and sf_cold (0.38 %) the cut follower still carries the ring
-in this window.
+line_dfreq_vin_low fails at three of the four corners, 1.99 % at ss_cold,
+27.38 % at ss_hot and 33.87 % at fs_hot, where the follower has no headroom
+left at VIN 1.62 V, so signoff counts the fault as caught. At sf_cold
+(0.41 %, with 0.19 V of headroom) the cut follower still carries the ring in
+this window.
 
 7 Crossings
 ===========
@@ -817,7 +825,7 @@ The crossings of Tables 14 and 15 lie beyond the corners of the
 specification. The first is fast and hot at the lowest VIN, and the others set
 each process against the passives of its opposite corner. They are run
 outside CI by ``make crossings`` (``signoff sim signoff/crossings.toml`` for
-each of osc, line, psrr and loop), all at commit e5343c8.
+each of osc, line, psrr and loop), all at commit 710a0a9.
 
 .. list-table:: Table 14  osc and line at the crossings, extracted
    :header-rows: 1
@@ -837,100 +845,100 @@ each of osc, line, psrr and loop), all at commit e5343c8.
      - 1.62
      - 125
      - low
-     - 287.1
-     - 116.3
-     - 0.093
-     - 0.862
+     - 291.2
+     - 115.5
+     - 0.008
+     - 0.865
    * - tt_high
      - tt
      - 1.80
      - 27
      - high
-     - 254.3
-     - 76.9
-     - 0.347
-     - 0.700
+     - 261.8
+     - 77.7
+     - 0.298
+     - 0.702
    * - tt_low
      - tt
      - 1.80
      - 27
      - low
-     - 253.8
-     - 87.1
-     - 0.203
-     - 0.697
+     - 259.5
+     - 87.2
+     - 0.125
+     - 0.698
    * - ss_cold_low
      - ss
      - 1.62
      - -40
      - low
-     - 198.2
-     - 64.5
-     - 0.207
+     - 205.1
+     - 65.7
+     - 0.142
      - 0.581
    * - ss_hot_low
      - ss
      - 1.62
      - 125
      - low
-     - 199.1
-     - 81.9
-     - 0.209
-     - 0.771
+     - 202.9
+     - 81.4
+     - 0.121
+     - 0.773
    * - ff_cold_high
      - ff
      - 1.98
      - -40
      - high
-     - 325.2
-     - 89.6
-     - 0.318
+     - 335.3
+     - 91.0
+     - 0.269
      - 0.658
    * - ff_hot_high
      - ff
      - 1.98
      - 125
      - high
-     - 287.6
-     - 108.8
-     - 0.315
-     - 0.865
+     - 293.4
+     - 108.6
+     - none
+     - none
    * - sf_cold_high
      - sf
      - 1.62
      - -40
      - high
-     - 229.9
-     - 60.5
-     - 0.187
+     - 241.0
+     - 62.5
+     - 0.102
      - 0.689
    * - sf_hot_low
      - sf
      - 1.98
      - 125
      - low
-     - 246.9
-     - 95.3
-     - 0.121
-     - 0.889
+     - 251.5
+     - 94.4
+     - 0.084
+     - 0.891
    * - fs_cold_low
      - fs
      - 1.98
      - -40
      - low
-     - 249.9
-     - 86.9
-     - 0.303
-     - 0.555
+     - 257.4
+     - 87.5
+     - 0.181
+     - 0.556
    * - fs_hot_high
      - fs
      - 1.62
      - 125
      - high
-     - 222.2
-     - 96.4
-     - 0.432
-     - 0.742
+     - 227.4
+     - 96.3
+     - 0.338
+     - 0.747
 
 .. list-table:: Table 15  psrr and loop at the crossings, extracted
    :header-rows: 1
@@ -944,90 +952,101 @@ each of osc, line, psrr and loop), all at commit e5343c8.
      - pm, no ring (deg)
      - ugf, no ring (MHz)
    * - ff_hot_vin_low
-     - 56.4
-     - 17.5
-     - 15.8
-     - 82.1
-     - 77.2
-     - 0.92
+     - 53.2
+     - 17.1
+     - 10.6
+     - 78.8
+     - 72.1
+     - 1.15
    * - tt_high
-     - 57.4
-     - 21.3
-     - 11.2
-     - 80.2
-     - 76.5
-     - 0.62
-   * - tt_low
-     - 60.2
-     - 21.2
-     - 15.0
-     - 80.2
-     - 77.1
-     - 0.95
-   * - ss_cold_low
-     - 58.0
-     - 21.7
-     - 8.9
-     - 78.1
-     - 77.7
-     - 0.81
-   * - ss_hot_low
-     - 56.8
-     - 19.2
-     - 8.9
-     - 80.8
-     - 77.1
-     - 0.85
-   * - ff_cold_high
-     - 59.8
-     - 21.6
-     - 16.8
-     - 79.4
-     - 76.0
-     - 0.74
-   * - ff_hot_high
-     - 57.0
-     - 19.3
-     - 16.8
-     - 81.2
-     - 75.6
-     - 0.71
-   * - sf_cold_high
-     - 55.2
-     - 22.3
-     - 5.0
-     - 78.1
-     - 77.4
-     - 0.51
-   * - sf_hot_low
-     - 60.1
-     - 21.0
-     - 15.0
-     - 80.1
-     - 75.9
-     - 1.02
-   * - fs_cold_low
-     - 63.3
-     - 22.1
+     - 52.3
      - 21.1
-     - 79.6
+     - 12.6
      - 77.2
+     - 72.5
+     - 0.76
+   * - tt_low
+     - 55.1
+     - 21.1
+     - 16.8
+     - 76.5
+     - 72.4
+     - 1.19
+   * - ss_cold_low
+     - 54.0
+     - 21.4
+     - 3.8
+     - 74.4
+     - 73.9
+     - 1.00
+   * - ss_hot_low
+     - 53.4
+     - 18.6
+     - 5.3
+     - 76.8
+     - 71.7
      - 1.08
-   * - fs_hot_high
+   * - ff_cold_high
      - 53.5
-     - 18.0
-     - 11.9
-     - 82.2
-     - 77.2
+     - 21.4
+     - 17.8
+     - 76.6
+     - 72.3
+     - 0.90
+   * - ff_hot_high
+     - 52.6
+     - 18.6
+     - 17.8
+     - 78.1
+     - 70.6
+     - 0.88
+   * - sf_cold_high
+     - 50.9
+     - 21.9
+     - 2.5
+     - 75.4
+     - 74.5
      - 0.60
+   * - sf_hot_low
+     - 55.4
+     - 20.6
+     - 16.8
+     - 76.2
+     - 70.4
+     - 1.28
+   * - fs_cold_low
+     - 56.7
+     - 22.0
+     - 25.1
+     - 75.8
+     - 72.5
+     - 1.39
+   * - fs_hot_high
+     - 50.6
+     - 17.6
+     - 10.0
+     - 79.0
+     - 72.1
+     - 0.77
 
-Every crossing holds freq_corners, line_dfreq, psrr_10k and loop_pm, the
-largest line change being 0.43 % at fs_hot_high and the least margin 75.6
-degrees at ff_hot_high. The two TT crossings hold the freq_tt window. ``signoff sim`` prints freq_tt at every
-crossing it runs, although the specification gives that window at tt only.
-psrr_worst misses its stretch limit at four crossings, the least being
-17.5 dB at ff_hot_vin_low, and that row stays on the pending list.
-No crossing is added as a corner.
+Every crossing holds freq_corners, psrr_10k and loop_pm. The frequency spans
+202.9 MHz (ss_hot_low) to 335.3 MHz (ff_cold_high), the rejection at 10 kHz is
+at least 50.6 dB (fs_hot_high) and the least margin is 70.4 degrees
+(sf_hot_low, no ring). The two TT crossings hold the freq_tt window.
+``make crossings`` judges freq_tt at every crossing, although the
+specification gives that window at tt only, so osc reports it missed at
+ff_cold_high (335.3 MHz).
+
+line_dfreq holds at ten crossings, the largest change being 0.34 % at
+fs_hot_high. At ff_hot_high the operating point at VIN 1.62 V settled on a
+false solution (VREG 0.22 V, FB -96.5 V), which the deck reports as an error,
+so that crossing has no line figure at 1.62 V. The levels at 1.80 and 1.98 V
+read 286.41 and 285.98 MHz there. signoff then reports both line rows as not
+measured over the crossings, and the figures of Table 14 are read from each
+crossing's run log. Whether line_dfreq holds at ff_hot_high is not shown by
+this run. psrr_worst misses its stretch limit at four crossings, the least
+being 17.1 dB at ff_hot_vin_low near 10.6 MHz, and that row stays on the
+pending list. No crossing is added as a corner at commit 710a0a9.
 
 8 Yield
 =======
@@ -1210,13 +1229,13 @@ apart (LYSRO design review, section 8, M4).
 9 Budget
 ========
 
-Table 16 gives the core-minutes of the benches and fault reruns in the run of
-section 6, as the sum of the wall times of its logged steps. A step of a bench
-is one ngspice run on one thread, and a fault adds its patch, build and
-extraction steps. The project's budget
+Table 19 gives the core-minutes of the benches and fault reruns in ``signoff
+run signoff/rosc.toml`` in .ci/run at commit e5343c8, as the sum of the wall
+times of its logged steps. A step of a bench is one ngspice run on one thread,
+and a fault adds its patch, build and extraction steps. The project's budget
 is 90 core-minutes.
 
-.. list-table:: Table 16  Core-minutes of the benches and faults
+.. list-table:: Table 19  Core-minutes of the benches and faults
    :header-rows: 1
    :widths: 30 12 16
 
@@ -1278,6 +1297,13 @@ about 28 % over them. This is listed as lysro:miss:resistor_drift on the
 pending list.
 
 The AC benches linearize the ring at its DC point (section 5). The osc
-frequency reads about 1 % high and the line change reads high against longer
-runs (sections 6.1 and 6.2), because both windows are set by the budget of
-section 8.
+frequency reads about 4 % high, because VREG has not settled from the VIN ramp
+at 1.6 us (sections 6.1 and 8.2), and the line change reads high against
+longer runs (section 6.2). Both windows are set by the budget of section 9, as
+is the mc bench's, which reads a late sample high (section 8.4).
+
+The fault startup_removed is caught by the copy's build, so no bench shows
+whether lysro_ldo without its start-up branch still settles at ff_hot on the
+slow ramp (section 6.5). At the crossing ff_hot_high the line bench's
+operating point at VIN 1.62 V settled on a false solution, so line_dfreq is
+not shown there (section 7).
