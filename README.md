@@ -8,11 +8,12 @@ users are a sensor-interface team.
 
 This release contains the sizer, the ring compiler with its two cells, the
 regulator lysro_ldo and the top cell lysro_rosc. They are laid out and
-extracted with wire resistance, and in CI they pass drc, lvs, pex and the LEF
-check. The supply benches run on the extracted top cell at every corner and
-meet every binding row that has a bench. The converter is not built yet and
-the Monte Carlo rows wait for their bench, so the signoff runs end in SIGNOFF
-OPEN. Every figure that waits for them is listed in signoff/pending.
+extracted with wire resistance. The supply benches and the Monte Carlo bench
+run on the extracted top cell, and `signoff run signoff/rosc.toml` at commit
+710a0a9 meets every binding row and ends in SIGNOFF PASS. The converter is not
+built yet, so `signoff run signoff/adc.toml` ends in SIGNOFF OPEN and the
+project is not signed off. Every figure that waits for it is listed in
+signoff/pending.
 
 ## 1 Cells
 
@@ -239,7 +240,7 @@ cacf5cc) gave 33.4 mV.
 
 The ring bench (benches/ring.sp) runs the extracted lysro_ring7 from an ideal
 1.0 V supply with CLK loaded by 20 fF. The figures below come from
-`signoff run signoff/rosc.toml` in .ci/run at commit e5343c8 (spec rows
+`signoff run signoff/rosc.toml` at commit 710a0a9 on 8 cores (spec rows
 ring_freq and ring_current, written to build/signoff/rosc/spec/values.csv).
 
 | Corner  | Frequency (MHz) | Current (uA) |
@@ -257,38 +258,51 @@ ring_freq and ring_current, written to build/signoff/rosc/spec/values.csv).
 The wiring allowance of 4.5 fF in the design file stands for the wiring of
 each ring node as extracted in the top cell. With 3.3 fF the extracted
 lysro_rosc ran at 234.5 MHz at TT with VREG settled, which implied 4.51 fF.
-The ring alone, fed from an ideal supply, runs faster, and
-`make check-sizer-extracted` on the same run gives 257.3 MHz at TT against
-250.0 MHz predicted (-2.8 %), which implies 3.98 fF. The current includes the
-tap-off inverters of every stage and the buffer into 20 fF.
+The ring alone, fed from an ideal supply, runs faster, 257.3 MHz at TT
+against 250.0 MHz predicted (-2.8 %). `make check-sizer-extracted` on the run
+at commit e5343c8, which gave the same ring figure, implied 3.98 fF from it.
+The current includes the tap-off inverters of every stage and the buffer into
+20 fF.
 
 The osc, line and psrr benches run on the extracted lysro_rosc at all nine
-corners, and the loop bench on the extracted lysro_ldo and lysro_ring7. Their
-tables are in the datasheet, doc/datasheet.rst. The table below summarises
-`signoff run signoff/rosc.toml` in .ci/run at commit e5343c8 and the
-schematic runs of `signoff sim signoff/rosc.toml BENCH --schematic` at commit
-e5343c8.
+corners, the loop bench on the extracted lysro_ldo and lysro_ring7, and the mc
+bench on the extracted lysro_rosc at ss_cold. Their tables are in the
+datasheet, lysro_rosc regulated ring oscillator, sections 4 to 8. The table
+below summarises `signoff run signoff/rosc.toml` at commit 710a0a9 on 8 cores
+and the schematic runs of `signoff sim signoff/rosc.toml BENCH --schematic`,
+osc, psrr and loop at commit 3d10df1 (the design and those benches of
+710a0a9) and line at commit 710a0a9.
 
 | Row          | Limit            | Schematic, worst corner                   | Extracted, worst corner |
 |--------------|------------------|-------------------------------------------|-------------------------|
-| freq_tt      | 200 to 300 MHz   | 338.6 MHz at tt, missed (no wiring on the schematic ring) | 254.3 MHz at tt, met |
-| freq_corners | 120 to 450 MHz   | 260.2 MHz (ss_hot) to 438.9 MHz (ff_cold) | 198.3 MHz (ss_cold) to 324.2 MHz (ff_cold), met |
-| line_dfreq   | 1 %              | 0.45 % at fs_cold | 0.57 % at fs_cold, met (reads high) |
-| psrr_10k     | 46 dB            | 54.9 dB at ss_hot | 53.7 dB at ss_hot, met |
-| loop_pm      | 45 deg           | 75.8 deg at sf_hot (no ring) | 75.2 deg at sf_hot (no ring), met |
-| startup_vreg | 10 mV            | run by pytest (tests/test_startup.py) | 1.69 mV at ff_hot, met |
-| supply_current (stretch) | 200 uA | 124.1 uA at ff_hot | 121.5 uA at ff_hot, met |
-| area (stretch) | 20,000 um2     | no layout | 15,372 um2, met |
-| psrr_worst (stretch) | 20 dB    | 18.7 dB at fs_hot, missed | 18.1 dB at fs_hot, missed |
+| freq_tt      | 200 to 300 MHz   | 347.0 MHz at tt, missed (no wiring on the schematic ring) | 261.0 MHz at tt, met |
+| freq_corners | 120 to 450 MHz   | 266.2 MHz (ss_hot) to 449.1 MHz (ff_cold) | 204.4 MHz (ss_hot) to 332.0 MHz (ff_cold), met |
+| line_dfreq   | 1 %              | 0.33 % at fs_cold | 0.47 % at fs_cold, met (reads high) |
+| line_dfreq_vin_low (project) | 1 % | 0.24 % at ss_hot | 0.31 % at ss_cold, met |
+| psrr_10k     | 46 dB            | 51.5 dB at ss_hot | 50.4 dB at ss_hot, met |
+| loop_pm      | 45 deg           | 71.3 deg at sf_hot (no ring) | 70.3 deg at sf_hot (no ring), met |
+| startup_vreg (project) | 10 mV  | run by pytest (tests/test_startup.py) | 1.25 mV at ff_hot, met |
+| mc_oscillate | 0.95             | not in these runs | 40 of 40 samples at ss_cold, met |
+| mc_spread    | 0.0765           | not in these runs | 0.0426 at ss_cold, met |
+| supply_current (stretch) | 200 uA | 123.5 uA at ff_hot | 120.4 uA at ff_hot, met |
+| area (stretch) | 20,000 um2     | no layout | 15,963.6 um2, met |
+| psrr_worst (stretch) | 20 dB    | 18.4 dB at fs_hot, missed | 17.6 dB at fs_hot, missed |
 
-Every binding row holds after extraction at all nine corners. The run ends in
-SIGNOFF OPEN, because the Monte Carlo rows mc_oscillate and mc_spread have no
-bench yet. lock, rebuilt, lef, lvs, pex, drc and faults pass, and every
-fault is caught, pass_w_cut by line_dfreq at seven of the nine corners. The
-same benches run outside CI at the eleven crossings of signoff/crossings.toml
-(`make crossings`) hold every binding row too. The whole of .ci/run took 44
-minutes on 2 cores, and its benches and fault reruns 76.4 of the 90
-core-minutes that the plan allows (datasheet, section 8).
+Every binding row holds after extraction at all nine corners, and the Monte
+Carlo rows hold at ss_cold. lock, rebuilt, lef, lvs, pex, drc, spec and faults
+pass, and the run ends in SIGNOFF PASS. Every fault is caught: comp_cap_short
+and divider_open by lvs, guard_ring_removed by the guard ring check,
+startup_removed by the copy's build, whose sizer finds VREG at 0.9595 V at
+sf_hot without the start-up branch and refuses the design, and pass_w_cut by
+line_dfreq_vin_low at three of its four corners (up to 33.87 % at fs_hot, with
+sf_cold at 0.41 %). The osc, line, psrr and loop benches, run outside CI at
+the eleven crossings of signoff/crossings.toml (`make crossings` at commit
+710a0a9), hold freq_corners, psrr_10k and loop_pm at every crossing and
+line_dfreq at ten of them. At ff_hot_high the line bench's operating point at
+VIN 1.62 V settled on a false solution, so that crossing has no line figure
+(datasheet, section 7). At commit e5343c8 the whole of .ci/run took 44
+minutes on 2 cores, and its benches and fault reruns 76.4 of the project's 90
+core-minutes (datasheet, section 9).
 
 ## 6 Layout
 
@@ -336,8 +350,8 @@ strap in the gap below its capacitor. The capacitors stand beside the rows,
 never over them. The faults comp_cap_short and divider_open patch the placer,
 redraw the layout in signoff's copy and are caught by lvs.
 
-The top assembler (lysro/layout/rosc.py) keeps the regulator's outline, 155.96
-by 98.565 um (15,372 um2). lysro_ring7 is placed in the empty corner above the
+The top assembler (lysro/layout/rosc.py) keeps the regulator's outline, 161.96
+by 98.565 um (15,963.6 um2). lysro_ring7 is placed in the empty corner above the
 amplifier's guard ring and 2 um left of the decoupling array. Its supply rail
 is fed by a met4 strap from the decoupling's top-plate sheet, and its ground
 rail by a met4 strap from the regulator's VSS trunk, each strap running the
