@@ -61,15 +61,15 @@ wait for parts that are not built yet.
        max(15 uA, 2 x 2 pi 3 f_u C U_T), with 11.23 pF of decoupling at high
        capacitance and 125 C (7.26 uA in weak inversion), and from the divider
        and unit currents at all nine corners with the resistor drift that
-       ngspice leaves out. It set 11 units, which leave 16.6 uA at ss_cold
+       ngspice leaves out. It set 9 units, which leave 16.6 uA at ss_cold
        (19.6 uA in ngspice). ``signoff sim signoff/rosc.toml loop
-       --schematic`` gave a margin of 75.8 to 79.0 degrees with no ring and
-       78.9 to 82.9 degrees with the ring over the nine corners. On the
-       extracted lysro_ldo and lysro_ring7, ``signoff run signoff/rosc.toml``
-       at commit e5343c8 gave 75.2 to 77.9 degrees with no ring and
-       77.9 to 82.3 degrees with the ring, and ``make crossings`` gave 75.6 to
-       77.7 degrees at the eleven crossings (lysro_rosc regulated ring
-       oscillator, sections 6.4 and 7).
+       --schematic`` at commit 3d10df1 gave a margin of 71.3 to 75.8 degrees
+       with no ring and 76.2 to 79.4 degrees with the ring over the nine
+       corners. On the extracted lysro_ldo and lysro_ring7, ``signoff run
+       signoff/rosc.toml`` at commit 710a0a9 gave 70.3 to 74.3 degrees with
+       no ring and 74.9 to 78.6 degrees with the ring, and ``make crossings``
+       at the same commit gave 70.4 to 74.5 degrees at the eleven crossings
+       (lysro_rosc regulated ring oscillator, sections 6.4 and 7).
    * - DR2
      - high
      - A bias independent of VIN is self-biased and has a second operating
@@ -85,13 +85,15 @@ wait for parts that are not built yet.
        device on the bias and a kick device on the pfet mirror. The osc bench
        ramps VIN from 0 in 100 ns and found a clock at all nine corners on the
        extracted top cell in ``signoff run signoff/rosc.toml`` at commit
-       e5343c8. The startup bench of R2.1 gave 1.41 mV at ss_cold and
-       1.69 mV at ff_hot in the same run. The fault startup_removed
-       strips the branch from a copy and is caught there by startup_vreg at
-       ss_cold (675 mV). At ff_hot the bias starts without the branch
-       (1.69 mV), which is listed as lysro:miss:startup_removed_ff_hot.
-       pytest runs the same removal on the schematic. Not built yet: the mc
-       bench.
+       710a0a9, and the mc bench, which starts from the same ramp, found one
+       in all 40 mismatch samples at ss_cold. The startup bench of R2.1 gave
+       0.77 mV at ss_cold and 1.25 mV at ff_hot in the same run. The fault
+       startup_removed strips the branch from a copy, and the copy's build
+       catches it: the sizer's operating point with no ring holds VREG at
+       0.96 V at sf_hot and the sizer refuses the design, so no bench of the
+       copy runs. At commit e5343c8 the copy's bias still started at ff_hot
+       (1.69 mV), which stays listed as lysro:miss:startup_removed_ff_hot.
+       pytest runs the same removal on the schematic.
    * - DR3
      - high
      - A set of 37 samples at f and three at 1.2 f passes both locked rows,
@@ -167,10 +169,12 @@ wait for parts that are not built yet.
        at TT for 5, 7 and 11 stages (-3.0 to -2.8 % at commit e5343c8).
        After the top cell's first extraction the allowance was raised from
        3.3 to 4.5 fF, which its settled TT frequency implied, and the derived
-       load became 0.75 um. The extracted top cell then gave 254.3 MHz at
-       TT in ``signoff run signoff/rosc.toml`` at commit e5343c8, about
-       1 % above its settled frequency (lysro_rosc regulated ring oscillator,
-       section 6.1).
+       load became 0.75 um. The extracted top cell gave 261.0 MHz at TT in
+       ``signoff run signoff/rosc.toml`` at commit 710a0a9, about 4 % above
+       its settled frequency because VREG has not settled from the VIN ramp
+       at 1.6 us, and the line bench of the same run gave 252.1 MHz at
+       VIN 1.80 V (lysro_rosc regulated ring oscillator, sections 6.1 and
+       8.2).
    * - DR7
      - medium
      - Every signoff row is judged on the extracted netlist, and a cell without
@@ -201,9 +205,11 @@ wait for parts that are not built yet.
        patch the regulator placer, and their build command ``make layout``
        redraws lysro_ldo in the copy, where lvs catches both. The fault
        pass_w_cut cuts the pass device in the design file and its build
-       command ``make build`` reruns the chain from sizing. line_dfreq caught
-       it at seven of the nine corners in ``signoff run signoff/rosc.toml`` at
-       commit e5343c8.
+       command ``make build`` reruns the chain from sizing. The row
+       line_dfreq_vin_low caught it at three of its four corners in
+       ``signoff run signoff/rosc.toml`` at commit 710a0a9, 1.99 % at
+       ss_cold, 27.38 % at ss_hot and 33.87 % at fs_hot, while sf_cold read
+       0.41 %.
    * - DR9
      - medium
      - The leaf relied on the ring's guard ring as its only substrate tie.
@@ -228,11 +234,16 @@ wait for parts that are not built yet.
        that would remove a row. Any failing crossing becomes a project corner
        in that landing, which holds the row open until the fault is mended
        (LYSRO architecture, section 5 Corners).
-     - ``make crossings`` ran osc, line, psrr and loop at commit e5343c8
+     - ``make crossings`` ran osc, line, psrr and loop at commit 710a0a9
        on the extracted netlists at the eleven crossings of
-       signoff/crossings.toml. No crossing misses a binding row, so none is
-       added as a corner and lysro:crossings:closed left the pending list
-       (lysro_rosc regulated ring oscillator, section 7).
+       signoff/crossings.toml. freq_corners, psrr_10k and loop_pm hold at
+       every crossing and line_dfreq at ten. At ff_hot_high the line bench's
+       operating point at VIN 1.62 V settled on a false solution (FB
+       -96.5 V), so that crossing has no line figure and signoff reports the
+       line rows as not measured over the crossings. No crossing is added as
+       a corner at that commit, and lysro:crossings:closed left the pending
+       list at commit e5343c8 (lysro_rosc regulated ring oscillator,
+       section 7).
    * - DR11
      - medium
      - A bench load of 35 minutes on 8 cores may amount to 280 core-minutes,
@@ -240,13 +251,17 @@ wait for parts that are not built yet.
      - Benches and fault reruns may use no more than 90 core-minutes, and
        .ci/run reports how long each stage takes (LYSRO architecture,
        section 6 Budgets).
-     - Stage times are printed by .ci/run. On the extracted block the
-       benches and fault reruns of ``signoff run signoff/rosc.toml`` in
-       .ci/run at commit e5343c8, limited to 2 cores, took 76.4
-       core-minutes, and the whole of .ci/run took 44 minutes (lysro_rosc
-       regulated ring oscillator, section 8). The same run with osc
-       measured from 2.1 us and line from 0.9 us took 75 minutes, so both
-       windows were moved (T1 in section 7).
+     - Stage times are printed by .ci/run. Every bench deck prints
+       ngspice's total analysis time, and ``make budget`` sums it against
+       the 90 core-minutes without gating. The benches and fault reruns of
+       ``signoff run signoff/rosc.toml`` in .ci/run at commit e5343c8,
+       limited to 2 cores and without the mc bench, took 76.4 core-minutes,
+       and the whole of .ci/run took 44 minutes (lysro_rosc regulated ring
+       oscillator, section 9). The same run with osc measured from 2.1 us
+       and line from 0.9 us took 75 minutes, so both windows were moved (T1
+       in section 7). pass_w_cut reruns line at the four corners of
+       line_dfreq_vin_low only, and the mc bench ends at 1.7 us, both to keep
+       inside the budget.
    * - DR12
      - high
      - In the kit's discrete ngspice library nfet_03v3_nvt is modelled only at
@@ -290,12 +305,13 @@ wait for parts that are not built yet.
        ss_cold and fs_hot (LYSRO architecture, section 3 First-cut sizing).
      - The driver load is W 8 um, L 1 um in two instances and its cascode
        W 8 um, L 0.5 um in two. The sizer prints a headroom (VIN - GATE, no
-       ring) of 0.62 V at ss_cold and 0.81 V at fs_hot on the schematic. The
+       ring) of 0.62 V at ss_cold and 0.82 V at fs_hot on the schematic. The
        loop bench prints it on the extracted lysro_ldo, 0.62 V at ss_cold and
-       0.81 V at fs_hot with no ring (0.62 and 0.71 V with the ring). The
-       psrr bench on the extracted top cell gave 56.0 dB at ss_cold and
-       56.9 dB at fs_hot at 10 kHz in ``signoff run signoff/rosc.toml``
-       at commit e5343c8, against the specification's 46 dB.
+       0.81 V at fs_hot with no ring (0.62 and 0.71 V with the ring), in
+       ``signoff run signoff/rosc.toml`` at commit 710a0a9. The psrr bench
+       on the extracted top cell gave 51.2 dB at ss_cold and 53.6 dB at
+       fs_hot at 10 kHz in the same run, against the specification's
+       46 dB.
    * - DR14
      - high
      - With the input pair at W 2 um, L 1 um, the mirror at W 4 um, L 0.5 um
@@ -627,7 +643,7 @@ antennas. Table 6 gives its findings with what was done.
        twice as long as the design's. osc now measures from 1.6 us and line
        from 0.4 us, and both read high (lysro_rosc regulated ring oscillator,
        sections 6.1 and 6.2).
-     - Table 16 of lysro_rosc regulated ring oscillator, section 8, and the
+     - Table 19 of lysro_rosc regulated ring oscillator, section 9, and the
        stage times that .ci/run prints.
    * - T2
      - medium
