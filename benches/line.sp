@@ -3,10 +3,14 @@
 * line.sp                Frequency change over the VIN range
 * ==============================================================================
 
-* Source stepping only. Under gmin stepping the res_xhigh_po divider can
-* settle on a false point with VREG below ground, and the first plain Newton
-* step can meet a singular matrix at FB.
-.options gminsteps=0 noopiter
+* The first plain Newton step can meet a singular matrix at FB, so the
+* operating point starts with gmin stepping and falls back on source
+* stepping. With the divider units of the mismatch budget, source stepping
+* alone overflowed a divider body's expression at sf, 125 C, and from a
+* .nodeset of VREG at 1.0 V it settled with FB at -96 V at ff, 125 C, VIN
+* 1.62 V. The first divider's units could reach a false point under gmin
+* stepping (VREG below ground), which the check below would void.
+.options noopiter
 
 * The levels are fixed. The corner's own VIN is read only to check that the
 * levels cover it.
@@ -22,10 +26,6 @@ Cload CLK 0 20f
 * Start from one stage low, away from the balanced DC point
 .ic v(xdut.xring.n1)=0
 
-* Source stepping from zero can swing a divider body far enough to overflow
-* its expression (sf, 125 C, with the divider units of the mismatch budget),
-* so it starts from VREG at its target
-.nodeset v(vreg)=1
 
 * KLU solves the extracted top cell about four times faster than the default
 * solver (osc at tt), and source stepping succeeds with it here, where the .ic

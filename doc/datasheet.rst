@@ -137,7 +137,7 @@ deck prints ngspice's total analysis time, which ``make budget`` sums.
        1.98 V, each measured over ten periods from 0.4 us, and
        dfreq_pct = 100 (fmax - fmin) / f(1.80). The follower's headroom
        (VIN - GATE) is averaged over the same periods. The operating
-       points start from VREG at 1.0 V.
+       points take gmin stepping first.
    * - psrr
      - AC from VIN to VREG from 1 kHz to 1 GHz at the DC point, where every
        ring stage sits near mid-rail.
@@ -505,9 +505,9 @@ holds VREG within 1 mV of 1.0 V at VIN 1.80 V and gives 252.1 MHz at tt
 -------------------
 
 Table 9 gives the line bench on the extracted top cell, with the follower's
-headroom at VIN 1.62 V. Its operating points start from VREG at 1.0 V,
-because source stepping from zero let the larger divider units swing a
-divider body past the range of its expression at sf_hot.
+headroom at VIN 1.62 V. Its operating points take gmin stepping before
+source stepping, because source stepping alone let the larger divider units
+swing a divider body past the range of its expression at sf_hot.
 
 .. list-table:: Table 9  line on the extracted lysro_rosc
    :header-rows: 1

@@ -335,7 +335,7 @@ wait for parts that are not built yet.
        ``make check-mismatch`` at commit 710a0a9 gave 9.03 mV over 60
        samples of lysro_ldo alone (ratio 0.95). The extracted lysro_rosc gave
        mc_spread 0.0426 at 1.7 us in ``signoff run signoff/rosc.toml`` at
-       commit 710a0a9, and 0.0xxx with 40 of 40 within 15 % at 3 us in
+       commit 710a0a9, and 0.0295 with 40 of 40 within 15 % at 3 us in
        ``signoff sim signoff/mc_long.toml`` (lysro_rosc regulated ring
        oscillator, section 8). The larger pair kicks VF at the VIN ramp, and
        late samples start with an overshoot (M1 and M2 in section 8).
@@ -365,9 +365,12 @@ each case with the rule that the part must meet and its status.
        at ss_cold and ff_hot, and the start-up removal test of DR2 is run on
        this case.
      - Built. The startup bench runs this case at ss_cold and ff_hot (row
-       startup_vreg, 10 mV), and the fault startup_removed runs it without
-       the start-up branch. It is caught at ss_cold only, and the miss at
-       ff_hot is listed as lysro:miss:startup_removed_ff_hot (DR2).
+       startup_vreg, 10 mV). pytest runs it on the schematic without the
+       start-up branch at ss_cold, where the removal is caught. The fault
+       startup_removed no longer reaches the bench, because the copy's
+       sizer refuses the design at sf_hot (M6 in section 8), and the first
+       release's miss at ff_hot stays listed as
+       lysro:miss:startup_removed_ff_hot (DR2).
    * - R2.2
      - Only the osc bench is run at the crossings, and its window of 120 to
        450 MHz accepts a regulator that no longer regulates. At SS, -40 C and
@@ -748,10 +751,16 @@ runs of the project, and no reviewer was asked.
        and the mc bench at both steps on samples 1 to 4.
    * - M5
      - low
-     - The larger divider units let source stepping in the line bench
-       overflow a divider body's expression at sf_hot, which voided the run.
-     - line starts from a .nodeset of VREG at 1.0 V, as loop does.
-     - line at all nine corners in ``signoff run signoff/rosc.toml``.
+     - With the larger divider units, source stepping alone in the line bench
+       overflowed a divider body's expression at sf_hot, which voided the
+       run. From a .nodeset of VREG at 1.0 V it settled instead on a false
+       point at the crossing ff_hot_high (VREG 0.22 V, FB -96.5 V), and a
+       shunt of 1 TOhm on every node stopped three transients with a time
+       step too small.
+     - line lets ngspice try gmin stepping before source stepping, and keeps
+       its check that voids an unphysical operating point.
+     - line at the nine corners and the eleven crossings by ``signoff sim``
+       at commit LINE_COMMIT.
    * - M6
      - low
      - With the start-up branch removed, the sizer's operating point of the

@@ -20,8 +20,6 @@ Xring VSS CLK lysro_ring_standin
 
 .subckt lysro_ldo_standin VIN VSS VREG
 Vreg VREG VSS {vreg_now}
-* A conductance on VREG gives the bench's .nodeset a matrix entry under KLU
-Rreg VREG VSS 1meg
 Vfb  FB   VSS {fb_now}
 Vvf  VF   VSS 0.6
 Vgt  GATE VSS {gate_now}

@@ -77,7 +77,8 @@ Magic, Netgen, ngspice 45, KLayout, xschem and python3 (3.11) with the PyPI
 packages numpy, scipy, klayout and pytest, which `make` installs. The kit is
 sky130A under PDK_ROOT, and the sizer runs ngspice with the kit's combined
 sky130.lib.spice. Only a `signoff run` whose last line is SIGNOFF PASS is
-signed off. Until the pending list is empty, the runs end in SIGNOFF OPEN.
+signed off. signoff/pending lists every row, part and known miss that is not
+met yet, and the adc run ends in SIGNOFF OPEN until the converter is built.
 
 ## 3 Sizer
 
