@@ -436,7 +436,9 @@ middle of the ring's supply rail. VIN, VSS, VREF and VREG are met3 pins on the
 bottom edge and CLK a met3 pin on the top edge.
 
 Every table of this section was made by ``signoff run signoff/rosc.toml`` at
-commit 710a0a9 on 8 cores. In that run the top cell passes the kit's KLayout
+commit 710a0a9 on 8 cores, except Table 9, which ``signoff sim
+signoff/rosc.toml line`` made at commit e023b2c after the line bench's
+operating point changed (section 6.2). In that run the top cell passes the kit's KLayout
 deck, Magic's full rules, lvs with device sizes, extraction with wire
 resistance (parasitics = "rc") and the LEF check. The project's antenna, capm
 and guard ring checks are run by ``make test`` and are not part of that run.
@@ -504,7 +506,7 @@ holds VREG within 1 mV of 1.0 V at VIN 1.80 V and gives 252.1 MHz at tt
 6.2 Line regulation
 -------------------
 
-Table 9 gives the line bench on the extracted top cell, with the follower's
+Table 9 gives the line bench on the extracted top cell at commit e023b2c, with the follower's
 headroom at VIN 1.62 V. Its operating points take gmin stepping before
 source stepping, because source stepping alone let the larger divider units
 swing a divider body past the range of its expression at sf_hot.
@@ -521,39 +523,39 @@ swing a divider body past the range of its expression at sf_hot.
      - headroom at 1.62 V (V)
    * - tt
      - 252.43
-     - 252.12
+     - 252.13
      - 251.91
      - 0.207
      - 0.701
    * - ss_cold
-     - 196.25
-     - 195.86
+     - 196.22
+     - 195.90
      - 195.63
-     - 0.314
+     - 0.302
      - 0.585
    * - ss_hot
      - 198.88
      - 198.54
-     - 198.27
-     - 0.306
+     - 198.28
+     - 0.305
      - 0.779
    * - ff_cold
      - 321.54
      - 321.30
      - 321.18
-     - 0.110
+     - 0.111
      - 0.656
    * - ff_hot
-     - 285.67
+     - 285.66
      - 285.65
      - 285.64
      - 0.008
      - 0.865
    * - sf_cold
-     - 227.01
+     - 227.02
      - 226.86
      - 226.81
-     - 0.089
+     - 0.091
      - 0.685
    * - sf_hot
      - 246.17
@@ -565,7 +567,7 @@ swing a divider body past the range of its expression at sf_hot.
      - 249.19
      - 248.51
      - 248.03
-     - 0.467
+     - 0.466
      - 0.557
    * - fs_hot
      - 220.67
@@ -576,7 +578,7 @@ swing a divider body past the range of its expression at sf_hot.
 
 The largest change is 0.47 % at fs_cold, against the specification's 1 %.
 At the four corners of the project's row line_dfreq_vin_low it is at most
-0.31 % (ss_cold). The window from 0.4 us lies inside the loop's settling after
+0.31 % (ss_hot). The window from 0.4 us lies inside the loop's settling after
 the ring starts, so the figures read high. On the first release's regulator,
 ``signoff run signoff/rosc.toml`` in .ci/run at commit 67178fb, whose line
 bench measured from 0.9 us, gave at most 0.19 % (fs_cold), and the decks of
@@ -825,7 +827,8 @@ The crossings of Tables 14 and 15 lie beyond the corners of the
 specification. The first is fast and hot at the lowest VIN, and the others set
 each process against the passives of its opposite corner. They are run
 outside CI by ``make crossings`` (``signoff sim signoff/crossings.toml`` for
-each of osc, line, psrr and loop), all at commit 710a0a9.
+each of osc, line, psrr and loop), at commit 710a0a9 and for line again at
+commit e023b2c.
 
 .. list-table:: Table 14  osc and line at the crossings, extracted
    :header-rows: 1
@@ -901,8 +904,8 @@ each of osc, line, psrr and loop), all at commit 710a0a9.
      - high
      - 293.4
      - 108.6
-     - none
-     - none
+     - 0.277
+     - 0.869
    * - sf_cold_high
      - sf
      - 1.62
@@ -910,7 +913,7 @@ each of osc, line, psrr and loop), all at commit 710a0a9.
      - high
      - 241.0
      - 62.5
-     - 0.102
+     - 0.074
      - 0.689
    * - sf_hot_low
      - sf
@@ -928,7 +931,7 @@ each of osc, line, psrr and loop), all at commit 710a0a9.
      - low
      - 257.4
      - 87.5
-     - 0.181
+     - 0.182
      - 0.556
    * - fs_hot_high
      - fs
@@ -937,7 +940,7 @@ each of osc, line, psrr and loop), all at commit 710a0a9.
      - high
      - 227.4
      - 96.3
-     - 0.338
+     - 0.339
      - 0.747
 
 .. list-table:: Table 15  psrr and loop at the crossings, extracted
@@ -1037,16 +1040,15 @@ at least 50.6 dB (fs_hot_high) and the least margin is 70.4 degrees
 specification gives that window at tt only, so osc reports it missed at
 ff_cold_high (335.3 MHz).
 
-line_dfreq holds at ten crossings, the largest change being 0.34 % at
-fs_hot_high. At ff_hot_high the operating point at VIN 1.62 V settled on a
-false solution (VREG 0.22 V, FB -96.5 V), which the deck reports as an error,
-so that crossing has no line figure at 1.62 V. The levels at 1.80 and 1.98 V
-read 286.41 and 285.98 MHz there. signoff then reports both line rows as not
-measured over the crossings, and the figures of Table 14 are read from each
-crossing's run log. Whether line_dfreq holds at ff_hot_high is not shown by
-this run. psrr_worst misses its stretch limit at four crossings, the least
-being 17.1 dB at ff_hot_vin_low near 10.6 MHz, and that row stays on the
-pending list. No crossing is added as a corner at commit 710a0a9.
+line_dfreq holds at every crossing, the largest change being 0.34 % at
+fs_hot_high. Its columns in Table 14 come from ``signoff sim
+signoff/crossings.toml line`` at commit e023b2c. At commit 710a0a9 the line
+bench, which then started from a .nodeset of VREG, settled on a false
+operating point at ff_hot_high (VREG 0.22 V, FB -96.5 V) and voided that
+crossing, and the bench was changed (section 6.2). psrr_worst misses its
+stretch limit at four crossings, the least being 17.1 dB at ff_hot_vin_low
+near 10.6 MHz, and that row stays on the pending list. No crossing is added
+as a corner.
 
 8 Yield
 =======
@@ -1311,6 +1313,4 @@ is the mc bench's, which reads a late sample high (section 8.4).
 
 The fault startup_removed is caught by the copy's build, so no bench shows
 whether lysro_ldo without its start-up branch still settles at ff_hot on the
-slow ramp (section 6.5). At the crossing ff_hot_high the line bench's
-operating point at VIN 1.62 V settled on a false solution, so line_dfreq is
-not shown there (section 7).
+slow ramp (section 6.5).

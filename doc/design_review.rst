@@ -237,13 +237,13 @@ wait for parts that are not built yet.
      - ``make crossings`` ran osc, line, psrr and loop at commit 710a0a9
        on the extracted netlists at the eleven crossings of
        signoff/crossings.toml. freq_corners, psrr_10k and loop_pm hold at
-       every crossing and line_dfreq at ten. At ff_hot_high the line bench's
-       operating point at VIN 1.62 V settled on a false solution (FB
-       -96.5 V), so that crossing has no line figure and signoff reports the
-       line rows as not measured over the crossings. No crossing is added as
-       a corner at that commit, and lysro:crossings:closed left the pending
-       list at commit e5343c8 (lysro_rosc regulated ring oscillator,
-       section 7).
+       every crossing. There the line bench, which then started from a
+       .nodeset of VREG, settled on a false operating point at ff_hot_high
+       (FB -96.5 V). The bench was mended (M5 in section 8), and ``signoff
+       sim signoff/crossings.toml line`` at commit e023b2c holds line_dfreq
+       at every crossing (at most 0.34 %, fs_hot_high). No crossing misses a
+       binding row, so none is added as a corner (lysro_rosc regulated ring
+       oscillator, section 7).
    * - DR11
      - medium
      - A bench load of 35 minutes on 8 cores may amount to 280 core-minutes,
@@ -760,7 +760,7 @@ runs of the project, and no reviewer was asked.
      - line lets ngspice try gmin stepping before source stepping, and keeps
        its check that voids an unphysical operating point.
      - line at the nine corners and the eleven crossings by ``signoff sim``
-       at commit LINE_COMMIT.
+       at commit e023b2c.
    * - M6
      - low
      - With the start-up branch removed, the sizer's operating point of the

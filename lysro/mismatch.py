@@ -19,7 +19,8 @@ DEVICES = {
     NFET_LVT: ("models_fet.spice", "sky130_fd_pr__nfet_01v8_lvt"),
     XHIGH_PO: ("models_resistors.spice", "sky130_fd_pr__res_xhigh_po"),
 }
-AREA_LAW = r"\*\s*mismatch_factor\s*\*\s*MC_MM_SWITCH\s*\*\s*AGAUSS\(0,1\.0,1\)\s*/\s*sqrt\(\s*w\s*\*\s*l\s*\*\s*mult\)|\*\s*mismatch_factor\s*\*\s*MC_MM_SWITCH\s*\*\s*AGAUSS\(0,1\.0,1\)\s*/\s*sqrt\(\s*l\s*\*\s*w\s*\*\s*mult\)"
+AREA_LAW = (r"\s*\*\s*mismatch_factor\s*\*\s*MC_MM_SWITCH\s*\*\s*AGAUSS\(0,1\.0,1\)\s*/\s*"
+            r"sqrt\(\s*(?:w\s*\*\s*l|l\s*\*\s*w)\s*\*\s*mult\s*\)")
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 

@@ -92,49 +92,40 @@ def gain_run(name, corner=ngspice.TT, vin=TT_VIN):
     return ngspice.Run(name, body, ("gain_db",), corner)
 
 
+def no_ring_op(vin, figures):
+    """Deck body of an operating point of lysro_ldo with no ring and VREG on
+    SENSE, printing each (name, expression) of figures."""
+    lines = [f"Vin VIN 0 {vin:g}",
+             "Vref VREF 0 0.6",
+             "Xldo VIN 0 VREF VREG VREG lysro_ldo",
+             # Source stepping only, because gmin stepping can settle on a false
+             # point with the xhigh_po bodies
+             ".options gminsteps=0 noopiter",
+             ".control",
+             "op"]
+    lines += [f"let {name} = {expression}" for name, expression in figures]
+    lines += ["print " + " ".join(name for name, _ in figures), ".endc"]
+    return "\n".join(lines)
+
+
 def gm_run(name, corner, vin):
-    """Operating point with no ring: transconductance of the pair and of the
-    mirror device on the output side."""
-    pair = f"@m.xldo.xir1.m{netlist.PFET}[gm]"
-    mirror = f"@m.xldo.xlo1.m{netlist.NFET}[gm]"
-    body = "\n".join([
-        f"Vin VIN 0 {vin:g}",
-        "Vref VREF 0 0.6",
-        "Xldo VIN 0 VREF VREG VREG lysro_ldo",
-        ".options gminsteps=0 noopiter",
-        ".control",
-        "op",
-        f"let gm_pair = {pair}",
-        f"let gm_mirror = {mirror}",
-        "let v_reg = v(vreg)",
-        "print gm_pair gm_mirror v_reg",
-        ".endc",
-    ])
-    return ngspice.Run(name, body, ("gm_pair", "gm_mirror", "v_reg"), corner)
+    """Transconductance of the pair and of the mirror device on the output side."""
+    figures = [("gm_pair", f"@m.xldo.xir1.m{netlist.PFET}[gm]"),
+               ("gm_mirror", f"@m.xldo.xlo1.m{netlist.NFET}[gm]"),
+               ("v_reg", "v(vreg)")]
+    return ngspice.Run(name, no_ring_op(vin, figures), tuple(name for name, _ in figures), corner)
 
 
 def standing_run(name, regulator, corner, vin):
-    """Operating point with no ring: follower, sink and bias unit currents."""
+    """Follower, sink and bias unit currents."""
     passes = " + ".join(_fet_current(f"XPS{index}", netlist.NATIVE)
                         for index in range(1, regulator.pass_fet.count + 1))
-    body = "\n".join([
-        f"Vin VIN 0 {vin:g}",
-        "Vref VREF 0 0.6",
-        "Xldo VIN 0 VREF VREG VREG lysro_ldo",
-        # Source stepping only, because gmin stepping can settle on a false
-        # point with the xhigh_po bodies
-        ".options gminsteps=0 noopiter",
-        ".control",
-        "op",
-        f"let i_pass = {passes}",
-        f"let i_sink = {_fet_current('XSN1', netlist.NFET)}",
-        f"let i_unit = {_fet_current('XBN1', netlist.NFET)}",
-        "let v_reg = v(vreg)",
-        "let v_gate = v(xldo.gate)",
-        "print i_pass i_sink i_unit v_reg v_gate",
-        ".endc",
-    ])
-    return ngspice.Run(name, body, ("i_pass", "i_sink", "i_unit", "v_reg", "v_gate"), corner)
+    figures = [("i_pass", passes),
+               ("i_sink", _fet_current("XSN1", netlist.NFET)),
+               ("i_unit", _fet_current("XBN1", netlist.NFET)),
+               ("v_reg", "v(vreg)"),
+               ("v_gate", "v(xldo.gate)")]
+    return ngspice.Run(name, no_ring_op(vin, figures), tuple(name for name, _ in figures), corner)
 
 
 # ------------------------------------------------------------------------------

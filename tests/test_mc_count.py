@@ -212,35 +212,22 @@ def schematic_only(root):
     return path
 
 
-def oscillates_without_frequency(root):
-    path = write_case(root, [100.0] * SAMPLES)
-    replace_in_log(path, 12, "freq_mhz            =  1.000000e+02\n", "")
-    return path
+def edited_log(sample, old, new):
+    """A case of 40 equal samples with one edit in one sample's log."""
+    def build(root):
+        path = write_case(root, [100.0] * SAMPLES)
+        replace_in_log(path, sample, old, new)
+        return path
+    return build
 
 
-def frequency_without_oscillating(root):
-    path = write_case(root, [100.0] * SAMPLES)
-    replace_in_log(path, 12, "oscillates = 1.0000000000e+00", "oscillates = 0.0000000000e+00")
-    return path
+ONE = "oscillates = 1.0000000000e+00\n"
 
-
-def oscillates_half(root):
-    path = write_case(root, [100.0] * SAMPLES)
-    replace_in_log(path, 3, "oscillates = 1.0000000000e+00", "oscillates = 5.0000000000e-01")
-    return path
-
-
-def oscillates_missing(root):
-    path = write_case(root, [100.0] * SAMPLES)
-    replace_in_log(path, 3, "oscillates = 1.0000000000e+00\n", "")
-    return path
-
-
-def printed_twice(root):
-    path = write_case(root, [100.0] * SAMPLES)
-    replace_in_log(path, 5, "oscillates = 1.0000000000e+00\n",
-                   "oscillates = 1.0000000000e+00\noscillates = 1.0000000000e+00\n")
-    return path
+oscillates_without_frequency = edited_log(12, "freq_mhz            =  1.000000e+02\n", "")
+frequency_without_oscillating = edited_log(12, ONE, "oscillates = 0.0000000000e+00\n")
+oscillates_half = edited_log(3, ONE, "oscillates = 5.0000000000e-01\n")
+oscillates_missing = edited_log(3, ONE, "")
+printed_twice = edited_log(5, ONE, ONE + ONE)
 
 
 def log_missing(root):

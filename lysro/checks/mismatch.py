@@ -26,20 +26,9 @@ class MismatchCheckError(RuntimeError):
 
 def sample_run(seed, corner, vin, cells):
     """Operating point of the regulator alone, SENSE on VREG, no ring."""
-    body = "\n".join([
-        f"Vin VIN 0 {vin:g}",
-        "Vref VREF 0 0.6",
-        "Xldo VIN 0 VREF VREG VREG lysro_ldo",
-        ".options gminsteps=0 noopiter",
-        ".control",
-        "op",
-        "let v_reg = v(vreg)",
-        "let v_offset = v(xldo.fb) - v(xldo.vf)",
-        "print v_reg v_offset",
-        ".endc",
-    ])
-    return ngspice.Run(f"sample_{seed}", body, ("v_reg", "v_offset"), corner, tuple(cells),
-                       seed=seed)
+    figures = [("v_reg", "v(vreg)"), ("v_offset", "v(xldo.fb) - v(xldo.vf)")]
+    return ngspice.Run(f"sample_{seed}", regulator.no_ring_op(vin, figures), ("v_reg", "v_offset"),
+                       corner, tuple(cells), seed=seed)
 
 
 def compare(predicted, values, samples=SAMPLES, factor=FACTOR):

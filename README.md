@@ -55,12 +55,17 @@ Two commands serve a fresh machine.
 | Command     | Does                                                                                    |
 |-------------|-----------------------------------------------------------------------------------------|
 | `make`      | installs the Python packages, sizes designs/rosc7.toml, builds every netlist, layout and view into build/, and prints the predicted and simulated TT frequency of the ring schematic |
-| `make test` | builds the same chain from source, runs the guard ring check, the antenna check, the capm check, the sizer check, pytest, the psrr comparison and both signoff runs, prints the extracted ring's error against the sizer, and prints signoff/pending |
+| `make test` | builds the same chain from source, runs the guard ring check, the antenna check, the capm check, the sizer check, the mismatch check, pytest, the psrr comparison and both signoff runs, counts the Monte Carlo samples within 15 % of their mean, prints the core-minutes of the benches and the extracted ring's error against the sizer, and prints signoff/pending |
 
 Other targets are `make size`, `make ring` (extracted ring at TT),
 `make check-guard`, `make check-antenna` and `make check-capm` (section 6),
 `make check-sizer` (rings of 5, 7 and 11 stages against ngspice),
-`make check-sizer-extracted`, `make sizer-corners` (a score at every corner,
+`make check-sizer-extracted`, `make check-mismatch` (the sizer's VREG sigma
+against 60 Monte Carlo samples of lysro_ldo alone), `make check-mc` (at least
+38 of the 40 mc samples of the last rosc run within 15 % of their mean),
+`make budget` (core-minutes of ngspice analysis in the last rosc run, against
+the 90 of the budget), `make settling` (VREG and VF after the VIN ramp at
+ss_cold and tt, outside CI), `make sizer-corners` (a score at every corner,
 outside CI), `make check-psrr` (the AC rejection at 1 MHz against a transient
 sine, section 5), `make crossings` (osc, line, psrr and loop on the extracted
 netlists at the crossings of signoff/crossings.toml, outside CI;
@@ -69,8 +74,10 @@ copies the built SPICE, LEF and symbol views over the committed ones in
 cells/, lef/ and symbols/.
 signoff checks that the committed views equal the built ones. While
 designing, `signoff sim signoff/rosc.toml BENCH` runs one of the benches ring,
-osc, line, psrr, loop and startup at every corner of its rows, on the
-extracted cells (`--schematic` takes the schematics).
+osc, line, psrr, loop, startup and mc at every corner of its rows, on the
+extracted cells (`--schematic` takes the schematics), and `signoff sim
+signoff/mc_long.toml mc_long --corner ss_cold --samples 40` runs the mc bench
+to 3 us, outside CI.
 
 The project needs these tools on the machine: `signoff` (the sign-off command),
 Magic, Netgen, ngspice 45, KLayout, xschem and python3 (3.11) with the PyPI
@@ -272,14 +279,16 @@ datasheet, lysro_rosc regulated ring oscillator, sections 4 to 8. The table
 below summarises `signoff run signoff/rosc.toml` at commit 710a0a9 on 8 cores
 and the schematic runs of `signoff sim signoff/rosc.toml BENCH --schematic`,
 osc, psrr and loop at commit 3d10df1 (the design and those benches of
-710a0a9) and line at commit 710a0a9.
+710a0a9) and line at commit 710a0a9. The line figures of the extracted top
+cell come from `signoff sim signoff/rosc.toml line` at commit e023b2c, after
+the bench's operating point was changed to take gmin stepping first.
 
 | Row          | Limit            | Schematic, worst corner                   | Extracted, worst corner |
 |--------------|------------------|-------------------------------------------|-------------------------|
 | freq_tt      | 200 to 300 MHz   | 347.0 MHz at tt, missed (no wiring on the schematic ring) | 261.0 MHz at tt, met |
 | freq_corners | 120 to 450 MHz   | 266.2 MHz (ss_hot) to 449.1 MHz (ff_cold) | 204.4 MHz (ss_hot) to 332.0 MHz (ff_cold), met |
 | line_dfreq   | 1 %              | 0.33 % at fs_cold | 0.47 % at fs_cold, met (reads high) |
-| line_dfreq_vin_low (project) | 1 % | 0.24 % at ss_hot | 0.31 % at ss_cold, met |
+| line_dfreq_vin_low (project) | 1 % | 0.24 % at ss_hot | 0.31 % at ss_hot, met |
 | psrr_10k     | 46 dB            | 51.5 dB at ss_hot | 50.4 dB at ss_hot, met |
 | loop_pm      | 45 deg           | 71.3 deg at sf_hot (no ring) | 70.3 deg at sf_hot (no ring), met |
 | startup_vreg (project) | 10 mV  | run by pytest (tests/test_startup.py) | 1.25 mV at ff_hot, met |
@@ -298,10 +307,8 @@ sf_hot without the start-up branch and refuses the design, and pass_w_cut by
 line_dfreq_vin_low at three of its four corners (up to 33.87 % at fs_hot, with
 sf_cold at 0.41 %). The osc, line, psrr and loop benches, run outside CI at
 the eleven crossings of signoff/crossings.toml (`make crossings` at commit
-710a0a9), hold freq_corners, psrr_10k and loop_pm at every crossing and
-line_dfreq at ten of them. At ff_hot_high the line bench's operating point at
-VIN 1.62 V settled on a false solution, so that crossing has no line figure
-(datasheet, section 7). At commit e5343c8 the whole of .ci/run took 44
+710a0a9, and line again at commit e023b2c), hold every binding row at every
+crossing (datasheet, section 7). At commit e5343c8 the whole of .ci/run took 44
 minutes on 2 cores, and its benches and fault reruns 76.4 of the project's 90
 core-minutes (datasheet, section 9).
 
