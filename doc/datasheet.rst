@@ -402,9 +402,10 @@ at tt, in which a 50 mV sine of 1 MHz on VIN rides on 1.8 V while the ring
 oscillates. The amplitude on VREG is fitted over two periods after 0.6 us,
 with an offset, slope and curvature fitted alongside. ``make check-psrr`` (in
 ``make test``) requires the two to agree within 3 dB, against 6 dB for a
-factor of 2. Table 7 was made by that run in .ci/run at commit e5343c8, whose
-input pair, mirror and divider units were still those of the first release
-(section 8.1). The table has not been made again at the sizes of this release.
+factor of 2. Table 7 was made by ``make check-psrr`` on the sizes of this
+release at commit PSRR_COMMIT. The transient's operating point takes gmin
+stepping first, because source stepping from the ring's .ic met a singular
+matrix inside a divider unit.
 
 .. list-table:: Table 7  Rejection at 1 MHz, tt
    :header-rows: 1
@@ -413,11 +414,11 @@ input pair, mirror and divider units were still those of the first release
    * - Run
      - Rejection (dB)
    * - AC at the DC point
-     - 26.05
+     - 27.54
    * - transient, ring running
-     - 25.39
+     - 26.86
    * - difference
-     - -0.66
+     - -0.67
 
 6 Top cell after extraction
 ===========================
@@ -1151,7 +1152,7 @@ VF peaks at 0.6191 V at ss_cold and 0.6228 V at tt. VREG first reaches
 times, so it stays 18 to 28 mV high from 1 to 1.5 us and 4 to 6 mV high at
 4 us. The osc bench, which measures from 1.6 us, reads about 4 % above the
 settled frequency. The first release's pair held VREG within 6 mV of 1.0 V at
-1.6 us (osc at commit e5343c8). The kick is listed as lysro:next:vref_kick.
+1.6 us (osc at commit e5343c8). The kick is listed as lysro:miss:vref_kick.
 The slow start-up bench of the regulator alone, with its 1 ms ramp, is not
 affected (section 6.5).
 

@@ -708,7 +708,7 @@ runs of the project, and no reviewer was asked.
      - Kept in this release. No row bounds the settling, and every row holds
        with it. A start-up bypass of the filter resistor, or a larger filter
        capacitor at the same corner frequency, is listed as
-       lysro:next:vref_kick.
+       lysro:miss:vref_kick.
      - ``make settling`` on the extracted top cell at ss_cold and tt
        (lysro_rosc regulated ring oscillator, section 8.2).
    * - M2

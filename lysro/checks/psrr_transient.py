@@ -26,8 +26,13 @@ Vin VIN 0 {source}
 Vref VREF 0 0.6
 Xdut VIN 0 VREF CLK VREG lysro_rosc
 Cload CLK 0 20f
-.options gminsteps=0 noopiter
 """
+
+# Source stepping only at the ring's balanced DC point. From the .ic of the
+# transient it met a singular matrix inside a divider unit of the mismatch
+# budget, so there gmin stepping goes first, as in the line bench.
+AC_OPTIONS        = ".options gminsteps=0 noopiter\n"
+TRANSIENT_OPTIONS = ".options noopiter\n"
 
 
 class PsrrError(RuntimeError):
@@ -49,7 +54,7 @@ class Comparison:
 # ------------------------------------------------------------------------------
 
 def ac_run(cells, corner=ngspice.TT):
-    body = CIRCUIT.format(source=f"{VIN:g} ac 1") + "\n".join([
+    body = CIRCUIT.format(source=f"{VIN:g} ac 1") + AC_OPTIONS + "\n".join([
         ".control",
         f"ac lin 3 {0.9 * FREQUENCY:g} {1.1 * FREQUENCY:g}",
         "let rejection = -vdb(vreg)",
@@ -63,7 +68,7 @@ def transient_run(cells, corner=ngspice.TT):
     the start, and VREG written on a uniform grid over whole periods."""
     stop = SETTLE + PERIODS / FREQUENCY
     source = f"sin({VIN:g} {AMPLITUDE:g} {FREQUENCY:g} 0 0)"
-    body = CIRCUIT.format(source=source) + "\n".join([
+    body = CIRCUIT.format(source=source) + TRANSIENT_OPTIONS + "\n".join([
         ".ic v(xdut.xring.n1)=0",
         f".tran 50p {stop:g}",
         ".control",
