@@ -403,7 +403,7 @@ oscillates. The amplitude on VREG is fitted over two periods after 0.6 us,
 with an offset, slope and curvature fitted alongside. ``make check-psrr`` (in
 ``make test``) requires the two to agree within 3 dB, against 6 dB for a
 factor of 2. Table 7 was made by ``make check-psrr`` on the sizes of this
-release at commit PSRR_COMMIT. The transient's operating point takes gmin
+release at commit f58a46d. The transient's operating point takes gmin
 stepping first, because source stepping from the ring's .ic met a singular
 matrix inside a divider unit.
 
@@ -1240,60 +1240,57 @@ apart (LYSRO design review, section 8, M4).
 ========
 
 Table 19 gives the core-minutes of the benches and fault reruns in ``signoff
-run signoff/rosc.toml`` in .ci/run at commit e5343c8, as the sum of the wall
-times of its logged steps. A step of a bench is one ngspice run on one thread,
-and a fault adds its patch, build and extraction steps. The project's budget
-is 90 core-minutes.
+run signoff/rosc.toml`` in .ci/run at commit f58a46d, on a clean clone limited
+to 2 cores (taskset). Every bench deck prints ngspice's total analysis time,
+and ``make budget`` sums it over the runs of the bench or fault. The figure
+leaves out the loading of the netlist and the models, about 1 s of a run on
+the extracted top cell (one mc sample took 42.7 s of wall time against 41.8 s
+of analysis). The faults that lvs, the guard ring check or the copy's build
+catch run no bench. The project's budget is 90 core-minutes.
 
 .. list-table:: Table 19  Core-minutes of the benches and faults
    :header-rows: 1
    :widths: 30 12 16
 
    * - Bench or fault
-     - Steps
+     - Runs
      - Core-minutes
    * - ring
      - 9
-     - 3.1
+     - 2.7
    * - osc
      - 9
-     - 18.4
+     - 14.9
    * - line
      - 9
-     - 15.7
+     - 15.3
    * - psrr
      - 9
-     - 0.7
+     - 0.6
    * - loop
      - 9
-     - 0.8
+     - 0.6
    * - startup
      - 2
      - 1.0
-   * - fault comp_cap_short
-     - 14
-     - 0.1
-   * - fault divider_open
-     - 14
-     - 0.1
-   * - fault guard_ring_removed
-     - 3
-     - 0.1
+   * - mc
+     - 40
+     - 34.4
    * - fault pass_w_cut
-     - 15
-     - 35.0
-   * - fault startup_removed
-     - 8
-     - 1.5
+     - 4
+     - 5.8
    * - total
-     - 
-     - 76.4
+     -
+     - 75.2
 
-The benches and faults took 76.4 core-minutes, and the whole of .ci/run took
-44 minutes (2659 s). The same run at commit 67178fb, whose osc measured from
-2.1 us and line from 0.9 us, took 136.6 core-minutes and 75 minutes, of which
-72.5 core-minutes were the line runs of pass_w_cut. A design whose follower
-is cut runs about twice as slowly per simulated microsecond.
+The benches and fault reruns took 75.2 core-minutes, of which the 40 mc
+samples took 34.4, and the whole of .ci/run took 46 minutes (2752 s), the
+signoff run 42 minutes of it. The analysis time grows when other runs share
+the machine: the same sum read 130.0 core-minutes in the run at commit
+710a0a9 on 8 busy cores, so ``make budget`` prints the sum against the budget
+and gates nothing. The first release's run at commit e5343c8, without the mc
+bench and with pass_w_cut rerun at nine corners, took 76.4 core-minutes by the
+wall times of its steps and 44 minutes in all.
 
 10 Caveats
 ==========

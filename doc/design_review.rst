@@ -253,15 +253,15 @@ wait for parts that are not built yet.
        section 6 Budgets).
      - Stage times are printed by .ci/run. Every bench deck prints
        ngspice's total analysis time, and ``make budget`` sums it against
-       the 90 core-minutes without gating. The benches and fault reruns of
-       ``signoff run signoff/rosc.toml`` in .ci/run at commit e5343c8,
-       limited to 2 cores and without the mc bench, took 76.4 core-minutes,
-       and the whole of .ci/run took 44 minutes (lysro_rosc regulated ring
-       oscillator, section 9). The same run with osc measured from 2.1 us
-       and line from 0.9 us took 75 minutes, so both windows were moved (T1
-       in section 7). pass_w_cut reruns line at the four corners of
-       line_dfreq_vin_low only, and the mc bench ends at 1.7 us, both to keep
-       inside the budget.
+       the 90 core-minutes without gating, because the sum grows when other
+       runs share the machine. In .ci/run at commit f58a46d on a clean clone
+       limited to 2 cores, the benches and fault reruns took 75.2
+       core-minutes, 34.4 of them the 40 mc samples, and the whole of .ci/run
+       took 46 minutes (lysro_rosc regulated ring oscillator, section 9).
+       To get there, pass_w_cut reruns line at the four corners of
+       line_dfreq_vin_low only, and the mc bench ends at 1.7 us at a 200 ps
+       step (M2 and M4 in section 8). The first release's osc and line
+       windows were moved earlier for the same reason (T1 in section 7).
    * - DR12
      - high
      - In the kit's discrete ngspice library nfet_03v3_nvt is modelled only at

@@ -308,9 +308,10 @@ line_dfreq_vin_low at three of its four corners (up to 33.87 % at fs_hot, with
 sf_cold at 0.41 %). The osc, line, psrr and loop benches, run outside CI at
 the eleven crossings of signoff/crossings.toml (`make crossings` at commit
 710a0a9, and line again at commit e023b2c), hold every binding row at every
-crossing (datasheet, section 7). At commit e5343c8 the whole of .ci/run took 44
-minutes on 2 cores, and its benches and fault reruns 76.4 of the project's 90
-core-minutes (datasheet, section 9).
+crossing (datasheet, section 7). On a clean clone limited to 2 cores, .ci/run
+at commit f58a46d passed in 46 minutes (2752 s), with SIGNOFF PASS for rosc,
+39 of 40 mc samples within 15 % of their mean, and 75.2 of the project's 90
+core-minutes in its benches and fault reruns (datasheet, section 9).
 
 ## 6 Layout
 
