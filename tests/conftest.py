@@ -12,6 +12,7 @@ ROOT = TESTS.parent
 sys.path[:0] = [str(ROOT), str(TESTS)]
 
 import json  # noqa: E402
+import re  # noqa: E402
 import subprocess  # noqa: E402
 
 from lysro import design, sizer  # noqa: E402
@@ -23,6 +24,22 @@ DEFAULT_DESIGN = ROOT / "designs" / "rosc7.toml"
 LOAD_LENGTH = 1.07
 REGULATOR_SIZES = RegulatorSizes(load_l=1.0, sink_count=7, filter_side=28.1,
                                  compensation_side=25.35, decoupling_side=28.7)
+
+
+def run_standin(folder, bench, title, params, standin, spiceinit="set num_threads=1\n"):
+    """A bench deck on a stand-in cell, as signoff assembles it: the title,
+    the .param lines, the stand-in and the deck's body. Returns (exit
+    status, output, printed figures)."""
+    body = Path(bench).read_text().splitlines()[1:]
+    lines = [f"* {title}", *params, f".include {standin}", *body]
+    (folder / "run.sp").write_text("\n".join(lines) + "\n")
+    (folder / ".spiceinit").write_text(spiceinit)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
+                            text=True, stdin=subprocess.DEVNULL)
+    output = result.stdout + result.stderr
+    figures = {name: float(value) for name, value in
+               re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", output, re.MULTILINE)}
+    return result.returncode, output, figures
 
 
 def sized_load(path, length=LOAD_LENGTH, regulator=REGULATOR_SIZES):

@@ -3,11 +3,10 @@
 # ==============================================================================
 
 import re
-import subprocess
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, run_standin
 
 BENCH   = ROOT / "benches" / "line.sp"
 STANDIN = ROOT / "tests" / "cases" / "line_standin.spice"
@@ -31,19 +30,12 @@ def state(**changes):
 def run_bench(folder, values, standin=STANDIN, vdd=1.62):
     """The bench with the stand-in, as signoff assembles a deck: (voided,
     figures, output)."""
-    params = [f".param {quantity}_{level}={value!r}"
-              for quantity, levels in values.items() for level, value in levels.items()]
-    body = BENCH.read_text().splitlines()[1:]
-    lines = ["* line bench on the stand-in", f".param vdd={vdd}", *params,
-             f".include {standin}", *body]
-    (folder / "run.sp").write_text("\n".join(lines) + "\n")
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
-                            text=True, stdin=subprocess.DEVNULL)
-    output = result.stdout + result.stderr
-    voided = result.returncode != 0 or re.search(r"^Error\b", output, re.MULTILINE) is not None
-    figures = {name: float(value) for name, value in
-               re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", output, re.MULTILINE)}
+    params = [f".param vdd={vdd}"]
+    params += [f".param {quantity}_{level}={value!r}"
+               for quantity, levels in values.items() for level, value in levels.items()]
+    status, output, figures = run_standin(folder, BENCH, "line bench on the stand-in", params,
+                                          standin)
+    voided = status != 0 or re.search(r"^Error\b", output, re.MULTILINE) is not None
     return voided, figures, output
 
 

@@ -3,12 +3,11 @@
 # ==============================================================================
 
 import re
-import subprocess
 import tomllib
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, run_standin
 
 BENCH   = ROOT / "benches" / "mc.sp"
 STANDIN = ROOT / "tests" / "cases" / "mc_standin.spice"
@@ -53,23 +52,16 @@ WINDOW      = 2 * PERIODS / (TYPICAL_MHZ * 1e6)
 def run_bench(folder, clk_mhz, low=0.0, high=1.0, stop=1.0):
     """The bench with the stand-in clock, as signoff assembles a deck:
     (figures, failed measures, voiding lines, output)."""
-    params = [f".param clk_mhz={clk_mhz!r}", f".param clk_low={low!r}",
+    params = [".param vdd=1.62", f".param clk_mhz={clk_mhz!r}", f".param clk_low={low!r}",
               f".param clk_high={high!r}", f".param clk_stop={stop!r}"]
-    body = BENCH.read_text().splitlines()[1:]
-    lines = ["* mc bench on the stand-in", ".param vdd=1.62", *params,
-             f".include {STANDIN}", *body]
-    (folder / "run.sp").write_text("\n".join(lines) + "\n")
     # signoff's settings, which also set how $& prints the count of periods
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset numdgt=10\n")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
-                            text=True, stdin=subprocess.DEVNULL)
-    output = result.stdout + result.stderr
-    assert result.returncode == 0, output
+    status, output, figures = run_standin(folder, BENCH, "mc bench on the stand-in", params,
+                                          STANDIN, "set num_threads=1\nset ngbehavior=hsa\n"
+                                          "set numdgt=10\n")
+    assert status == 0, output
     failed = {name.lower() for name in FAILED.findall(output)}
     voiding = [match[0] for match in VOIDING.finditer(output)
                if not (FAILED.match(match[0]) and FAILED.match(match[0])[1].lower() in may_fail())]
-    figures = {name: float(value) for name, value in
-               re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", output, re.MULTILINE)}
     assert "oscillates" in figures, output
     return figures, failed, voiding, output
 

@@ -27,8 +27,8 @@ class MismatchCheckError(RuntimeError):
 def sample_run(seed, corner, vin, cells):
     """Operating point of the regulator alone, SENSE on VREG, no ring."""
     figures = [("v_reg", "v(vreg)"), ("v_offset", "v(xldo.fb) - v(xldo.vf)")]
-    return ngspice.Run(f"sample_{seed}", regulator.no_ring_op(vin, figures), ("v_reg", "v_offset"),
-                       corner, tuple(cells), seed=seed)
+    return ngspice.Run(f"sample_{seed}", regulator.no_ring_op(vin, figures),
+                       tuple(name for name, _ in figures), corner, tuple(cells), seed=seed)
 
 
 def compare(predicted, values, samples=SAMPLES, factor=FACTOR):
