@@ -11,7 +11,7 @@ TOP    ?= lysro_rosc
 # Third-party packages of pyproject.toml. The package itself runs from the
 # tree and is never installed, because signoff's fault copies must run their
 # own patched sources.
-PACKAGES = numpy scipy klayout pytest
+PACKAGES = numpy scipy klayout matplotlib pytest
 
 # Print a stage's name and its wall time, and keep its exit status
 define timed

@@ -151,7 +151,11 @@ def printed_values(text, name):
 
 
 def read_value(log, name, index):
-    values = printed_values(log.read_text(errors="replace"), name)
+    try:
+        text = log.read_text(errors="replace")
+    except OSError as error:
+        raise CheckFailure(f"cannot read the log of sample {index} ({error.strerror})")
+    values = printed_values(text, name)
     if not values:
         return None
     if len(values) > 1:
@@ -188,8 +192,10 @@ def read_sample(folder, index, rows):
     return Sample(index, int(oscillates), frequency)
 
 
-def read_samples(report_path, rows):
-    folder = Path(report_path).parent / "spec" / rows.bench
+def sample_folders(root, rows):
+    """The run folder of each sample of the bench at the corner, by index,
+    under root, the folder that signoff wrote."""
+    folder = Path(root) / "spec" / rows.bench
     if not folder.is_dir():
         raise CheckFailure(f"no runs of the {rows.bench} bench in {folder}")
 
@@ -199,13 +205,20 @@ def read_samples(report_path, rows):
         match = pattern.fullmatch(entry.name)
         if match and entry.is_dir():
             runs[int(match["index"])] = entry
+    if not runs:
+        raise CheckFailure(f"no samples of {rows.bench} at {rows.corner} in {folder}")
     if len(runs) != rows.samples:
         raise CheckFailure(f"{len(runs)} samples of {rows.bench} at {rows.corner} in {folder}, "
-                           f"where the mc rows ask for {rows.samples}")
+                           f"where {rows.samples} are asked for")
     if sorted(runs) != list(range(1, rows.samples + 1)):
         raise CheckFailure(f"the samples of {rows.bench} at {rows.corner} in {folder} are not "
                            f"numbered 1 to {rows.samples}")
-    return [read_sample(runs[index], index, rows) for index in sorted(runs)]
+    return {index: runs[index] for index in sorted(runs)}
+
+
+def read_samples(report_path, rows):
+    runs = sample_folders(Path(report_path).parent, rows)
+    return [read_sample(folder, index, rows) for index, folder in runs.items()]
 
 
 # ------------------------------------------------------------------------------
