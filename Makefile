@@ -26,7 +26,7 @@ SIZER  := lysro/sizer.py lysro/devices.py lysro/equations.py lysro/ngspice.py \
           lysro/passives.py signoff/rosc.limits.toml
 
 .PHONY: all deps size netlist layout views build simulate publish ring check-guard \
-        check-antenna check-capm check-mc budget check-mismatch check-sizer check-sizer-extracted sizer-corners check-psrr crossings settling pytest \
+        check-antenna check-capm check-mc mc drift spread budget check-mismatch check-sizer check-sizer-extracted sizer-corners check-psrr crossings settling pytest \
         signoff signoff-rosc signoff-adc pending test clean
 
 all: build simulate
@@ -96,6 +96,39 @@ check-capm: layout
 check-mc:
 	$(PYTHON) -m lysro.checks.mc_count $(BUILD)/signoff/rosc/report.json
 
+# More samples of the mc bench than CI runs, at ss_cold and tt, with their
+# count, spread and worst sample and a histogram of each corner. Outside CI:
+# 300 samples take about 6 core-hours.
+SAMPLES    ?= 300
+MC_CORNERS ?= ss_cold,tt
+JOBS       ?= $(shell nproc)
+mc: build
+	signoff sim -j $(JOBS) signoff/rosc.toml mc --corner $(MC_CORNERS) --samples $(SAMPLES) \
+	    --out $(BUILD)/mc
+	$(PYTHON) -m lysro.checks.mc_stats $(BUILD)/mc --corner $(MC_CORNERS) --samples $(SAMPLES) \
+	    --png $(BUILD)/mc
+
+# osc, line, psrr and loop at the corners of both temperature ends on the
+# extracted netlists, then again on copies whose xhigh_po bodies carry the
+# kit's tc1 and tc2, which ngspice drops. Outside CI. The nominal run goes on
+# when a row misses, because the study reports both.
+DRIFT_CORNERS = $(shell $(PYTHON) -m lysro.drift --corners)
+drift: build
+	signoff sim -j $(JOBS) signoff/rosc.toml $(BENCHES) --corner $(DRIFT_CORNERS) \
+	    --out $(BUILD)/drift/nominal || echo "drift: a row missed on the nominal netlists"
+	$(PYTHON) -m lysro.drift $(BUILD)/drift/nominal --out $(BUILD)/drift \
+	    --benches $(subst $(space),$(comma),$(strip $(BENCHES))) -j $(JOBS)
+
+# The frequency spread of make mc's run at ss_cold split into the amplifier's
+# offset, the divider's ratio and the ring's own mismatch, outside CI
+SPREAD_SUPPLIES = $(shell $(PYTHON) -m lysro.checks.spread --supplies)
+spread: netlist
+	signoff sim -j $(JOBS) signoff/rosc.toml ring --corner ss_cold --at vdd=$(SPREAD_SUPPLIES) \
+	    --out $(BUILD)/spread/sweep
+	signoff sim -j $(JOBS) signoff/spread.toml ring --corner ss_cold --out $(BUILD)/spread/ring
+	$(PYTHON) -m lysro.checks.spread $(DESIGN) --build $(BUILD) --mc $(BUILD)/mc \
+	    --samples $(SAMPLES) --sweep $(BUILD)/spread/sweep --ring $(BUILD)/spread/ring
+
 # Core-minutes of ngspice analysis in the benches and fault reruns of the last
 # rosc run, against the budget of 90 (DR11)
 budget:
@@ -128,6 +161,8 @@ check-psrr: build
 # rosc.toml. BENCHES=loop runs one bench.
 CROSSINGS = $(shell sed -n 's/^name *= *"\(.*\)"/\1/p' signoff/crossings.toml | paste -sd, -)
 BENCHES  ?= osc line psrr loop
+comma := ,
+space := $(subst ,, )
 
 # signoff sim judges every row at each corner it is given, freq_tt too, whose
 # specification names tt only. Every bench runs, and the target fails if any
