@@ -25,8 +25,10 @@ BENCHES = ("osc", "line", "psrr", "loop")
 # keeps the trim and scales the rest
 LENGTH_TRIM = 0.0592
 
-# An xhigh_po instance of an extracted netlist, with its length
-XHIGH    = re.compile(r"\ssky130_fd_pr__res_xhigh_po(?:_\w+)?\s", re.IGNORECASE)
+# An xhigh_po instance of an extracted netlist, with its length. The model
+# name can end its line when the parameters follow on a + line, and such an
+# instance must stop the study rather than pass unscaled.
+XHIGH    = re.compile(r"\ssky130_fd_pr__res_xhigh_po(?:_\w+)?(?:\s|$)", re.IGNORECASE)
 RESISTOR = re.compile(r"^(?P<head>X\S*(?:\s+\S+){3}\s+sky130_fd_pr__res_xhigh_po(?:_\w+)?\s"
                       r"(?:.*\s)?l=)(?P<length>\S+)(?P<tail>.*)$", re.IGNORECASE)
 

@@ -8,7 +8,7 @@ import shutil
 import pytest
 
 from lysro import mismatch, ngspice
-from lysro.checks.mismatch import MismatchCheckError, compare
+from lysro.checks.mismatch import MismatchCheckError, compare, parts
 
 KIT_FOLDER = ngspice.library().parent / "continuous"
 KIT = mismatch.Kit(pfet_lvt=10.89e-3, nfet_lvt=5.456e-3, xhigh_po=4.64e-2)
@@ -161,3 +161,36 @@ def test_comparison_just_inside_and_outside(ratio, passes):
 def test_comparison_refuses_a_short_or_garbled_list(values):
     with pytest.raises(MismatchCheckError):
         compare(10e-3, values)
+
+
+# ------------------------------------------------------------------------------
+# Offset and divider parts of a Monte Carlo run
+# ------------------------------------------------------------------------------
+
+# Offsets 1, 2 and 3 mV have a sigma of 1 mV, ratios 0.58, 0.60 and 0.62 a
+# sigma of 0.02 about 0.6, and VREG averages 1.0 V
+VALUES  = [0.99, 1.0, 1.01]
+OFFSETS = [1e-3, 2e-3, 3e-3]
+RATIOS  = [0.58, 0.60, 0.62]
+
+
+def test_parts_against_hand_figures():
+    offset, divider = parts(VALUES, OFFSETS, RATIOS)
+    assert offset == pytest.approx(1e-3 / 0.6, rel=1e-9)
+    assert divider == pytest.approx(1.0 * 0.02 / 0.6, rel=1e-9)
+
+
+@pytest.mark.parametrize("values, offsets, ratios, message", [
+    (VALUES, OFFSETS[:2], RATIOS, "differ in count"),
+    (VALUES, OFFSETS, RATIOS + [0.6], "differ in count"),
+    (VALUES[:1], OFFSETS[:1], RATIOS[:1], "too few for a sigma"),
+    (VALUES, OFFSETS, [], "too few for a sigma"),
+    (VALUES[:2] + [math.nan], OFFSETS, RATIOS, "is not a number"),
+    (VALUES, OFFSETS[:2] + [math.inf], RATIOS, "is not a number"),
+    (VALUES, OFFSETS, RATIOS[:2] + ["0.62"], "is not a number"),
+    (VALUES, OFFSETS[:2] + [True], RATIOS, "is not a number"),
+    (VALUES, OFFSETS, [-0.58, -0.60, -0.62], "must be positive"),
+])
+def test_parts_refuse_a_short_or_garbled_list(values, offsets, ratios, message):
+    with pytest.raises(MismatchCheckError, match=message):
+        parts(values, offsets, ratios)
