@@ -12,7 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import mismatch
-from .mc_count import RUN_LOG, CheckFailure, read_rows, read_value, sample_folders
+from .mc_count import RUN_LOG, CheckFailure, printed_values, read_rows, sample_folders
 from .mc_stats import read_corner
 
 CORNER = "ss_cold"
@@ -74,9 +74,17 @@ def read_frequency(folder, what):
     log = Path(folder) / RUN_LOG
     if not log.is_file():
         raise CheckFailure(f"{what} has no {RUN_LOG} in {folder}")
-    value = read_value(log, FIGURE, what)
-    if value is None:
+    values = printed_values(log.read_text(errors="replace"), FIGURE)
+    if not values:
         raise CheckFailure(f"{what} printed no {FIGURE}")
+    if len(values) > 1:
+        raise CheckFailure(f"{what} printed {FIGURE} {len(values)} times in {log}")
+    try:
+        value = float(values[0])
+    except ValueError:
+        raise CheckFailure(f"{what} printed {FIGURE} as {values[0]!r}, not a number") from None
+    if not math.isfinite(value):
+        raise CheckFailure(f"{what} printed {FIGURE} as {values[0]}")
     if not value > 0:
         raise CheckFailure(f"{what} printed {FIGURE} = {value:g}, not positive")
     return value

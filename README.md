@@ -72,6 +72,21 @@ netlists at the crossings of signoff/crossings.toml, outside CI;
 `BENCHES=loop` takes one bench) and `make publish`, which
 copies the built SPICE, LEF and symbol views over the committed ones in
 cells/, lef/ and symbols/.
+
+Three yield studies run outside CI. `make mc SAMPLES=300` runs the mc bench
+with that many samples at ss_cold and tt (`MC_CORNERS` changes the corners,
+`JOBS` the cores) and prints, for each corner, the count within 15 % of the
+mean, the mean, sigma and sigma/mean, a sigma from the interquartile range,
+VREG's mean and sigma, the worst sample and a fit of the frequency on VREG. It
+writes a histogram of each corner to build/mc/mc_CORNER.png. 300 samples at
+two corners take about 7 core-hours. `make spread`, after `make mc`, splits
+the sigma at ss_cold into the amplifier's offset, the divider's ratio and the
+ring's own mismatch and fails if their root-sum-square lies outside 1/1.5 to
+1.5 times the Monte Carlo sigma. `make drift` runs osc, line, psrr and loop
+at the eight corners at -40 and 125 C on the extracted cells, then again on
+copies whose res_xhigh_po bodies carry the kit's temperature drift, and
+writes build/drift/table.md. The three are described with their results in
+lysro_rosc regulated ring oscillator, section 8.
 signoff checks that the committed views equal the built ones. While
 designing, `signoff sim signoff/rosc.toml BENCH` runs one of the benches ring,
 osc, line, psrr, loop, startup and mc at every corner of its rows, on the
@@ -81,7 +96,7 @@ to 3 us, outside CI.
 
 The project needs these tools on the machine: `signoff` (the sign-off command),
 Magic, Netgen, ngspice 45, KLayout, xschem and python3 (3.11) with the PyPI
-packages numpy, scipy, klayout and pytest, which `make` installs. The kit is
+packages numpy, scipy, klayout, matplotlib and pytest, which `make` installs. The kit is
 sky130A under PDK_ROOT, and the sizer runs ngspice with the kit's combined
 sky130.lib.spice. Only a `signoff run` whose last line is SIGNOFF PASS is
 signed off. signoff/pending lists every row, part and known miss that is not
