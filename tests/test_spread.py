@@ -113,8 +113,8 @@ def sample_garbled(root):
 
 
 @pytest.mark.parametrize("spoil, message", [
-    (sample_missing, "4 samples of ring at ss_cold in "),
-    (sample_extra, "6 samples of ring at ss_cold in "),
+    (sample_missing, "4 samples of ring at ss_cold_vdd_1.0 in "),
+    (sample_extra, "6 samples of ring at ss_cold_vdd_1.0 in "),
     (sample_renumbered, "are not numbered 1 to 5"),
     (sample_garbled, "printed freq_mhz as nan"),
 ])
@@ -128,6 +128,16 @@ def test_spoiled_samples_fail(tmp_path, spoil, message):
 
 def test_ring_samples_from_the_config():
     assert spread.ring_samples() == 60
+    assert spread.ring_corner() == "ss_cold_vdd_1.0"
+
+
+def test_ring_corner_without_a_supply(tmp_path):
+    config = tmp_path / "spread.toml"
+    config.write_text('[[spec]]\nname = "ring_spread"\nsamples = 60\n')
+    assert spread.ring_corner(config) == "ss_cold"
+    config.write_text('[[spec]]\nname = "ring_spread"\nsamples = 60\nat = {vdd = "1.0"}\n')
+    with pytest.raises(CheckFailure, match="gives the supply"):
+        spread.ring_corner(config)
 
 
 RING_ROW = '[[spec]]\nname = "ring_spread"\nfigure = "ring.freq_mhz"\nsamples = {samples}\n'

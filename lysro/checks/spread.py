@@ -104,21 +104,42 @@ def sensitivity(folder, corner=CORNER, supplies=SWEEP):
     return (frequencies[2] - frequencies[0]) / ((high - low) * 1e3) / frequencies[1] * 100
 
 
-def ring_samples(config=SPREAD_CONFIG):
+def ring_row(config=SPREAD_CONFIG):
     path = Path(config)
     try:
         rows = tomllib.loads(path.read_text()).get("spec", [])
     except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
         raise CheckFailure(f"cannot read {path} ({error})")
-    found = [row.get("samples") for row in rows if row.get("name") == RING_ROW]
-    if len(found) != 1 or type(found[0]) is not int or found[0] < 2:
+    found = [row for row in rows if row.get("name") == RING_ROW]
+    if len(found) != 1:
+        raise CheckFailure(f"{path} gives no row {RING_ROW}")
+    return path, found[0]
+
+
+def ring_samples(config=SPREAD_CONFIG):
+    path, row = ring_row(config)
+    samples = row.get("samples")
+    if type(samples) is not int or samples < 2:
         raise CheckFailure(f"{path} gives no sample count of {RING_ROW}")
-    return found[0]
+    return samples
 
 
-def ring_spread(folder, samples=None, corner=CORNER):
+def ring_corner(config=SPREAD_CONFIG):
+    """Corner part of the sample folders' names, which signoff extends by
+    the row's supply."""
+    path, row = ring_row(config)
+    supply = row.get("at", {}).get("vdd")
+    if supply is None:
+        return CORNER
+    if type(supply) is not float:
+        raise CheckFailure(f"{path} gives the supply of {RING_ROW} as {supply!r}")
+    return f"{CORNER}_vdd_{supply}"
+
+
+def ring_spread(folder, samples=None, corner=None):
     """Sigma / mean of the ring alone over its mismatch samples, in %."""
     samples = samples or ring_samples()
+    corner = corner or ring_corner()
     rows = dataclasses.replace(read_rows(), bench=BENCH, corner=corner, samples=samples)
     runs = sample_folders(folder, rows)
     frequencies = [read_frequency(path, f"ring sample {index}") for index, path in runs.items()]

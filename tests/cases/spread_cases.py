@@ -36,8 +36,12 @@ def sweep_folder(root, supply):
     return Path(root) / "spec" / BENCH / f"{CORNER}_vdd_{supply}"
 
 
+# signoff names a sample folder by the corner and the row's supply
+RING_CORNER = f"{CORNER}_vdd_1.0"
+
+
 def sample_folder(root, index):
-    return Path(root) / "spec" / BENCH / f"{CORNER}_sample_{index}"
+    return Path(root) / "spec" / BENCH / f"{RING_CORNER}_sample_{index}"
 
 
 def write_sweep(root, frequencies):
