@@ -1236,10 +1236,255 @@ and took 46 to 49 s of one core a sample against 79 to 86 s. The line bench
 keeps 100 ps, because 200 ps read the three levels of a fast ring up to 2 %
 apart (LYSRO design review, section 8, M4).
 
+8.5 Monte Carlo with 300 samples
+--------------------------------
+
+``make mc SAMPLES=300`` runs the mc bench of CI with 300 samples at ss_cold
+and at tt, with signoff's seeds 1 to 300, and gives the figures of Table 19
+and a histogram of each corner (build/mc/mc_ss_cold.png and mc_tt.png). Its
+first 40 samples at ss_cold are the 40 of CI and repeat the left column of
+Table 18 exactly. The first column gives the 40 samples of ``signoff run
+signoff/rosc.toml`` in .ci/run at commit 1775d35. The 300-sample run was made
+on the design of the same commit, which this release keeps, and took 9.9
+core-hours of analysis on 8 cores shared with other runs.
+
+.. list-table:: Table 19  Mismatch samples of the extracted lysro_rosc, mc bench to 1.7 us
+   :header-rows: 1
+   :widths: 34 18 18 18
+
+   * - Figure
+     - ss_cold, 40 of CI
+     - ss_cold, 300
+     - tt, 300
+   * - oscillate
+     - 40 of 40
+     - 300 of 300
+     - 300 of 300
+   * - within 15 % of the mean
+     - 39 of 40 (38 needed)
+     - 296 of 300 (285 needed)
+     - 300 of 300 (285 needed)
+   * - mean frequency (MHz)
+     - 206.9
+     - 207.5
+     - 255.9
+   * - sigma/mean (%)
+     - 4.26
+     - 4.14
+     - 2.12
+   * - sigma from the interquartile range (%)
+     - 3.92
+     - 3.48
+     - 2.30
+   * - lowest and highest (MHz)
+     - 194.4 and 239.1
+     - 191.3 and 256.8
+     - 243.0 and 275.1
+   * - VREG mean and sigma in the window
+     - 1.0212 V, 13.7 mV
+     - 1.0227 V, 13.5 mV
+     - 1.0177 V, 9.4 mV
+
+Both corners hold the specification's count. At ss_cold the distribution
+has a tail above the mean (Figure: build/mc/mc_ss_cold.png): the four samples
+outside 15 %, samples 39, 203, 238 and 256 at 239.1 to 256.8 MHz, all lie
+above it, with VREG at 1.066 to 1.102 V in the window. Run again to 3 us from
+their own decks, they read 204.0, 212.7, 210.0 and 201.9 MHz with VREG at
+1.017 to 1.031 V, which lie within 3 % of the mean of the 300. They are late
+starters that the bench's window catches in their overshoot, so the count at
+1.7 us reads low, as section 8.4 found for sample 39. No sample reads below
+the mean by more than 7.9 %.
+
+At tt the ring starts earlier and every sample has settled in the window.
+The spread is 2.12 % with no tail (Figure: build/mc/mc_tt.png), the farthest
+sample lies 7.5 % above the mean, and VREG's sigma is 9.4 mV against 13.5 mV
+in the window at ss_cold. A fit of the frequency on VREG
+gives 0.212 % per mV at tt and 0.298 % per mV at ss_cold, where the ring runs
+nearer its threshold.
+
+8.6 Parts of the spread
+-----------------------
+
+The frequency spread at ss_cold comes from three groups of devices. The
+amplifier's input offset (pair and mirror) and the divider's ratio move VREG,
+which moves the ring through its supply sensitivity, and the ring's own
+devices move its delay at a fixed supply. ``make spread`` takes each part
+from a run in which only that part moves the figure:
+
+- the supply sensitivity from the extracted ring alone at 0.98, 1.0 and
+  1.02 V (ring bench, no mismatch),
+- the offset and ratio parts of VREG from 60 mismatch samples of lysro_ldo
+  alone (the runs of ``make check-mismatch``), as the sigma of FB - VF divided
+  by the divider's ratio and as VREG times the relative sigma of the ratio
+  FB/VREG,
+- the ring's own part from 60 mismatch samples of the extracted ring alone
+  from an ideal 1.0 V supply (signoff/spread.toml).
+
+The same VREG parts follow by hand from the kit's Pelgrom terms at the sizes
+of Table 16, and the ring's part is taken from its run in both columns. Table 20 gives ``make spread`` on the design of commit 1775d35,
+against the 300 samples at ss_cold of Table 19.
+
+.. list-table:: Table 20  Parts of the frequency sigma at ss_cold
+   :header-rows: 1
+   :widths: 26 16 16 16 16
+
+   * - Part
+     - VREG, run (mV)
+     - VREG, kit terms (mV)
+     - Frequency, run (%)
+     - Frequency, kit terms (%)
+   * - amplifier offset
+     - 8.40
+     - 8.48
+     - 2.57
+     - 2.59
+   * - divider ratio
+     - 4.27
+     - 4.29
+     - 1.30
+     - 1.31
+   * - ring's own
+     -
+     -
+     - 0.97
+     - 0.97 (run)
+   * - root-sum-square
+     -
+     -
+     - 3.04
+     - 3.06
+   * - Monte Carlo, 300 samples
+     - 13.54
+     -
+     - 4.14
+     -
+
+The ring moves 0.306 % of its frequency per mV of supply at ss_cold (187.6,
+199.8 and 212.0 MHz at the three supplies), which is 3.06 times the relative
+change of the supply, against the 2.2 of the plan. The Monte Carlo run gives
+the same split by itself. A least-squares fit of its frequencies on VREG has a
+slope of 0.298 % per mV, and the residual about the fit, which no VREG
+explains, is 0.95 % against the ring's own 0.97 %. The parts add to 3.04 %,
+0.73 times the Monte Carlo sigma/mean of 4.14 %, and ``make spread`` passes
+when the two lie within a factor of 1.5 of each other. The difference lies in
+VREG, whose sigma in the mc window is 13.54 mV against 9.4 mV at the settled
+operating point: the late samples of section 8.4 still carry their start-up
+overshoot at 1.7 us. Against the robust sigma of 3.48 % the parts give
+0.87 times.
+
+8.7 Drift of the res_xhigh_po bodies
+------------------------------------
+
+ngspice drops the tc1 and tc2 of the res_xhigh_po body, so no corner bench
+sees the bias, divider and filter resistors move with temperature. ``make
+drift`` runs osc, line, psrr and loop at the eight corners at -40 and 125 C on
+the extracted cells (``signoff sim``), and then runs each of those decks again
+on a copy of its extracted netlist in which every res_xhigh_po body length
+(l - 0.0592 um) is scaled by the model's own drift at the corner's
+temperature and resistor corner. The drift is 1 + tc1 dT + tc2 dT^2 about
+25 C, with tc1 = -1.47e-3 - 5e-7 Rs and tc2 = 2.7e-6, which gives 1.1817 at
+-40 C and 0.7650 at 125 C for res high (Rs 2300 ohm/sq), and 1.1622 and
+0.7950 for res low (1700 ohm/sq). Before the runs, one 1.41 um by 20 um bar is
+simulated at both ends and must read within 0.1 % of itself, so that the drift
+cannot be counted twice. It read 34,021.8 and 33,999.4 ohm at res high. The
+unscaled copy of the first deck must repeat signoff's figure to 1 ppm. Table
+21 gives the result of ``make drift`` on the design of commit 1775d35, which
+this release keeps. The nominal columns equal the extracted figures of
+section 6.
+
+.. list-table:: Table 21  Supply benches with and without the body drift, extracted
+   :header-rows: 1
+   :widths: 10 8 13 13 13 13 13
+
+   * - Corner
+     - Drift
+     - Frequency (MHz)
+     - line_dfreq (%)
+     - psrr_10k (dB)
+     - loop_pm (deg)
+     - Current (uA)
+   * - ss_cold
+     - 1.1817
+     - 207.9 / 209.2
+     - 0.30 / 0.36
+     - 51.2 / 50.0
+     - 74.3 / 74.0
+     - 57.9 / 54.5
+   * - fs_cold
+     - 1.1817
+     - 260.6 / 262.3
+     - 0.47 / 0.63
+     - 53.4 / 52.1
+     - 72.5 / 72.0
+     - 78.4 / 75.5
+   * - ff_cold
+     - 1.1622
+     - 332.0 / 333.8
+     - 0.11 / 0.14
+     - 56.6 / 55.4
+     - 72.2 / 71.8
+     - 100.1 / 95.3
+   * - sf_cold
+     - 1.1622
+     - 238.1 / 240.1
+     - 0.09 / 0.13
+     - 53.5 / 52.5
+     - 74.1 / 73.8
+     - 70.3 / 66.3
+   * - ss_hot
+     - 0.7650
+     - 204.4 / 203.2
+     - 0.31 / 0.21
+     - 50.4 / 52.3
+     - 71.6 / 72.5
+     - 70.9 / 80.0
+   * - sf_hot
+     - 0.7650
+     - 253.3 / 251.8
+     - 0.18 / 0.13
+     - 52.6 / 54.5
+     - 70.3 / 71.2
+     - 83.0 / 92.9
+   * - ff_hot
+     - 0.7950
+     - 291.6 / 290.0
+     - 0.01 / 0.15
+     - 55.4 / 57.0
+     - 70.9 / 71.8
+     - 120.4 / 132.1
+   * - fs_hot
+     - 0.7950
+     - 225.9 / 224.5
+     - 0.14 / 0.09
+     - 53.6 / 55.1
+     - 72.3 / 73.2
+     - 107.5 / 118.5
+
+Each cell gives the nominal figure and then the figure with the drift. Every
+binding row holds with the drift. The worst figures with it are a line change
+of 0.63 % at fs_cold (0.47 % nominal) against 1 %, 50.0 dB at 10 kHz at
+ss_cold against 46 dB, a phase margin of 71.2 degrees at sf_hot against 45,
+and 203.2 to 333.8 MHz against 120 to 450 MHz. At -40 C the bias current falls
+and the supply current with it, by 3 to 5 uA, and the rejection at 10 kHz
+loses 1.0 to 1.3 dB. At 125 C the current rises by 9 to 12 uA and the
+rejection gains 1.6 to 1.9 dB. The frequency moves by less than 1 %, because the divider's
+ratio does not change with a drift that all its units share. The stretch row
+psrr_worst misses at ss_hot (18.9 dB), ff_hot (19.5 dB) and fs_hot (17.8 dB)
+with the drift, as it does without it (18.8, 18.9 and 17.6 dB), and fs_cold
+falls from 22.0 to 20.1 dB. The supply current peaks at 132.1 uA at ff_hot
+against the 200 uA of the stretch row supply_current.
+
+A longer body also carries more of the kit's parasitic poly capacitance,
+which scales with l + 2.08 um, so the copies add about 15 % to that
+capacitance at -40 C and remove about 20 % at 125 C. The study took 29.9
+core-minutes of analysis for the nominal runs and 30.8 for the copies. The row
+lysro:miss:resistor_drift stays on the pending list, because the corner
+benches of ``signoff run`` still leave the drift out.
+
 9 Budget
 ========
 
-Table 19 gives the core-minutes of the benches and fault reruns in ``signoff
+Table 22 gives the core-minutes of the benches and fault reruns in ``signoff
 run signoff/rosc.toml`` in .ci/run at commit f58a46d, on a clean clone limited
 to 2 cores (taskset). Every bench deck prints ngspice's total analysis time,
 and ``make budget`` sums it over the runs of the bench or fault. The figure
@@ -1248,7 +1493,7 @@ the extracted top cell (one mc sample took 42.7 s of wall time against 41.8 s
 of analysis). The faults that lvs, the guard ring check or the copy's build
 catch run no bench. The project's budget is 90 core-minutes.
 
-.. list-table:: Table 19  Core-minutes of the benches and faults
+.. list-table:: Table 22  Core-minutes of the benches and faults
    :header-rows: 1
    :widths: 30 12 16
 
@@ -1298,10 +1543,12 @@ wall times of its steps and 44 minutes in all.
 ngspice leaves out the temperature coefficients of the res_xhigh_po body. The
 sizer applies the model's drift itself when it counts the sink units, and
 the least standing current with the drift is 16.6 uA at ss_cold (19.6 uA in
-ngspice). The benches cannot see the drift, so at -40 C the bias and divider
-currents of silicon would lie about 15 % under the simulated ones and at 125 C
-about 28 % over them. This is listed as lysro:miss:resistor_drift on the
-pending list.
+ngspice). The corner benches of ``signoff run`` cannot see the drift, so at
+-40 C the bias and divider currents of silicon would lie about 15 % under the
+simulated ones and at 125 C about 28 % over them. ``make drift`` runs the
+supply benches again with the drift, and every binding row holds there
+(section 8.7). The benches of the sign-off still leave it out, which is listed
+as lysro:miss:resistor_drift on the pending list.
 
 The AC benches linearize the ring at its DC point (section 5). The osc
 frequency reads about 4 % high, because VREG has not settled from the VIN ramp

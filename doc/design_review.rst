@@ -339,6 +339,13 @@ wait for parts that are not built yet.
        ``signoff sim signoff/mc_long.toml`` (lysro_rosc regulated ring
        oscillator, section 8). The larger pair kicks VF at the VIN ramp, and
        late samples start with an overshoot (M1 and M2 in section 8).
+       ``make mc SAMPLES=300`` on the design of commit 1775d35 counted 296
+       of 300 within 15 % at ss_cold (sigma/mean 4.14 %) and 300 of 300 at
+       tt (2.12 %). ``make spread`` on the same design split the sigma at
+       ss_cold into the amplifier's offset (2.57 %), the divider's ratio
+       (1.30 %) and the ring's own mismatch (0.97 %), whose root-sum-square
+       of 3.04 % is 0.73 times the Monte Carlo figure, and test_spread.py and
+       test_mc_stats.py cover both (datasheet, sections 8.5 and 8.6).
 
 3 Second reading
 ================
@@ -646,7 +653,7 @@ antennas. Table 6 gives its findings with what was done.
        twice as long as the design's. osc now measures from 1.6 us and line
        from 0.4 us, and both read high (lysro_rosc regulated ring oscillator,
        sections 6.1 and 6.2).
-     - Table 19 of lysro_rosc regulated ring oscillator, section 9, and the
+     - Table 22 of lysro_rosc regulated ring oscillator, section 9, and the
        stage times that .ci/run prints.
    * - T2
      - medium
@@ -726,7 +733,10 @@ runs of the project, and no reviewer was asked.
        settled ones here. The miss is listed as lysro:miss:mc_window with
        its figures.
      - ``signoff sim signoff/mc_long.toml mc_long --corner ss_cold
-       --samples 40`` at commit 710a0a9 (section 8.4 of the datasheet).
+       --samples 40`` at commit 710a0a9 (section 8.4 of the datasheet). In
+       ``make mc SAMPLES=300`` the four samples out of the count at ss_cold
+       all lay above the mean at 1.7 us and read within 3 % of it when their
+       own decks ran to 3 us (section 8.5).
    * - M3
      - low
      - The top cell's extraction with wire resistance holds 6,667 resistors,

@@ -79,7 +79,7 @@ with that many samples at ss_cold and tt (`MC_CORNERS` changes the corners,
 mean, the mean, sigma and sigma/mean, a sigma from the interquartile range,
 VREG's mean and sigma, the worst sample and a fit of the frequency on VREG. It
 writes a histogram of each corner to build/mc/mc_CORNER.png. 300 samples at
-two corners take about 7 core-hours. `make spread`, after `make mc`, splits
+both corners took 9.9 core-hours of analysis. `make spread`, after `make mc`, splits
 the sigma at ss_cold into the amplifier's offset, the divider's ratio and the
 ring's own mismatch and fails if their root-sum-square lies outside 1/1.5 to
 1.5 times the Monte Carlo sigma. `make drift` runs osc, line, psrr and loop
