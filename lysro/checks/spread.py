@@ -183,10 +183,7 @@ def judge(result, factor=FACTOR):
 
 
 def lines(result):
-    def mv(value):
-        return "-" if value is None else f"{value:.2f}"
-
-    def pct(value):
+    def figure(value):
         return "-" if value is None else f"{value:.2f}"
 
     out = [f"Parts of the frequency spread at {CORNER}",
@@ -194,8 +191,8 @@ def lines(result):
            f"({SWEEP[0]} to {SWEEP[2]} V)",
            f"  {'part':<18}{'VREG mV run':>12}{'VREG mV hand':>14}{'% run':>9}{'% hand':>9}"]
     for part in result.parts:
-        out.append(f"  {part.name:<18}{mv(part.run_mv):>12}{mv(part.hand_mv):>14}"
-                   f"{pct(part.run_pct):>9}{pct(part.hand_pct):>9}")
+        out.append(f"  {part.name:<18}{figure(part.run_mv):>12}{figure(part.hand_mv):>14}"
+                   f"{figure(part.run_pct):>9}{figure(part.hand_pct):>9}")
     out += [f"  {'root-sum-square':<18}{'':>12}{'':>14}{result.rss_pct:>9.2f}"
             f"{result.hand_rss_pct:>9.2f}",
             f"  Monte Carlo, {result.mc_samples} samples: sigma/mean {result.mc_pct:.2f} %, "
