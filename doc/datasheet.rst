@@ -1320,8 +1320,9 @@ from a run in which only that part moves the figure:
 - the ring's own part from 60 mismatch samples of the extracted ring alone
   from an ideal 1.0 V supply (signoff/spread.toml).
 
-The same VREG parts follow by hand from the kit's Pelgrom terms at the sizes
-of Table 16, and the ring's part is taken from its run in both columns. Table 20 gives ``make spread`` on the design of commit 1775d35,
+The same VREG parts follow from the sizer's arithmetic on the kit's Pelgrom
+terms at the sizes of Table 16 (the column of kit terms), and the ring's part
+is taken from its run in both columns. Table 20 gives ``make spread`` on the design of commit 1775d35,
 against the 300 samples at ss_cold of Table 19.
 
 .. list-table:: Table 20  Parts of the frequency sigma at ss_cold

@@ -13,6 +13,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from .checks import stopped
 from .ngspice import SPICEINIT, Corner, SpiceError, parse
 from .passives import resistance
 from .regulator import resistor_drift
@@ -319,6 +320,10 @@ def main(argv=None):
                                       arguments.jobs))
     except (DriftError, SpiceError) as error:
         print(f"DRIFT FAIL: {error}", flush=True)
+        return 2
+    except Exception as error:
+        # A crash must not exit 1, which stands for a missed row
+        print(f"DRIFT FAIL: {stopped(error)}", flush=True)
         return 2
 
     summary = Path(arguments.out) / "table.md"

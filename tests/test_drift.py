@@ -396,3 +396,13 @@ def test_command_on_a_missing_nominal_folder_fails(tmp_path):
     assert [line for line in lines if line.startswith("DRIFT")] == [lines[-1]]
     assert lines[-1].startswith("DRIFT FAIL: the nominal run of osc at ss_cold has no run.sp")
     assert all(line.startswith("premise: ") for line in lines[:-1])
+
+
+def test_command_stopped_by_a_crash_fails(monkeypatch, capsys):
+    # A crash must exit 2, apart from the 1 of a missed row
+    def crash():
+        raise KeyError("temp")
+
+    monkeypatch.setattr(drift, "end_corners", crash)
+    assert drift.main(["--corners"]) == 2
+    assert capsys.readouterr().out == "DRIFT FAIL: check stopped by KeyError ('temp')\n"

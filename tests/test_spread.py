@@ -175,8 +175,8 @@ def mc_stats(root, frequencies):
 
 def test_split_against_hand_figures(tmp_path):
     # 0.1 % per mV on 12 and 16 mV gives 1.2 and 1.6 %, and with the ring's
-    # 1.5 % they add to 2.5 %. By hand, 9 and 12 mV of pair and mirror give
-    # 15 mV, and 20 mV of divider 2.0 %.
+    # 1.5 % they add to 2.5 %. In the column of kit terms, 9 and 12 mV of pair
+    # and mirror give 15 mV, and 20 mV of divider 2.0 %.
     frequencies = [200.0 + 1.3 * ((index * 7) % 11 - 5) for index in range(20)]
     stats = mc_stats(tmp_path, frequencies)
     result = spread.split(0.1, 12.0, 16.0, (9.0, 12.0, 20.0), 1.5, stats)

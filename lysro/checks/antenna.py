@@ -15,6 +15,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from lysro.checks import stopped
 from lysro.checks.guard_ring import CheckFailure, read_layout
 from lysro.layout.layers import DIFF, POLY
 
@@ -330,8 +331,7 @@ def check(gds_path, cell=None, build="build", magic=MAGIC, rcfile=None, time_lim
         return result(False, str(failure))
     except Exception as error:
         # A crash is reported as a failed check on one line, never a pass
-        reason = " ".join(str(error).split())
-        return result(False, f"check stopped by {type(error).__name__} ({reason})")
+        return result(False, stopped(error))
 
     if violations:
         noun = "violation" if len(violations) == 1 else "violations"

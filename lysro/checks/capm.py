@@ -11,6 +11,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from lysro.checks import stopped
 from lysro.checks.guard_ring import CheckFailure, read_layout
 from lysro.layout.layers import CAPM, DIFF, LI, MET1, NWELL, POLY, TAP
 
@@ -146,8 +147,7 @@ def check(gds_path, cell=None):
         return result(False, str(failure))
     except Exception as error:
         # A crash is reported as a failed check on one line, never a pass
-        reason = " ".join(str(error).split())
-        return result(False, f"check stopped by {type(error).__name__} ({reason})")
+        return result(False, stopped(error))
 
     if plates == 0:
         return result(True, "no capm in the cell")

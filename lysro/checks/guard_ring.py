@@ -10,6 +10,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
+from lysro.checks import stopped
 from lysro.layout.layers import (
     CAPM, DIFF, GRID, LI, LI_LABEL, LICON, MCON, MET1, MET1_LABEL, MET1_PIN, MET2,
     MET2_LABEL, MET2_PIN, MET3, MET3_LABEL, MET3_PIN, MET4, MET4_LABEL, MET4_PIN,
@@ -398,8 +399,7 @@ def check(gds_path, cell=DEFAULT_CELL, around=None):
         return fail(str(failure))
     except Exception as error:
         # A crash is reported as a failed check on one line, never a pass
-        reason = " ".join(str(error).split())
-        return fail(f"check stopped by {type(error).__name__} ({reason})")
+        return fail(stopped(error))
 
 
 # ------------------------------------------------------------------------------

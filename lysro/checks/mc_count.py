@@ -12,6 +12,8 @@ from dataclasses import dataclass
 from fractions import Fraction
 from pathlib import Path
 
+from lysro.checks import stopped
+
 ROOT   = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "rosc.limits.toml"
 
@@ -280,9 +282,7 @@ def check(report_path, limits_path=LIMITS):
         return Result(False, f"MC COUNT FAIL: {failure}", [], [])
     except Exception as error:
         # A crash is reported as a failed check on one line, never a pass
-        reason = " ".join(str(error).split())
-        return Result(False, f"MC COUNT FAIL: check stopped by {type(error).__name__} ({reason})",
-                      [], [])
+        return Result(False, f"MC COUNT FAIL: {stopped(error)}", [], [])
 
     total = len(samples)
     ok = inside >= needed(total)

@@ -11,6 +11,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from lysro.checks import stopped
 from lysro.checks.mc_count import (LIMITS, RUN_LOG, SPREAD, CheckFailure, count, needed,
                                    read_rows, read_sample, read_value, sample_folders,
                                    share_text)
@@ -284,8 +285,7 @@ def main(argv=None):
         return 2
     except Exception as error:
         # A crash is reported as a failed check on one line, never a pass
-        reason = " ".join(str(error).split())
-        print(f"MC STATS FAIL: check stopped by {type(error).__name__} ({reason})", flush=True)
+        print(f"MC STATS FAIL: {stopped(error)}", flush=True)
         return 2
 
     for stats in results:

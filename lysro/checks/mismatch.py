@@ -32,15 +32,19 @@ def sample_run(seed, corner, vin, cells):
                        tuple(name for name, _ in figures), corner, tuple(cells), seed=seed)
 
 
+def numbers(name, series):
+    for value in series:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                or not math.isfinite(value):
+            raise MismatchCheckError(f"{name} value {value!r} is not a number")
+
+
 def compare(predicted, values, samples=SAMPLES, factor=FACTOR):
     """(simulated sigma, ratio to predicted) of VREG values in V; fails on a
     short list, a value that is no number or a ratio beyond factor."""
     if len(values) != samples:
         raise MismatchCheckError(f"{len(values)} VREG values, not the {samples} samples")
-    for value in values:
-        if isinstance(value, bool) or not isinstance(value, (int, float)) \
-                or not math.isfinite(value):
-            raise MismatchCheckError(f"VREG value {value!r} is not a number")
+    numbers("VREG", values)
     if not predicted > 0:
         raise MismatchCheckError(f"predicted sigma {predicted!r} must be positive")
     simulated = statistics.stdev(values)
@@ -59,10 +63,7 @@ def parts(values, offsets, ratios):
     for name, series in (("VREG", values), ("offset", offsets), ("ratio", ratios)):
         if len(series) < 2:
             raise MismatchCheckError(f"{len(series)} {name} values, too few for a sigma")
-        for value in series:
-            if isinstance(value, bool) or not isinstance(value, (int, float)) \
-                    or not math.isfinite(value):
-                raise MismatchCheckError(f"{name} value {value!r} is not a number")
+        numbers(name, series)
     if len({len(values), len(offsets), len(ratios)}) != 1:
         raise MismatchCheckError("the VREG, offset and ratio values differ in count")
     ratio = statistics.fmean(ratios)

@@ -11,7 +11,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import mismatch
+from . import mismatch, stopped
 from .mc_count import RUN_LOG, CheckFailure, printed_values, read_rows, sample_folders
 from .mc_stats import read_corner
 
@@ -245,8 +245,7 @@ def main(argv=None):
         print(f"SPREAD FAIL: {failure}", flush=True)
         return 2
     except Exception as error:
-        reason = " ".join(str(error).split())
-        print(f"SPREAD FAIL: check stopped by {type(error).__name__} ({reason})", flush=True)
+        print(f"SPREAD FAIL: {stopped(error)}", flush=True)
         return 2
 
     print("\n".join(lines(result)))

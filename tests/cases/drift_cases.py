@@ -62,7 +62,7 @@ def body_ohms(length):
 
 
 def figures(length):
-    """Figures of the stand-in deck for a bar of this length, by hand."""
+    """Figures of the stand-in deck for a bar of this length, in closed form."""
     ohms = body_ohms(length)
     return {"freq_mhz": ohms / 100, "iin_ua": 1e6 / ohms}
 
