@@ -384,6 +384,25 @@ def _mismatch(table, where):
     return budget
 
 
+def bias_table(data, where):
+    """The [bias] table of a beta multiplier under the table at where."""
+    inner = f"{where[:-1]}.bias]" if where.startswith("[") else "[bias]"
+    bias = _table(data, "bias", where)
+    _no_extra(bias, ("nfet", "pfet", "ratio", "resistor"), inner)
+    return Bias(nfet=_lvt(bias, "nfet", inner), pfet=_lvt(bias, "pfet", inner),
+                ratio=_count(bias, "ratio", inner, least=2),
+                resistor=_resistor(bias, "resistor", inner))
+
+
+def startup_table(data, where):
+    """The [startup] table of the bias's start-up branch."""
+    inner = f"{where[:-1]}.startup]" if where.startswith("[") else "[startup]"
+    startup = _table(data, "startup", where)
+    _no_extra(startup, ("pullup", "sense", "kick"), inner)
+    return Startup(pullup=_lvt(startup, "pullup", inner), sense=_lvt(startup, "sense", inner),
+                   kick=_lvt(startup, "kick", inner))
+
+
 def _regulator(data, vreg, where):
     table = _table(data, "regulator", where)
     _no_extra(table, ("vref", "error_mv", "ugf_mhz", "filter_khz", "bias", "startup",
@@ -394,10 +413,6 @@ def _regulator(data, vreg, where):
         raise DesignError(f"[regulator]: VREF {vref:g} V must lie under the target VREG "
                           f"{vreg:g} V, because the divider can only divide")
 
-    bias = _table(table, "bias", "[regulator]")
-    _no_extra(bias, ("nfet", "pfet", "ratio", "resistor"), "[regulator.bias]")
-    startup = _table(table, "startup", "[regulator]")
-    _no_extra(startup, ("pullup", "sense", "kick"), "[regulator.startup]")
     amplifier = _table(table, "amplifier", "[regulator]")
     _no_extra(amplifier, ("input", "load_w", "cascode", "cascode_bias", "compensation_pf"),
               "[regulator.amplifier]")
@@ -414,13 +429,8 @@ def _regulator(data, vreg, where):
         error_mv=_number(table, "error_mv", "[regulator]"),
         ugf_mhz=_number(table, "ugf_mhz", "[regulator]"),
         filter_khz=_number(table, "filter_khz", "[regulator]"),
-        bias=Bias(nfet=_lvt(bias, "nfet", "[regulator.bias]"),
-                  pfet=_lvt(bias, "pfet", "[regulator.bias]"),
-                  ratio=_count(bias, "ratio", "[regulator.bias]", least=2),
-                  resistor=_resistor(bias, "resistor", "[regulator.bias]")),
-        startup=Startup(pullup=_lvt(startup, "pullup", "[regulator.startup]"),
-                        sense=_lvt(startup, "sense", "[regulator.startup]"),
-                        kick=_lvt(startup, "kick", "[regulator.startup]")),
+        bias=bias_table(table, "[regulator]"),
+        startup=startup_table(table, "[regulator]"),
         amplifier=Amplifier(input=_lvt(amplifier, "input", "[regulator.amplifier]"),
                             load_w=load_w,
                             cascode=_lvt(amplifier, "cascode", "[regulator.amplifier]"),
