@@ -19,14 +19,20 @@ define timed
 	echo "--- $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
+ADC    ?= designs/adc8.toml
+
 NAME   := $(basename $(notdir $(DESIGN)))
 SIZES  := $(BUILD)/$(NAME)/sizes.json
 SIZER  := lysro/sizer.py lysro/devices.py lysro/equations.py lysro/ngspice.py \
           lysro/netlist.py lysro/design.py lysro/layout/mos.py lysro/regulator.py \
           lysro/passives.py signoff/rosc.limits.toml
+ADC_SIZES := $(BUILD)/$(basename $(notdir $(ADC)))/sizes.json
+ADC_SIZER := lysro/adc_design.py lysro/adc_sizer.py lysro/adc_netlist.py lysro/design.py \
+             lysro/netlist.py lysro/ngspice.py lysro/passives.py lysro/mismatch.py \
+             lysro/equations.py
 
-.PHONY: all deps size netlist layout views build simulate publish ring check-guard \
-        check-antenna check-capm check-mc mc drift spread budget check-mismatch check-sizer check-sizer-extracted sizer-corners check-psrr crossings settling pytest \
+.PHONY: all deps size netlist layout views build adc simulate publish ring check-guard \
+        check-antenna check-capm check-mc check-ring-clock mc drift spread budget check-mismatch check-sizer check-sizer-extracted sizer-corners check-psrr crossings settling pytest \
         signoff signoff-rosc signoff-adc pending test clean
 
 all: build simulate
@@ -56,7 +62,14 @@ layout: size
 views: layout
 	$(PYTHON) -m lysro views $(DESIGN) --build $(BUILD)
 
-build: netlist views
+# The converter is sized again whenever its design file or sizer changes
+$(ADC_SIZES): $(ADC) $(ADC_SIZER) $(BUILD)/.deps
+	$(PYTHON) -m lysro size $(ADC) --build $(BUILD)
+
+adc: $(ADC_SIZES)
+	$(PYTHON) -m lysro build $(ADC) --build $(BUILD)
+
+build: netlist views adc
 
 # Schematic ring at TT against the sizer's prediction
 simulate: build
@@ -65,6 +78,7 @@ simulate: build
 # Copies the built SPICE, LEF and symbol views over the committed ones
 publish: build
 	$(PYTHON) -m lysro publish $(DESIGN) --build $(BUILD)
+	$(PYTHON) -m lysro publish $(ADC) --build $(BUILD)
 
 # Extracted ring alone at TT and 1.0 V
 ring: build
@@ -130,9 +144,9 @@ spread: netlist
 	    --samples $(SAMPLES) --sweep $(BUILD)/spread/sweep --ring $(BUILD)/spread/ring
 
 # Core-minutes of ngspice analysis in the benches and fault reruns of the last
-# rosc run, against the budget of 90 (DR11)
+# rosc and adc runs, against the budget of 90 (DR11)
 budget:
-	$(PYTHON) -m lysro.checks.budget $(BUILD)/signoff/rosc
+	$(PYTHON) -m lysro.checks.budget $(BUILD)/signoff/rosc $(BUILD)/signoff/adc
 
 # Sizer prediction against ngspice for rings of 5, 7 and 11 stages
 check-sizer: deps
@@ -151,6 +165,11 @@ check-sizer-extracted: size
 # outside CI)
 sizer-corners: deps
 	$(PYTHON) -m lysro.checks.accuracy $(DESIGN) --build $(BUILD) --corners
+
+# One conversion clocked by the schematic lysro_rosc against one on a digital
+# clock at the ring's measured period, outside CI (about a core-minute)
+check-ring-clock: build
+	$(PYTHON) -m lysro.checks.ring_clock $(ADC) --build $(BUILD)
 
 # AC rejection at 1 MHz against a transient sine with the ring running
 check-psrr: build
@@ -205,9 +224,9 @@ test:
 	$(call timed,psrr against a transient,$(MAKE) --no-print-directory check-psrr)
 	$(call timed,signoff rosc,$(MAKE) --no-print-directory signoff-rosc)
 	$(call timed,exact Monte Carlo count,$(MAKE) --no-print-directory check-mc)
-	$(call timed,bench budget,$(MAKE) --no-print-directory budget)
 	$(call timed,extracted sizer error,$(MAKE) --no-print-directory check-sizer-extracted)
 	$(call timed,signoff adc,$(MAKE) --no-print-directory signoff-adc)
+	$(call timed,bench budget,$(MAKE) --no-print-directory budget)
 	@$(MAKE) --no-print-directory pending
 
 clean:

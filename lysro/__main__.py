@@ -7,6 +7,7 @@ import shutil
 import sys
 from pathlib import Path
 
+from . import adc_bench, adc_design, adc_netlist, adc_sizer
 from . import design as design_file
 from . import netlist, ngspice, regulator, sizer
 
@@ -117,12 +118,74 @@ def run_publish(design, build):
         if folder == "cells":
             cells += tuple((name, None) for name, _, _ in _proofs())
         for name, _ in cells:
-            source = build / folder / f"{name}.{suffix}"
-            if not source.is_file():
-                raise FileNotFoundError(f"{source} is not built")
-            Path(folder).mkdir(exist_ok=True)
-            shutil.copyfile(source, Path(folder) / source.name)
-            print(f"copied {source} to {folder}/")
+            _publish(build, folder, f"{name}.{suffix}")
+
+
+def _publish(build, folder, name):
+    """Copy one built view over the committed one."""
+    source = build / folder / name
+    if not source.is_file():
+        raise FileNotFoundError(f"{source} is not built")
+    Path(folder).mkdir(exist_ok=True)
+    shutil.copyfile(source, Path(folder) / name)
+    print(f"copied {source} to {folder}/")
+
+
+# ------------------------------------------------------------------------------
+# Converter
+# ------------------------------------------------------------------------------
+
+def converter_size(converter, build):
+    figures = adc_sizer.size(converter, build / converter.name / "size")
+    path = adc_sizer.write(converter, figures, build)
+    print(adc_sizer.report(converter, figures))
+    print(f"wrote {path}")
+
+
+def converter_netlist(converter, build):
+    print(f"wrote {adc_netlist.write(converter, build / 'cells')}")
+    slope = adc_sizer.predicted_slope(converter, build)
+    print(f"wrote {adc_bench.write(converter, build / 'benches', slope)}")
+
+
+def converter_views(converter, build):
+    from .views.symbol import write_symbol
+
+    symbol = build / "symbols" / f"{converter.cell}.sym"
+    write_symbol(converter.cell, adc_netlist.PORTS, symbol, "python -m lysro views")
+    print(f"wrote {symbol}")
+
+
+def converter_publish(converter, build):
+    for folder, name in (("cells", f"{converter.cell}.spice"),
+                         ("symbols", f"{converter.cell}.sym"), ("benches", adc_bench.DECK)):
+        _publish(build, folder, name)
+
+
+CONVERTER_STEPS = {
+    "size":    [converter_size],
+    "netlist": [converter_netlist],
+    "views":   [converter_views],
+    "build":   [converter_netlist, converter_views],
+    "publish": [converter_publish],
+}
+
+
+def converter_main(step, path, build):
+    if step not in CONVERTER_STEPS:
+        print(f"lysro: the step '{step}' has nothing to build for a converter; it takes "
+              f"{', '.join(sorted(CONVERTER_STEPS))}", file=sys.stderr)
+        return 2
+    try:
+        converter = adc_design.load(path)
+        if step != "size":
+            converter = adc_sizer.sized(converter, build)
+        for run in CONVERTER_STEPS[step]:
+            run(converter, build)
+    except (design_file.DesignError, sizer.SizingError, ngspice.SpiceError) as error:
+        print(f"lysro: {error}", file=sys.stderr)
+        return 2
+    return 0
 
 
 STEPS = {
@@ -146,13 +209,16 @@ def main(argv=None):
     parser.add_argument("--build", default="build", help="build folder (default build)")
     args = parser.parse_args(argv)
 
+    build = Path(args.build)
+    if adc_design.is_converter(args.design):
+        return converter_main(args.step, args.design, build)
+
     try:
         design = design_file.load(args.design)
     except design_file.DesignError as error:
         print(f"lysro: {error}", file=sys.stderr)
         return 2
 
-    build = Path(args.build)
     try:
         if args.step in SIZED:
             design = sizer.sized(design, build)

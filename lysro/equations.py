@@ -73,3 +73,22 @@ def rc_corner(r, c):
 
 def rc_capacitance(r, corner):
     return 1 / (2 * math.pi * r * corner)
+
+
+# ------------------------------------------------------------------------------
+# Single-slope ramp
+# ------------------------------------------------------------------------------
+
+def ramp_slope(current, capacitance):
+    """Slope I/C of a capacitor charged by a constant current, in V/s."""
+    return current / capacitance
+
+
+def slope_for(span, bits, period):
+    """Slope that moves one LSB of span / 2**bits in one clock period."""
+    return span / 2 ** bits / period
+
+
+def code_width(slope, period):
+    """Input that one count spans at this slope and clock, in V."""
+    return slope * period
