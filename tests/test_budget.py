@@ -57,3 +57,18 @@ def test_bench_without_logs_fails(run, capsys):
     (run / "spec" / "psrr").mkdir()
     assert budget.main([str(run)]) == 1
     assert "psrr has no run logs" in capsys.readouterr().out
+
+
+def test_two_runs_add_up(run, tmp_path, capsys):
+    adc = tmp_path / "adc"
+    _log(adc / "spec" / "conversion" / "tt", 540.0)
+    assert budget.main([str(run), str(adc)]) == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert any(line.split()[:3] == ["conversion", "1", "runs"] and line.split()[-1] == "9.0"
+               for line in printed)
+    assert printed[-1].startswith("BUDGET: 13.0 core-minutes, within the 90")
+
+
+def test_second_run_missing_fails(run, tmp_path, capsys):
+    assert budget.main([str(run), str(tmp_path / "adc")]) == 1
+    assert "BUDGET FAIL: no bench runs" in capsys.readouterr().out

@@ -71,17 +71,24 @@ def table(run):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m lysro.checks.budget")
-    parser.add_argument("run", type=Path, help="signoff's folder of one run, build/signoff/NAME")
+    parser.add_argument("runs", type=Path, nargs="+", metavar="run",
+                        help="signoff's folder of one run, build/signoff/NAME")
     args = parser.parse_args(argv)
+    tables = []
     try:
-        rows, total = table(args.run)
+        for run in args.runs:
+            tables.append((run, *table(run)))
     except BudgetError as error:
         print(f"BUDGET FAIL: {error}")
         return 1
 
-    print(f"Core-minutes of ngspice analysis in {args.run}")
-    for name, runs, minutes in rows:
-        print(f"  {name:28s} {runs:3d} runs {minutes:8.1f}")
+    total = sum(minutes for _, _, minutes in tables)
+    for run, rows, minutes in tables:
+        print(f"Core-minutes of ngspice analysis in {run}")
+        for name, runs, group in rows:
+            print(f"  {name:28s} {runs:3d} runs {group:8.1f}")
+        if len(tables) > 1:
+            print(f"  {'run':28s}          {minutes:8.1f}")
     print(f"  {'total':28s}          {total:8.1f} (budget {BUDGET:g})")
     state = "within" if total <= BUDGET else "over"
     print(f"BUDGET: {total:.1f} core-minutes, {state} the {BUDGET:g} of the budget")
