@@ -2,12 +2,12 @@
 # adc_design.py          Converter design file reader and checks
 # ==============================================================================
 
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from .design import (Bias, Device, DesignError, Inverter, Startup, _count, _integer, _inverter,
-                     _lvt, _no_extra, _number, _on_grid, _table, bias_table, startup_table)
+                     _lvt, _no_extra, _number, _on_grid, _table, bias_table, read_toml,
+                     startup_table)
 
 # Largest resolution that the counter of the bench is drawn for
 MAX_BITS = 12
@@ -160,32 +160,18 @@ def _bench(data, where):
 # Reader
 # ------------------------------------------------------------------------------
 
-def _read(path):
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise DesignError(f"design file not found: {path}") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise DesignError(f"design file cannot be read: {path}: {error}") from None
-    try:
-        return tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise DesignError(f"{path}: not valid TOML: {error}") from None
-
-
 def is_converter(path):
     """Whether the design file holds a converter; an unreadable file is left
     to the reader of its kind to refuse."""
     try:
-        return "comparator" in _read(path)
+        return "comparator" in read_toml(path)
     except DesignError:
         return False
 
 
 def load(path):
     path = Path(path)
-    data = _read(path)
+    data = read_toml(path)
     _no_extra(data, ("target", "bias", "startup", "ramp", "comparator", "bench"), str(path))
     return Converter(
         name=path.stem,

@@ -31,6 +31,8 @@ WIDTH_STEPS       = 6
 # Offset taken against the ramp's start below the lowest input, in sigmas
 OFFSET_SIGMAS = 3
 
+LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "adc.limits.toml"
+
 # Ideal ramp of the delay runs: it starts at VSS and runs this long past the
 # input, with a step that resolves the delay to a few ps
 AFTER = 300e-9
@@ -49,14 +51,15 @@ def _model(instance, model):
     return f"@m.{instance.lower()}.m{model}"
 
 
-def operating_run(converter, source_w, tail, level, name="operating"):
+def operating_run(converter, source_w, tail, level, name="operating", corner=ngspice.TT,
+                  vdd=None):
     """Unit and ramp source currents with RAMP held at level, and the pair's
     and mirror's gm with the comparator balanced there."""
     figures = [("i_unit", f"abs({_model('XBD1', PFET)}[id])"),
                ("i_source", f"abs({_model('XRS1', PFET)}[id])"),
                ("gm_pair", f"{_model('XIA1', PFET)}[gm]"),
                ("gm_mirror", f"{_model('XLO1', NFET)}[gm]")]
-    body = _rails(converter.target.vdd) + [f"Vramp RAMP 0 {level:.6g}",
+    body = _rails(vdd or converter.target.vdd) + [f"Vramp RAMP 0 {level:.6g}",
                                             f"Vain AIN 0 {level:.6g}", "Vrst RST 0 0"]
     body += bias_lines(converter.bias, "VDD")
     body += startup_lines(converter.startup, "VDD")
@@ -65,7 +68,7 @@ def operating_run(converter, source_w, tail, level, name="operating"):
     body += [".control", "op"]
     body += [f"let {figure} = {expression}" for figure, expression in figures]
     body += ["print " + " ".join(figure for figure, _ in figures), ".endc"]
-    return ngspice.Run(name, "\n".join(body), tuple(figure for figure, _ in figures))
+    return ngspice.Run(name, "\n".join(body), tuple(figure for figure, _ in figures), corner)
 
 
 def delay_run(converter, tail, slope, level, name="delay"):
@@ -201,6 +204,18 @@ def size(converter, folder):
     needed_start = start_needed(slope, max(delays.values()), offset)
     check_start(target.input_low, needed_start)
 
+    # Slope at the specification's corners, each at its own supply and
+    # capacitor corner
+    corners = ngspice.project_corners(LIMITS)
+    jobs = {name: operating_run(converter, source_w, tail, middle, f"operating_{name}", corner,
+                                vdd)
+            for name, (corner, vdd) in corners.items()}
+    results = ngspice.run_all(jobs.values(), folder)
+    corner_slopes = {
+        name: results[job.name]["i_source"] / (ramp.capacitors * passives.mim_capacitance(
+            side, corners[name][0], folder / f"capacitor_{name}"))
+        for name, job in jobs.items()}
+
     start = start_clocks(target.input_low / slope + delays["low"], target.period)
     frame = bench.reset_clocks + start + target.codes + bench.end_clocks
     sizes = AdcSizes(source_w=source_w, capacitor_side=side, tail=tail, start_clocks=start,
@@ -222,6 +237,7 @@ def size(converter, folder):
         "gm_ratio":         gm_ratio,
         "start_mv":         target.input_low * 1e3,
         "start_needed_mv":  needed_start * 1e3,
+        "slope_corners_v_us": {name: value * 1e-6 for name, value in corner_slopes.items()},
         "conversion_us":    frame * target.period * 1e6,
         "count_us":         target.codes * target.period * 1e6,
     }
@@ -333,5 +349,8 @@ def report(converter, figures):
         f"  counter start      {sizes.start_clocks:8d} clocks after the ramp's release",
         f"  conversion         {figures['conversion_us']:8.4f} us, {sizes.frame_clocks} clocks "
         f"({figures['count_us']:.4f} us counting)",
+        "Ramp slope at the corners of the specification",
     ]
+    lines += [f"  {name:18s} {value:8.4f} V/us"
+              for name, value in figures["slope_corners_v_us"].items()]
     return "\n".join(lines)

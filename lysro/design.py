@@ -455,7 +455,8 @@ def _regulator(data, vreg, where):
 # Reader
 # ------------------------------------------------------------------------------
 
-def load(path):
+def read_toml(path):
+    """The tables of a design file, refused with one line when it cannot be read."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -464,9 +465,14 @@ def load(path):
     except (OSError, UnicodeDecodeError) as error:
         raise DesignError(f"design file cannot be read: {path}: {error}") from None
     try:
-        data = tomllib.loads(text)
+        return tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise DesignError(f"{path}: not valid TOML: {error}") from None
+
+
+def load(path):
+    path = Path(path)
+    data = read_toml(path)
 
     _no_extra(data, ("target", "ring", "regulator"), str(path))
     target = _table(data, "target", str(path))

@@ -65,17 +65,21 @@ def default_text():
     return DEFAULT_DESIGN.read_text()
 
 
+def replaced_copy(text, folder, replacements, name):
+    """Write text with some lines replaced into folder, and return its path."""
+    for old, new in replacements:
+        assert old in text, old
+        text = text.replace(old, new, 1)
+    path = folder / name
+    path.write_text(text)
+    return path
+
+
 @pytest.fixture
 def write_design(tmp_path, default_text):
     """Write the default design with some lines replaced, and return its path."""
     def make(*replacements, name="case.toml"):
-        text = default_text
-        for old, new in replacements:
-            assert old in text, old
-            text = text.replace(old, new, 1)
-        path = tmp_path / name
-        path.write_text(text)
-        return path
+        return replaced_copy(default_text, tmp_path, replacements, name)
     return make
 
 

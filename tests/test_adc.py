@@ -10,7 +10,7 @@ import sys
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, replaced_copy
 
 from lysro import adc_bench, adc_design, adc_netlist, adc_sizer, equations, ngspice
 from lysro.adc_design import AdcSizes
@@ -34,13 +34,7 @@ SS_COLD = ngspice.Corner("ss", -40.0, "high", "high")
 def write_adc(tmp_path):
     """Write the converter's design with some lines replaced, and return its path."""
     def make(*replacements, name="case.toml"):
-        text = ADC_DESIGN.read_text()
-        for old, new in replacements:
-            assert old in text, old
-            text = text.replace(old, new, 1)
-        path = tmp_path / name
-        path.write_text(text)
-        return path
+        return replaced_copy(ADC_DESIGN.read_text(), tmp_path, replacements, name)
     return make
 
 
@@ -216,6 +210,12 @@ def test_sizer_prints_its_figures(adc_sized):
         predicted["current_ua"] / predicted["capacitance_pf"], rel=1e-9)
     assert predicted["spread_ns"] < 0.5 * 1e3 / 261.0
     assert predicted["start_needed_mv"] < predicted["start_mv"]
+
+    # The beta multiplier's current falls at ss_cold and rises at ff_hot
+    corners = predicted["slope_corners_v_us"]
+    assert list(corners) == ["tt", "ss_cold", "ff_hot"]
+    assert corners["tt"] == pytest.approx(predicted["slope_v_us"], rel=1e-6)
+    assert corners["ss_cold"] < corners["tt"] < corners["ff_hot"]
 
 
 def _cell_transient(converter, low, top, folder):
