@@ -23,10 +23,11 @@ VREF. lysro_rosc is laid out and extracted with wire resistance in this
 release. ``signoff run signoff/rosc.toml`` at commit 710a0a9 passes drc, lvs,
 pex, the LEF check and every binding row of the specification, catches every
 fault and ends in SIGNOFF PASS. The project as a whole is not signed off,
-because the converter is not built and ``signoff run signoff/adc.toml`` ends in
-SIGNOFF OPEN. Section 4 gives the schematic figures and section 6 the figures
-of the extracted top cell at every corner, which are the ones the
-specification judges.
+because the converter lysro_adc is not laid out and ``signoff run
+signoff/adc.toml`` ends in SIGNOFF OPEN. Section 4 gives the schematic figures
+and section 6 the figures of the extracted top cell at every corner, which are
+the ones the specification judges. Section 11 gives the converter on its
+schematic.
 
 2 Ports
 =======
@@ -1538,6 +1539,12 @@ and gates nothing. The first release's run at commit e5343c8, without the mc
 bench and with pass_w_cut rerun at nine corners, took 76.4 core-minutes by the
 wall times of its steps and 44 minutes in all.
 
+The converter's conversion bench runs once, at TT, in ``signoff run
+signoff/adc.toml``, and took 8.8 core-minutes of one core at commit baff7ba
+(section 11.4), while two other ngspice runs shared the machine. With the
+75.2 core-minutes of Table 22 the benches and fault reruns of both runs come
+to 84.0 of the 90. ``make budget`` sums both runs.
+
 10 Caveats
 ==========
 
@@ -1560,3 +1567,242 @@ is the mc bench's, which reads a late sample high (section 8.4).
 The fault startup_removed is caught by the copy's build, so no bench shows
 whether lysro_ldo without its start-up branch still settles at ff_hot on the
 slow ramp (section 6.5).
+
+11 Single-slope converter
+=========================
+
+11.1 Design
+-----------
+
+lysro_adc is the analog cell of an 8-bit single-slope converter, the
+neighbour block that proves the sizer. A cascoded PMOS source charges a ramp
+capacitor of two MIM units from VSS, and a comparator trips once the ramp
+passes the input AIN. The counter, clocked by the ring, counts from a fixed
+number of clocks after the ramp's release until the trip and holds at 255. A
+beta multiplier with its own start-up branch, of the regulator's sizes, biases
+the ramp source and the comparator. The comparator is a PMOS pair with an
+NMOS mirror, the ramp on the diode side, followed by an NMOS common-source
+stage with pfet unit loads and an inverter, so OUT rises once the ramp passes
+AIN. The NMOS reset switch holds the ramp at VSS while RST is high. The cell
+holds kit devices only. The counter is an XSPICE model in the bench, and the
+cell is not laid out in this release.
+
+The converter runs from the pad supply (VIN of lysro_rosc, 1.62 to 1.98 V).
+VREG is for observation only and carries the ring's switching current, and on
+a 1.0 V rail the cascoded ramp source and the comparator's input pair would
+leave the input range almost no room. The comparator's output swings from VSS
+to the pad supply, so a counter on the ring's VREG needs a level shifter. In
+the bench an ideal slicer at half the supply stands in for it.
+
+The ramp moves one LSB of the input span (0.512 V / 256) in one clock of
+5 ns, the slowest that freq_tt admits. At a faster ring the counter reaches
+255 before the ramp reaches the top of the span, so no code is lost at the top
+end. The ramp starts at VSS, 100 mV below the lowest input, which is more than
+the slope times the worst comparator delay plus three sigma of the
+comparator's offset (39.2 mV), and the counter starts when the lowest input's
+trip falls in code 0, so no code is lost at the bottom end.
+
+11.2 Ports
+----------
+
+The ports of lysro_adc are listed in netlist order.
+
+.. list-table:: Table 23  Ports of lysro_adc
+   :header-rows: 1
+   :widths: 12 14 50
+
+   * - Port
+     - Direction
+     - Description
+   * - VDD
+     - supply
+     - pad supply, 1.62 to 1.98 V
+   * - VSS
+     - ground
+     - ground and substrate
+   * - AIN
+     - input
+     - analog input, 0.1 V at the bottom of code 0
+   * - RST
+     - input
+     - holds the ramp at VSS while high, VSS to VDD
+   * - OUT
+     - output
+     - high once the ramp passes AIN, VSS to VDD
+
+11.3 Sizes
+----------
+
+``python -m lysro size designs/adc8.toml`` sizes the converter at TT, 27 C and
+1.8 V from the design file's targets, and gives Table 24 on this tree, whose
+sizes are those of commit baff7ba. The slope is the ramp source's current at the middle of the
+range over the measured capacitance. The delays are those of the comparator
+alone on an ideal ramp of that slope, from VSS, to the time OUT passes half
+the supply. The tail count is the least of 2, 4, 6 and 8 units whose delay
+varies by less than half a clock from the lowest input to the top of the
+codes. The offset is taken from the kit's mismatch terms of the pair and the
+mirror, the mirror's referred to the input through its gm ratio.
+
+.. list-table:: Table 24  Sizes and predicted figures of lysro_adc at TT
+   :header-rows: 1
+   :widths: 24 50
+
+   * - Figure
+     - Value
+   * - ramp capacitor
+     - 2.001 pF, two MIM units of side 22.215 um
+   * - ramp source
+     - W 4.43 um, L 1 um, cascode W 2 um L 1 um, 0.803 uA (bias unit
+       1.137 uA)
+   * - comparator
+     - 6 tail units, 3 load units, pair W 8 um L 1 um, mirror W 2 um
+       L 0.5 um
+   * - ramp slope
+     - 0.4014 V/us (0.4000 V/us for one LSB in 5 ns), 0.2070 V/us at
+       ss_cold and 0.7846 V/us at ff_hot, each with its own supply and
+       capacitor corner
+   * - LSB
+     - 1.538 mV at 261 MHz, 2.007 mV at 5 ns
+   * - codes 0 to 255
+     - 0.100 to 0.494 V at 261 MHz
+   * - comparator delay
+     - 10.34 ns at 0.100 V, 11.44 ns at 0.297 V, 12.09 ns at 0.494 V
+   * - delay spread
+     - 1.753 ns, under half a clock (1.916 ns)
+   * - offset
+     - 11.4 mV sigma
+   * - ramp start
+     - 100 mV below the lowest input, 39.2 mV needed
+   * - conversion
+     - 348 clocks (1.333 us), counter started 68 clocks after the release
+
+The delay grows by 1.75 ns from the bottom to the top of the codes, nearly in
+proportion to the input, so it acts as a gain error of about 0.5 % and
+leaves the code widths alone. The offset shifts the whole transfer and is
+held by the ramp's start.
+
+tests/test_adc.py compares the sizer with a transient of the cell itself at
+TT, with its own ramp source, reset switch and bias. On the sizes of Table 24
+the cell's ramp rose 0.8 % slower than predicted (0.3983 against
+0.4014 V/us), and its delays were 10.26 ns at the lowest input and 12.00 ns at
+the top of the codes, 0.8 % under the predicted ones. The test allows 3 % on
+the slope and 10 % on the delays.
+
+11.4 Conversion bench
+---------------------
+
+The conversion bench (benches/conversion.sp) is generated with the cell by
+``python -m lysro netlist designs/adc8.toml`` and committed, and signoff's
+rebuilt check holds the committed deck to the built one. An XSPICE clock at
+261 MHz, the TT frequency of the extracted lysro_rosc (freq_tt in ``signoff
+run signoff/rosc.toml`` at commit 710a0a9), drives every part of it. Each
+conversion is one frame of 348 clocks, counted on the clock's falling edges.
+
+.. list-table:: Table 25  One conversion of the bench
+   :header-rows: 1
+   :widths: 24 50
+
+   * - Clocks of the frame
+     - Action
+   * - 0 to 15
+     - RST high, the ramp held at VSS and the counter cleared
+   * - 16
+     - RST falls on a falling edge and the ramp is released
+   * - 84
+     - the last stage of a 68-stage shift register rises, and the counter
+       counts each rising edge from then on until the comparator's trip,
+       holding at 255
+   * - 347
+     - the code is latched into the output register, a clock before the
+       next frame
+
+AIN is a slow linear ramp from 4 codes below code 0 to 4 codes above code
+255 at the predicted code width, over 2112 conversions (8 to a code width),
+after 2 conversions at its start level. The deck writes one code a conversion,
+and its post script (``python -m lysro.checks.conversion``) reads them. A
+missing code is a code from 0 to 255 that no conversion gives. The DNL of
+codes 1 to 254 is the code's count over the average count of those codes,
+less one. The INL is taken against the end points, the straight line through
+the first and last transitions, and is the running sum of the DNL. The end
+codes collect every input beyond the range, so they count for missing codes
+only. The analog step is at most 1 ns.
+
+Table 26 gives ``signoff run signoff/adc.toml`` at commit baff7ba, on the
+schematic at TT. adc_convert is met on the schematic and stays open on the
+pending list until lysro_adc is laid out.
+
+.. list-table:: Table 26  Conversion of the schematic lysro_adc at TT
+   :header-rows: 1
+   :widths: 24 14 14 20
+
+   * - Figure
+     - Limit
+     - Value
+     - Row
+   * - missing codes
+     - 0
+     - 0
+     - adc_convert, met on the schematic
+   * - DNL
+     - 0.5 LSB
+     - 0.262 LSB (code 21)
+     - adc_dnl, stretch
+   * - INL, end points
+     - none
+     - 0.260 LSB (code 51)
+     - adc_inl, stretch
+   * - conversions
+     -
+     - 2112
+     -
+   * - analysis
+     -
+     - 8.8 core-minutes
+     -
+
+With 8 conversions to a code width, a code of exact width gets 7 to 9 of
+them, so the DNL of a perfect converter would read up to 0.125 LSB. The
+figures are a resolution of 1/8 LSB, not a measurement finer than that.
+
+11.5 Checks of the bench
+------------------------
+
+Every frame of the bench, the first after the operating point too, reads a
+settled converter. tests/test_adc.py runs the deck with AIN held near the
+bottom of the range for five conversions at TT and at ss_cold, where the
+ramp is slowest, and the first conversion gave the same code as the four after
+it at both corners (21 at TT, 103 at ss_cold). The residual error of the
+bench's first frame is therefore below one code.
+
+The analog step of 1 ns was compared with 0.5 ns. The deck of the run of
+Table 26, with only its step halved and run by ngspice at TT, gave no missing
+code, a DNL of 0.136 LSB (code 1) and an INL of 0.192 LSB (code 101), in
+14.9 core-minutes. 192 of the 2112 conversions (9 %) gave a code one apart
+from the 1 ns run. The trip is placed on the analog time points, so the 1 ns
+step reads the DNL about 0.13 LSB and the INL about 0.07 LSB higher, and the
+bench's DNL and INL are bounds from above at its step. A step of 0.5 ns would
+take the benches and fault reruns over the budget of section 9.
+
+``make check-ring-clock`` compares one conversion clocked by the ring with one
+on a digital clock. The schematic lysro_rosc runs from its own VIN ramp, its
+CLK is sliced at 0.5 V and clocks the bench's counter, frames and shift
+register, and one conversion of 0.297 V (the middle of the codes) is read
+after the first frame. The ring's mean period over that conversion's count is
+then given to the digital clock, and the same input is converted again. At
+commit baff7ba the ring ran at 347.9 MHz (the schematic ring has no wiring),
+and both conversions gave code 196. The check allows one code, because the
+ring's phase at the ramp's release is not the digital clock's.
+
+11.6 Caveats
+------------
+
+The ramp current follows the beta multiplier, whose current falls at ss_cold
+and rises at ff_hot, and the MIM capacitance moves against it, so the slope is
+0.52 times the TT slope at ss_cold and 1.95 times at ff_hot (Table 24). The
+clock follows the ring, so the converter's LSB changes with the corner. The
+bench's sweep is placed from the TT prediction, so it judges TT only, which is
+the corner the specification names. A bandgap reference in
+the next release could set the ramp current instead. The comparator's offset
+of 11.4 mV sigma is larger than one LSB, and shifts the transfer of each die
+by that much. The counter's level shifter from the pad supply to VREG is not
+drawn.

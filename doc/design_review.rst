@@ -35,8 +35,8 @@ condenses the finding of the same number in Design review of the first plan.
 DR12 and DR13 were found later by a schematic probe, and DR14 by a Monte Carlo
 probe of the landed schematic, and they are given in the same table. In this
 release DR1 to DR3, DR6 and DR8 to DR14 are covered, DR3 and DR14 with the
-limitation of the mc bench's window (M2 in section 8), and DR4, DR5 and DR7
-wait for parts that are not built yet.
+limitation of the mc bench's window (M2 in section 8), DR5 is covered on the
+converter's schematic, and DR4 and DR7 wait for parts that are not built yet.
 
 .. list-table:: Table 1  Findings of the first review
    :header-rows: 1
@@ -150,8 +150,21 @@ wait for parts that are not built yet.
        current is chosen for the slowest clock that freq_tt admits (5 ns), the
        counter stops at 255, and the conversion bench covers every code
        (LYSRO architecture, section 10 Converter).
-     - Not built yet: the converter lysro_adc, its sizing and the conversion
-       bench.
+     - Covered on the schematic. ``python -m lysro size designs/adc8.toml``
+       sizes the ramp for one LSB of 2.007 mV in 5 ns (0.4014 V/us), starts
+       the ramp at VSS 100 mV below the lowest input against the 39.2 mV of
+       the slope times the worst delay (12.09 ns) plus three sigma of offset,
+       and starts the counter 68 clocks after the ramp's release, so that the
+       lowest input trips in code 0. The counter of the conversion bench holds
+       at 255. ``signoff run signoff/adc.toml`` at commit baff7ba converted a
+       slow ramp from 4 codes below code 0 to 4 codes above code 255 on a
+       261 MHz clock at TT with no missing code, a DNL of 0.262 LSB and an
+       INL of 0.260 LSB, and ``make check-ring-clock`` at the same commit gave
+       the same code with the schematic lysro_rosc as the clock as with a
+       digital clock at its period. tests/test_adc.py holds the predicted
+       slope and delay to a transient of the cell, and tests/test_conversion.py
+       the missing codes, DNL and INL to small transfers worked out in the test
+       (lysro_rosc regulated ring oscillator, section 11).
    * - DR6
      - medium
      - On the schematic the first cut runs at 263 MHz. Wiring, drain junctions

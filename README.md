@@ -10,10 +10,11 @@ This release contains the sizer, the ring compiler with its two cells, the
 regulator lysro_ldo and the top cell lysro_rosc. They are laid out and
 extracted with wire resistance. The supply benches and the Monte Carlo bench
 run on the extracted top cell, and `signoff run signoff/rosc.toml` at commit
-710a0a9 meets every binding row and ends in SIGNOFF PASS. The converter is not
-built yet, so `signoff run signoff/adc.toml` ends in SIGNOFF OPEN and the
-project is not signed off. Every figure that waits for it is listed in
-signoff/pending.
+710a0a9 meets every binding row and ends in SIGNOFF PASS. The neighbour that
+proves the sizer, the 8-bit single-slope converter lysro_adc, is sized and
+simulated on its schematic (section 7). It is not laid out yet, so `signoff
+run signoff/adc.toml` ends in SIGNOFF OPEN and the project is not signed off.
+Every figure that waits for it is listed in signoff/pending.
 
 ## 1 Cells
 
@@ -29,6 +30,7 @@ following cells are built.
 | lysro_ring7 | dummy stage, seven interleaved stages, output buffer, dummy stage, p+ guard ring tied to VSS | SPICE, GDS, LEF, xschem symbol |
 | lysro_ldo   | error amplifier, bias with start-up, native follower, divider, standing sink, filter, Miller and decoupling capacitors (section 4) | SPICE, GDS, LEF, xschem symbol |
 | lysro_rosc  | lysro_ldo with lysro_ring7 in the corner above its amplifier, VREG and VSS strapped over the ring's rails, SENSE taken from the middle of the ring's supply rail (section 6) | SPICE, GDS, LEF, xschem symbol |
+| lysro_adc   | bias with start-up, cascoded ramp source, ramp capacitor, reset switch and comparator of the single-slope converter (section 7), sized from designs/adc8.toml | SPICE, xschem symbol |
 
 Every stage drives an identical tap-off inverter. On the stage at the row end
 (stage 4 of 7) it is the first buffer stage, and on the others it is the
@@ -54,8 +56,8 @@ Two commands serve a fresh machine.
 
 | Command     | Does                                                                                    |
 |-------------|-----------------------------------------------------------------------------------------|
-| `make`      | installs the Python packages, sizes designs/rosc7.toml, builds every netlist, layout and view into build/, and prints the predicted and simulated TT frequency of the ring schematic |
-| `make test` | builds the same chain from source, runs the guard ring check, the antenna check, the capm check, the sizer check, the mismatch check, pytest, the psrr comparison and both signoff runs, counts the Monte Carlo samples within 15 % of their mean, prints the core-minutes of the benches and the extracted ring's error against the sizer, and prints signoff/pending |
+| `make`      | installs the Python packages, sizes designs/rosc7.toml and designs/adc8.toml, builds every netlist, layout, bench deck and view into build/, and prints the predicted and simulated TT frequency of the ring schematic |
+| `make test` | builds the same chain from source, runs the guard ring check, the antenna check, the capm check, the sizer check, the mismatch check, pytest, the psrr comparison and both signoff runs, counts the Monte Carlo samples within 15 % of their mean, prints the extracted ring's error against the sizer and the core-minutes of the benches, and prints signoff/pending |
 
 Other targets are `make size`, `make ring` (extracted ring at TT),
 `make check-guard`, `make check-antenna` and `make check-capm` (section 6),
@@ -63,15 +65,17 @@ Other targets are `make size`, `make ring` (extracted ring at TT),
 `make check-sizer-extracted`, `make check-mismatch` (the sizer's VREG sigma
 against 60 Monte Carlo samples of lysro_ldo alone), `make check-mc` (at least
 38 of the 40 mc samples of the last rosc run within 15 % of their mean),
-`make budget` (core-minutes of ngspice analysis in the last rosc run, against
-the 90 of the budget), `make settling` (VREG and VF after the VIN ramp at
+`make budget` (core-minutes of ngspice analysis in the last rosc and adc runs,
+against the 90 of the budget), `make adc` (sizes of the converter, its cell,
+conversion deck and symbol), `make check-ring-clock` (one conversion clocked
+by the schematic lysro_rosc, outside CI, section 7), `make settling` (VREG and VF after the VIN ramp at
 ss_cold and tt, outside CI), `make sizer-corners` (a score at every corner,
 outside CI), `make check-psrr` (the AC rejection at 1 MHz against a transient
 sine, section 5), `make crossings` (osc, line, psrr and loop on the extracted
 netlists at the crossings of signoff/crossings.toml, outside CI;
 `BENCHES=loop` takes one bench) and `make publish`, which
-copies the built SPICE, LEF and symbol views over the committed ones in
-cells/, lef/ and symbols/.
+copies the built SPICE, LEF and symbol views and the conversion deck over the
+committed ones in cells/, lef/, symbols/ and benches/.
 
 Three yield studies run outside CI. `make mc SAMPLES=300` runs the mc bench
 with that many samples at ss_cold and tt (`MC_CORNERS` changes the corners,
@@ -92,15 +96,18 @@ designing, `signoff sim signoff/rosc.toml BENCH` runs one of the benches ring,
 osc, line, psrr, loop, startup and mc at every corner of its rows, on the
 extracted cells (`--schematic` takes the schematics), and `signoff sim
 signoff/mc_long.toml mc_long --corner ss_cold --samples 40` runs the mc bench
-to 3 us, outside CI.
+to 3 us, outside CI. `signoff sim signoff/adc.toml conversion --schematic`
+runs the conversion bench.
 
 The project needs these tools on the machine: `signoff` (the sign-off command),
 Magic, Netgen, ngspice 45, KLayout, xschem and python3 (3.11) with the PyPI
 packages numpy, scipy, klayout, matplotlib and pytest, which `make` installs. The kit is
 sky130A under PDK_ROOT, and the sizer runs ngspice with the kit's combined
-sky130.lib.spice. Only a `signoff run` whose last line is SIGNOFF PASS is
-signed off. signoff/pending lists every row, part and known miss that is not
-met yet, and the adc run ends in SIGNOFF OPEN until the converter is built.
+sky130.lib.spice. ngspice runs the converter's bench with its XSPICE digital
+models (d_osc, d_fdiv, flip-flops and gates), which ngspice 45 builds in. Only
+a `signoff run` whose last line is SIGNOFF PASS is signed off. signoff/pending
+lists every row, part and known miss that is not met yet, and the adc run ends
+in SIGNOFF OPEN until the converter is laid out.
 
 ## 3 Sizer
 
@@ -421,3 +428,79 @@ the project never draws that layer.
 
 The design review and the runs that cover each finding are in
 doc/design_review.rst.
+
+## 7 Converter
+
+lysro_adc is the analog cell of an 8-bit single-slope converter whose counter
+is clocked by the ring. It runs from the pad supply (VDD, 1.62 to 1.98 V),
+because VREG is for observation only and carries the ring's switching
+current, and a 1.0 V rail leaves no headroom for a cascoded ramp source over
+an input pair. A beta multiplier with its own start-up branch (the regulator's
+sizes) biases a cascoded PMOS source that charges two MIM units. An NMOS
+switch holds the ramp at VSS while RST is high. The comparator is a PMOS pair
+with an NMOS mirror (the ramp on the diode side), an NMOS common-source second
+stage with pfet unit loads and an inverter, so OUT rises once the ramp passes
+AIN. The counter is XSPICE digital in the bench. Every size that the sizer
+does not derive is written in designs/adc8.toml.
+
+The ports of lysro_adc are given in netlist order below.
+
+| Port | Direction | Description                                           |
+|------|-----------|-------------------------------------------------------|
+| VDD  | supply    | pad supply, 1.62 to 1.98 V                            |
+| VSS  | ground    | ground and substrate                                  |
+| AIN  | input     | analog input, 0.1 V at the bottom of code 0           |
+| RST  | input     | holds the ramp at VSS while high, VSS to VDD          |
+| OUT  | output    | comparator, high once the ramp passes AIN, VSS to VDD |
+
+The ramp moves one LSB of the input span (0.512 V / 256) in one clock of
+5 ns, the slowest that freq_tt admits, so at a faster ring the counter reaches
+255 before the ramp reaches the top of the span and no code is lost at the top
+end. The counter starts a fixed number of clocks after the ramp's release, so
+that the lowest input's trip falls in code 0, and the ramp starts at VSS, below
+the lowest input by more than the slope times the worst comparator delay plus
+three sigma of offset. The sizer derives the following.
+
+| Size                | Derived from                                                                       |
+|---------------------|------------------------------------------------------------------------------------|
+| ramp capacitor side | the capacitance of the design file over its MIM units, from two MIM runs           |
+| ramp source width   | the current C x slope, from operating points of the source at the middle of the range, repeated because the kit's models are binned in width |
+| comparator tail     | the least of the design file's tail counts whose delay on an ideal ramp varies by under half a clock between the lowest input, the middle and the top of the codes |
+| counter start       | floor(1/2 + (input_low / slope + delay at input_low) / T), with the ramp released on a falling edge |
+| frame               | reset, counter start, 256 counts and 8 clocks before the code is latched            |
+
+`python -m lysro size designs/adc8.toml` gives the following on this tree.
+
+| Figure                | Value                                                         |
+|-----------------------|---------------------------------------------------------------|
+| ramp capacitor        | 2.001 pF, two MIM units of side 22.215 um                     |
+| ramp source           | W 4.43 um, L 1 um, 0.803 uA (bias unit 1.137 uA)              |
+| comparator            | 6 tail units, 3 load units, pair W 8 L 1 um, mirror W 2 L 0.5 um |
+| ramp slope            | 0.4014 V/us (0.4000 V/us needed), 0.2070 V/us at ss_cold and 0.7846 V/us at ff_hot |
+| LSB                   | 1.538 mV at 261 MHz, 2.007 mV at 5 ns                         |
+| codes 0 to 255        | 0.100 to 0.494 V at 261 MHz                                   |
+| comparator delay      | 10.34 ns at 0.100 V, 11.44 ns at 0.297 V, 12.09 ns at 0.494 V |
+| delay spread          | 1.753 ns, under half a clock (1.916 ns)                       |
+| offset                | 11.4 mV sigma from the kit's mismatch terms                   |
+| ramp start            | 100 mV below the lowest input, 39.2 mV needed                 |
+| conversion            | 348 clocks, 1.333 us, with the count started 68 clocks after the release |
+
+The conversion bench (benches/conversion.sp) is generated with the cell by
+`python -m lysro netlist designs/adc8.toml` and committed, and signoff checks
+it against the built one. A digital clock at 261 MHz, the TT frequency of the
+extracted lysro_rosc, drives d_fdiv frame counters for the reset and the
+latch, a shift register that starts the count, an 8-bit ripple counter that
+the comparator's trip stops and that holds at 255, and an output register. A
+slow ramp on AIN runs from 4 codes below code 0 to 4 codes above code 255 in
+2112 conversions, 8 to a code width, and the deck writes one code a
+conversion. `python -m lysro.checks.conversion`, the bench's post script,
+counts the codes that never occur, the DNL of codes 1 to 254 (hits over the
+average, less one) and the INL against the end points (the straight line
+through the first and last transitions). `signoff run signoff/adc.toml` at
+commit baff7ba gave 0 missing codes, a DNL of 0.262 LSB (code 21) and an INL of
+0.260 LSB (code 51) at TT, on the schematic, in 8.8 core-minutes of analysis.
+`make check-ring-clock` at the same commit converted 0.297 V once with the
+schematic lysro_rosc as the clock (347.9 MHz, the schematic ring having no
+wiring) and once with a digital clock at the ring's measured period, and both
+gave code 196. The figures and checks are described in lysro_rosc regulated
+ring oscillator, section 11.
