@@ -33,7 +33,7 @@ ADC_SIZER := lysro/adc_design.py lysro/adc_sizer.py lysro/adc_netlist.py lysro/d
 
 .PHONY: all deps size netlist layout views build adc simulate publish ring check-guard \
         check-antenna check-capm check-mc check-ring-clock mc drift spread budget check-mismatch check-sizer check-sizer-extracted sizer-corners check-psrr crossings settling pytest \
-        signoff signoff-rosc signoff-adc pending test clean
+        signoff signoff-rosc signoff-adc signoff-adc-start signoff-adc-wait pending test clean
 
 all: build simulate
 
@@ -209,12 +209,33 @@ signoff-adc: build
 
 signoff: signoff-rosc signoff-adc
 
+# The conversion bench is one ngspice run of about 9 minutes on one core. make
+# test starts the adc run beside the checks and the rosc run, whose single
+# threaded stages leave a core free on a 2-core machine, and waits for it at
+# the end.
+ADC_OUT    = $(BUILD)/signoff-adc.out
+ADC_STATUS = $(BUILD)/signoff-adc.status
+
+# The wait gives up after 720 looks, an hour, in case the run died unreported.
+signoff-adc-start: build
+	@rm -f $(ADC_OUT) $(ADC_STATUS)
+	@( $(MAKE) --no-print-directory signoff-adc > $(ADC_OUT) 2>&1; echo $$? > $(ADC_STATUS) ) \
+	    < /dev/null > /dev/null 2>&1 &
+
+signoff-adc-wait:
+	@looks=0; while [ ! -f $(ADC_STATUS) ] && [ $$looks -lt 720 ]; do \
+	    sleep 5; looks=$$((looks + 1)); done
+	@cat $(ADC_OUT)
+	@[ -f $(ADC_STATUS) ] || { echo "signoff adc: no exit status after 720 looks"; exit 1; }
+	@exit $$(cat $(ADC_STATUS))
+
 pending:
 	@echo "--- signoff/pending"; grep -vE '^[[:space:]]*(#|$$)' signoff/pending
 
 test:
 	$(call timed,install,$(MAKE) --no-print-directory deps)
 	$(call timed,build,$(MAKE) --no-print-directory build)
+	$(call timed,signoff adc started,$(MAKE) --no-print-directory signoff-adc-start)
 	$(call timed,guard ring check,$(MAKE) --no-print-directory check-guard)
 	$(call timed,antenna check,$(MAKE) --no-print-directory check-antenna)
 	$(call timed,capm check,$(MAKE) --no-print-directory check-capm)
@@ -225,7 +246,7 @@ test:
 	$(call timed,signoff rosc,$(MAKE) --no-print-directory signoff-rosc)
 	$(call timed,exact Monte Carlo count,$(MAKE) --no-print-directory check-mc)
 	$(call timed,extracted sizer error,$(MAKE) --no-print-directory check-sizer-extracted)
-	$(call timed,signoff adc,$(MAKE) --no-print-directory signoff-adc)
+	$(call timed,signoff adc,$(MAKE) --no-print-directory signoff-adc-wait)
 	$(call timed,bench budget,$(MAKE) --no-print-directory budget)
 	@$(MAKE) --no-print-directory pending
 

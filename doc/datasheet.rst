@@ -1774,14 +1774,40 @@ ramp is slowest, and the first conversion gave the same code as the four after
 it at both corners (21 at TT, 103 at ss_cold). The residual error of the
 bench's first frame is therefore below one code.
 
-The analog step of 1 ns was compared with 0.5 ns. The deck of the run of
-Table 26, with only its step halved and run by ngspice at TT, gave no missing
-code, a DNL of 0.136 LSB (code 1) and an INL of 0.192 LSB (code 101), in
-14.9 core-minutes. 192 of the 2112 conversions (9 %) gave a code one apart
-from the 1 ns run. The trip is placed on the analog time points, so the 1 ns
-step reads the DNL about 0.13 LSB and the INL about 0.07 LSB higher, and the
-bench's DNL and INL are bounds from above at its step. A step of 0.5 ns would
-take the benches and fault reruns over the budget of section 9.
+The analog step of 1 ns was compared with shorter ones. The deck of the run of
+Table 26, with only its step changed and run by ngspice at TT, gave Table 27.
+
+.. list-table:: Table 27  Conversion bench at three analog steps, tt
+   :header-rows: 1
+   :widths: 14 14 20 20 22
+
+   * - Step
+     - Missing codes
+     - DNL (LSB)
+     - INL (LSB)
+     - Codes apart from the next shorter step
+   * - 1 ns
+     - 0
+     - 0.262 (code 21)
+     - 0.260 (code 51)
+     - 192 of 2112
+   * - 0.5 ns
+     - 0
+     - 0.136 (code 1)
+     - 0.192 (code 101)
+     - 86 of 2112
+   * - 0.25 ns
+     - 0
+     - 0.136 (code 43)
+     - 0.134 (code 67)
+     -
+
+The 0.5 and 0.25 ns runs took 14.9 and 34.6 core-minutes of analysis. The
+trip is placed on the analog time points, so the 1 ns step reads the DNL
+about 0.13 LSB and the INL about 0.13 LSB higher than the 0.25 ns step, and
+the bench's DNL and INL are bounds from above. At 0.25 ns the DNL lies at the
+bench's resolution of 1/8 LSB. A step of 0.5 ns would take the benches and
+fault reruns over the budget of section 9.
 
 ``make check-ring-clock`` compares one conversion clocked by the ring with one
 on a digital clock. The schematic lysro_rosc runs from its own VIN ramp, its

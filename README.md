@@ -57,7 +57,7 @@ Two commands serve a fresh machine.
 | Command     | Does                                                                                    |
 |-------------|-----------------------------------------------------------------------------------------|
 | `make`      | installs the Python packages, sizes designs/rosc7.toml and designs/adc8.toml, builds every netlist, layout, bench deck and view into build/, and prints the predicted and simulated TT frequency of the ring schematic |
-| `make test` | builds the same chain from source, runs the guard ring check, the antenna check, the capm check, the sizer check, the mismatch check, pytest, the psrr comparison and both signoff runs, counts the Monte Carlo samples within 15 % of their mean, prints the extracted ring's error against the sizer and the core-minutes of the benches, and prints signoff/pending |
+| `make test` | builds the same chain from source, starts the adc signoff run in the background, runs the guard ring check, the antenna check, the capm check, the sizer check, the mismatch check, pytest, the psrr comparison and the rosc signoff run, counts the Monte Carlo samples within 15 % of their mean, prints the extracted ring's error against the sizer, waits for the adc run and prints it, prints the core-minutes of the benches, and prints signoff/pending |
 
 Other targets are `make size`, `make ring` (extracted ring at TT),
 `make check-guard`, `make check-antenna` and `make check-capm` (section 6),
