@@ -5,13 +5,14 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import adc_sizer, equations
+from . import equations
 
 DECK      = "conversion.sp"
 GENERATOR = "python -m lysro netlist"
 
-# The analog step. A 1 ns step placed the comparator's trip within 0.2 ns of
-# a 50 ps step, 5 % of a clock, and runs four times faster than 0.2 ns.
+# Analog step. The comparator's trip falls on the analog time points, so 1 ns
+# reads DNL and INL about 0.13 LSB high against 0.25 ns, and a shorter step
+# would take the benches over their budget.
 MAX_STEP = 1e-9
 
 # Edges of the bench's pulse sources and digital delays

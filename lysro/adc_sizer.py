@@ -33,8 +33,7 @@ OFFSET_SIGMAS = 3
 
 LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "adc.limits.toml"
 
-# Ideal ramp of the delay runs: it starts at VSS and runs this long past the
-# input, with a step that resolves the delay to a few ps
+# Ideal ramp of the delay runs, from VSS to this long past the input
 AFTER = 300e-9
 STEP  = 0.1e-9
 
@@ -197,6 +196,9 @@ def size(converter, folder):
         kit = mismatch.read_kit(ngspice.library().parent / "continuous")
     except mismatch.MismatchError as error:
         raise SizingError(str(error)) from None
+    if not balanced["gm_pair"] > 0 or not balanced["gm_mirror"] > 0:
+        raise SizingError(f"the comparator carries no current at its balance (gm "
+                          f"{balanced['gm_pair']:.3g} and {balanced['gm_mirror']:.3g} S)")
     gm_ratio = balanced["gm_mirror"] / balanced["gm_pair"]
     offset = math.hypot(mismatch.pair_offset(kit, comparator.input.w, comparator.input.l),
                         mismatch.mirror_offset(kit, comparator.mirror.w, comparator.mirror.l,

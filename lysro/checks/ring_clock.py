@@ -11,8 +11,6 @@ from lysro import adc_bench, adc_design, adc_sizer, ngspice
 from lysro.checks import stopped
 from lysro.design import DesignError
 
-ROOT = Path(__file__).resolve().parents[2]
-
 # The ring runs from the converter's supply, with an ideal reference and CLK
 # loaded as in every bench of lysro_rosc
 VREF       = 0.6
@@ -53,7 +51,8 @@ def timing(converter, slope, level):
 
 
 def decks(converter, slope, level):
-    """(ring deck, measured figures) and a digital deck builder at a period."""
+    """Lines of the ring-clocked deck, and a builder of the digital deck's
+    lines at a given clock period."""
     plan = timing(converter, slope, level)
     row = 2 * plan.frame
     # The ring's period is averaged from the second frame's release, over
