@@ -209,10 +209,10 @@ signoff-adc: build
 
 signoff: signoff-rosc signoff-adc
 
-# The conversion bench is one ngspice run of about 9 minutes on one core. make
-# test starts the adc run beside the checks and the rosc run, whose single
-# threaded stages leave a core free on a 2-core machine, and waits for it at
-# the end.
+# The conversion bench is one ngspice run of about 7 minutes on one core. make
+# test starts the adc run beside the checks before the rosc run, which are
+# single-threaded and leave a core free on a 2-core machine, and waits for it
+# at the end.
 ADC_OUT    = $(BUILD)/signoff-adc.out
 ADC_STATUS = $(BUILD)/signoff-adc.status
 

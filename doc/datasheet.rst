@@ -1540,10 +1540,16 @@ bench and with pass_w_cut rerun at nine corners, took 76.4 core-minutes by the
 wall times of its steps and 44 minutes in all.
 
 The converter's conversion bench runs once, at TT, in ``signoff run
-signoff/adc.toml``, and took 8.8 core-minutes of one core at commit baff7ba
-(section 11.4), while two other ngspice runs shared the machine. With the
-75.2 core-minutes of Table 22 the benches and fault reruns of both runs come
-to 84.0 of the 90. ``make budget`` sums both runs.
+signoff/adc.toml``, and took 6.5 core-minutes of one core at commit bd7d31d
+(section 11.4). With the 75.2 core-minutes of Table 22 the benches and fault
+reruns of both runs come to 81.7 of the 90. ``make budget`` sums both runs.
+``make test`` starts the adc run beside the checks before the rosc run, which
+are single-threaded and leave a core free on a 2-core machine, and waits for
+it at the end. At 8 conversions to a code width (8.8 core-minutes), .ci/run on
+a clean clone limited to 2 cores took 3567 s with the adc run after the rosc
+run (commit f9c2b4c, while an ngspice run of section 11.5 used a third core)
+and 3425 s with it beside the checks (commit 6665002). The analysis times of
+runs that share the cores read high, as above.
 
 10 Caveats
 ==========
@@ -1717,7 +1723,7 @@ conversion is one frame of 348 clocks, counted on the clock's falling edges.
        next frame
 
 AIN is a slow linear ramp from 4 codes below code 0 to 4 codes above code
-255 at the predicted code width, over 2112 conversions (8 to a code width),
+255 at the predicted code width, over 1584 conversions (6 to a code width),
 after 2 conversions at its start level. The deck writes one code a conversion,
 and its post script (``python -m lysro.checks.conversion``) reads them. A
 missing code is a code from 0 to 255 that no conversion gives. The DNL of
@@ -1727,7 +1733,7 @@ the first and last transitions, and is the running sum of the DNL. The end
 codes collect every input beyond the range, so they count for missing codes
 only. The analog step is at most 1 ns.
 
-Table 26 gives ``signoff run signoff/adc.toml`` at commit baff7ba, on the
+Table 26 gives ``signoff run signoff/adc.toml`` at commit bd7d31d, on the
 schematic at TT. adc_convert is met on the schematic and stays open on the
 pending list until lysro_adc is laid out.
 
@@ -1745,24 +1751,27 @@ pending list until lysro_adc is laid out.
      - adc_convert, met on the schematic
    * - DNL
      - 0.5 LSB
-     - 0.262 LSB (code 21)
+     - 0.347 LSB (code 138)
      - adc_dnl, stretch
    * - INL, end points
      - none
-     - 0.260 LSB (code 51)
+     - 0.336 LSB (code 238)
      - adc_inl, stretch
    * - conversions
      -
-     - 2112
+     - 1584
      -
    * - analysis
      -
-     - 8.8 core-minutes
+     - 6.5 core-minutes
      -
 
-With 8 conversions to a code width, a code of exact width gets 7 to 9 of
-them, so the DNL of a perfect converter would read up to 0.125 LSB. The
-figures are a resolution of 1/8 LSB, not a measurement finer than that.
+With 6 conversions to a code width, a code of exact width gets 5 to 7 of
+them, so the DNL of a perfect converter would read up to 0.167 LSB. The
+figures are a resolution of 1/6 LSB, not a measurement finer than that. The
+same deck at 8 conversions to a code width (commit baff7ba) gave no missing
+code, a DNL of 0.262 LSB and an INL of 0.260 LSB in 8.8 core-minutes, and the
+count was lowered to keep a 2-core CI under 60 minutes (section 9).
 
 11.5 Checks of the bench
 ------------------------
@@ -1774,8 +1783,9 @@ ramp is slowest, and the first conversion gave the same code as the four after
 it at both corners (21 at TT, 103 at ss_cold). The residual error of the
 bench's first frame is therefore below one code.
 
-The analog step of 1 ns was compared with shorter ones. The deck of the run of
-Table 26, with only its step changed and run by ngspice at TT, gave Table 27.
+The analog step of 1 ns was compared with shorter ones. The deck of commit
+baff7ba, with 8 conversions to a code width and only its step changed, run by
+ngspice at TT, gave Table 27.
 
 .. list-table:: Table 27  Conversion bench at three analog steps, tt
    :header-rows: 1
@@ -1806,7 +1816,7 @@ The 0.5 and 0.25 ns runs took 14.9 and 34.6 core-minutes of analysis. The
 trip is placed on the analog time points, so the 1 ns step reads the DNL
 about 0.13 LSB and the INL about 0.13 LSB higher than the 0.25 ns step, and
 the bench's DNL and INL are bounds from above. At 0.25 ns the DNL lies at the
-bench's resolution of 1/8 LSB. A step of 0.5 ns would take the benches and
+resolution of 1/8 LSB of that deck. A step of 0.5 ns would take the benches and
 fault reruns over the budget of section 9.
 
 ``make check-ring-clock`` compares one conversion clocked by the ring with one

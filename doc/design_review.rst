@@ -156,10 +156,10 @@ converter's schematic, and DR4 and DR7 wait for parts that are not built yet.
        the slope times the worst delay (12.09 ns) plus three sigma of offset,
        and starts the counter 68 clocks after the ramp's release, so that the
        lowest input trips in code 0. The counter of the conversion bench holds
-       at 255. ``signoff run signoff/adc.toml`` at commit baff7ba converted a
+       at 255. ``signoff run signoff/adc.toml`` at commit bd7d31d converted a
        slow ramp from 4 codes below code 0 to 4 codes above code 255 on a
-       261 MHz clock at TT with no missing code, a DNL of 0.262 LSB and an
-       INL of 0.260 LSB, and ``make check-ring-clock`` at the same commit gave
+       261 MHz clock at TT with no missing code, a DNL of 0.347 LSB and an
+       INL of 0.336 LSB, and ``make check-ring-clock`` at commit baff7ba gave
        the same code with the schematic lysro_rosc as the clock as with a
        digital clock at its period. tests/test_adc.py holds the predicted
        slope and delay to a transient of the cell, and tests/test_conversion.py

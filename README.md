@@ -492,14 +492,17 @@ extracted lysro_rosc, drives d_fdiv frame counters for the reset and the
 latch, a shift register that starts the count, an 8-bit ripple counter that
 the comparator's trip stops and that holds at 255, and an output register. A
 slow ramp on AIN runs from 4 codes below code 0 to 4 codes above code 255 in
-2112 conversions, 8 to a code width, and the deck writes one code a
+1584 conversions, 6 to a code width, and the deck writes one code a
 conversion. `python -m lysro.checks.conversion`, the bench's post script,
 counts the codes that never occur, the DNL of codes 1 to 254 (hits over the
 average, less one) and the INL against the end points (the straight line
 through the first and last transitions). `signoff run signoff/adc.toml` at
-commit baff7ba gave 0 missing codes, a DNL of 0.262 LSB (code 21) and an INL of
-0.260 LSB (code 51) at TT, on the schematic, in 8.8 core-minutes of analysis.
-`make check-ring-clock` at the same commit converted 0.297 V once with the
+commit bd7d31d gave 0 missing codes, a DNL of 0.347 LSB (code 138) and an INL
+of 0.336 LSB (code 238) at TT, on the schematic, in 6.5 core-minutes of
+analysis. make test starts the adc run beside the checks, so that on a 2-core
+machine it runs mostly on the core that pytest and the psrr comparison leave
+free.
+`make check-ring-clock` at commit baff7ba converted 0.297 V once with the
 schematic lysro_rosc as the clock (347.9 MHz, the schematic ring having no
 wiring) and once with a digital clock at the ring's measured period, and both
 gave code 196. The figures and checks are described in lysro_rosc regulated
