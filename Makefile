@@ -29,7 +29,7 @@ SIZER  := lysro/sizer.py lysro/devices.py lysro/equations.py lysro/ngspice.py \
 ADC_SIZES := $(BUILD)/$(basename $(notdir $(ADC)))/sizes.json
 ADC_SIZER := lysro/adc_design.py lysro/adc_sizer.py lysro/adc_netlist.py lysro/design.py \
              lysro/netlist.py lysro/ngspice.py lysro/passives.py lysro/mismatch.py \
-             lysro/equations.py
+             lysro/equations.py signoff/adc.limits.toml
 
 .PHONY: all deps size netlist layout views build adc simulate publish ring check-guard \
         check-antenna check-capm check-mc check-ring-clock mc drift spread budget check-mismatch check-sizer check-sizer-extracted sizer-corners check-psrr crossings settling pytest \
@@ -216,10 +216,12 @@ signoff: signoff-rosc signoff-adc
 ADC_OUT    = $(BUILD)/signoff-adc.out
 ADC_STATUS = $(BUILD)/signoff-adc.status
 
-# The wait gives up after 720 looks, an hour, in case the run died unreported.
+# The run goes straight to signoff, because a second make of the build would
+# rewrite the views that the checks beside it read. The wait gives up after
+# 720 looks, an hour, in case the run died unreported.
 signoff-adc-start: build
 	@rm -f $(ADC_OUT) $(ADC_STATUS)
-	@( $(MAKE) --no-print-directory signoff-adc > $(ADC_OUT) 2>&1; echo $$? > $(ADC_STATUS) ) \
+	@( signoff run signoff/adc.toml > $(ADC_OUT) 2>&1; echo $$? > $(ADC_STATUS) ) \
 	    < /dev/null > /dev/null 2>&1 &
 
 signoff-adc-wait:

@@ -3,7 +3,6 @@
 # ==============================================================================
 
 import dataclasses
-import hashlib
 import json
 import math
 from pathlib import Path
@@ -13,7 +12,7 @@ from .adc_design import AdcSizes
 from .adc_netlist import comparator_lines, ramp_lines
 from .design import GRID, LVT_MIN_WIDTH, DesignError
 from .netlist import NFET, PFET, bias_lines, startup_lines
-from .sizer import SizingError
+from .sizer import SizingError, read_sizes, stamp
 
 # The bench releases the ramp on a falling edge of the clock, half a period
 # after a rising one, and the counter counts the rising edges after its start
@@ -252,10 +251,6 @@ def size(converter, folder):
 SIZE_KEYS = ("source_w", "capacitor_side", "tail", "start_clocks", "frame_clocks")
 
 
-def stamp(converter):
-    return hashlib.sha256(Path(converter.path).read_bytes()).hexdigest()
-
-
 def sizes_path(converter, build):
     return Path(build) / converter.name / "sizes.json"
 
@@ -279,17 +274,8 @@ def read_record(converter, build):
     """The sizes file of this converter, refused when it was sized from
     another version of the design file."""
     path = sizes_path(converter, build)
-    if not path.is_file():
-        raise DesignError(f"{path} is missing; run python -m lysro size {converter.path}")
-    try:
-        data = json.loads(path.read_text())
-        current = data["stamp"] == stamp(converter)
-        values = {key: data["sizes"][key] for key in SIZE_KEYS}
-    except (ValueError, KeyError, TypeError) as error:
-        raise DesignError(f"{path} cannot be read: {error!r}") from None
-    if not current:
-        raise DesignError(f"{path} was sized from another version of {converter.path}; "
-                          f"run python -m lysro size {converter.path}")
+    data = read_sizes(path, converter.path, SIZE_KEYS)
+    values = {key: data["sizes"][key] for key in SIZE_KEYS}
     for key, value in values.items():
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
             raise DesignError(f"{path}: '{key}' must be a positive number, not {value!r}")

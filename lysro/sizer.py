@@ -154,6 +154,7 @@ def predict(design, folder, corner=ngspice.TT):
 # ------------------------------------------------------------------------------
 
 def stamp(design):
+    """Digest of the design file that a sizes file was sized from."""
     return hashlib.sha256(Path(design.path).read_bytes()).hexdigest()
 
 
@@ -211,22 +212,28 @@ def write(sizing, regulator, build):
     return path
 
 
-def read_record(design, build):
-    """The sizes file of this design, refused when it was sized from another version."""
-    path = sizes_path(design, build)
+def read_sizes(path, design_path, keys):
+    """A sizes file with every size of keys, refused when it is missing or
+    was sized from another version of the design file."""
     if not path.is_file():
-        raise DesignError(f"{path} is missing; run python -m lysro size {design.path}")
+        raise DesignError(f"{path} is missing; run python -m lysro size {design_path}")
     try:
         data = json.loads(path.read_text())
-        current = data["stamp"] == stamp(design)
-        for key in ("ring.load.length", *REGULATOR_KEYS):
+        current = data["stamp"] == hashlib.sha256(Path(design_path).read_bytes()).hexdigest()
+        for key in keys:
             data["sizes"][key]
     except (ValueError, KeyError, TypeError) as error:
         raise DesignError(f"{path} cannot be read: {error!r}") from None
     if not current:
-        raise DesignError(f"{path} was sized from another version of {design.path}; "
-                          f"run python -m lysro size {design.path}")
+        raise DesignError(f"{path} was sized from another version of {design_path}; "
+                          f"run python -m lysro size {design_path}")
     return data
+
+
+def read_record(design, build):
+    """The sizes file of this design, refused when it was sized from another version."""
+    return read_sizes(sizes_path(design, build), design.path,
+                      ("ring.load.length", *REGULATOR_KEYS))
 
 
 def sized(design, build):
