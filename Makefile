@@ -32,7 +32,7 @@ ADC_SIZER := lysro/adc_design.py lysro/adc_sizer.py lysro/adc_netlist.py lysro/d
              lysro/equations.py signoff/adc.limits.toml
 
 .PHONY: all deps size netlist layout views build adc simulate publish ring check-guard \
-        check-antenna check-capm check-mc check-ring-clock mc drift spread budget check-mismatch check-sizer check-sizer-extracted sizer-corners check-psrr crossings settling pytest \
+        check-antenna check-capm check-mc check-ring-clock check-ring-clock-extracted adc-corners mc drift spread budget check-mismatch check-sizer check-sizer-extracted sizer-corners check-psrr crossings settling pytest \
         signoff signoff-rosc signoff-adc signoff-adc-start signoff-adc-wait pending test clean
 
 all: build simulate
@@ -170,6 +170,27 @@ sizer-corners: deps
 # clock at the ring's measured period, outside CI (about a core-minute)
 check-ring-clock: build
 	$(PYTHON) -m lysro.checks.ring_clock $(ADC) --build $(BUILD)
+
+# The same with the extracted lysro_rosc and lysro_adc in place of their
+# schematic cells, outside CI (about 5 core-minutes)
+check-ring-clock-extracted: build
+	signoff extract signoff/rosc.toml $(TOP)
+	signoff extract signoff/adc.toml lysro_adc
+	$(PYTHON) -m lysro.checks.ring_clock $(ADC) --build $(BUILD) \
+	    --extracted $(BUILD)/extracted/$(TOP).spice --adc $(BUILD)/extracted/lysro_adc.spice
+
+# The conversion bench on the extracted lysro_adc at ss_cold and ff_hot, as
+# signoff/adc.toml has it and swept at each corner's own slope, outside CI
+# (about 30 core-minutes)
+ADC_CORNERS = $(BUILD)/adc_corners
+adc-corners: build
+	$(PYTHON) -m lysro corners $(ADC) --build $(BUILD)
+	signoff sim -j 2 signoff/adc.toml conversion --corner ss_cold,ff_hot \
+	    --out $(ADC_CORNERS)/tt_sweep
+	signoff sim signoff/adc_corners.toml conversion_ss_cold --corner ss_cold \
+	    --out $(ADC_CORNERS)/ss_cold
+	signoff sim signoff/adc_corners.toml conversion_ff_hot --corner ff_hot \
+	    --out $(ADC_CORNERS)/ff_hot
 
 # AC rejection at 1 MHz against a transient sine with the ring running
 check-psrr: build

@@ -22,12 +22,10 @@ All supply figures in this datasheet are taken with an ideal 0.6 V source on
 VREF. lysro_rosc is laid out and extracted with wire resistance in this
 release. ``signoff run signoff/rosc.toml`` at commit 710a0a9 passes drc, lvs,
 pex, the LEF check and every binding row of the specification, catches every
-fault and ends in SIGNOFF PASS. The project as a whole is not signed off,
-because the converter lysro_adc is not laid out and ``signoff run
-signoff/adc.toml`` ends in SIGNOFF OPEN. Section 4 gives the schematic figures
-and section 6 the figures of the extracted top cell at every corner, which are
-the ones the specification judges. Section 11 gives the converter on its
-schematic.
+fault and ends in SIGNOFF PASS. Section 4 gives the schematic figures and
+section 6 the figures of the extracted top cell at every corner, which are the
+ones the specification judges. Section 11 gives the converter lysro_adc, laid
+out and judged on its extracted cell by ``signoff run signoff/adc.toml``.
 
 2 Ports
 =======
@@ -1540,9 +1538,12 @@ bench and with pass_w_cut rerun at nine corners, took 76.4 core-minutes by the
 wall times of its steps and 44 minutes in all.
 
 The converter's conversion bench runs once, at TT, in ``signoff run
-signoff/adc.toml``, and took 6.5 core-minutes of one core at commit bd7d31d
-(section 11.4). With the 75.2 core-minutes of Table 22 the benches and fault
-reruns of both runs come to 81.7 of the 90. ``make budget`` sums both runs.
+signoff/adc.toml``, on the extracted lysro_adc since its layout, and took
+10.3 core-minutes with few other runs on the machine and 12.7 beside three
+other conversion runs (both on this tree, section 11.4), against 6.5 on the
+schematic at commit bd7d31d. Its fault ramp_plate_cut is caught by lvs and
+runs no bench. With the 75.2 core-minutes of Table 22 the benches and fault
+reruns of both runs come to 85.5 of the 90. ``make budget`` sums both runs.
 ``make test`` starts the adc run beside the checks before the rosc run, which
 are single-threaded and leave a core free on a 2-core machine, and waits for
 it at the end. At 8 conversions to a code width (8.8 core-minutes), .ci/run on
@@ -1590,8 +1591,8 @@ the ramp source and the comparator. The comparator is a PMOS pair with an
 NMOS mirror, the ramp on the diode side, followed by an NMOS common-source
 stage with pfet unit loads and an inverter, so OUT rises once the ramp passes
 AIN. The NMOS reset switch holds the ramp at VSS while RST is high. The cell
-holds kit devices only. The counter is an XSPICE model in the bench, and the
-cell is not laid out in this release.
+holds kit devices only and is laid out by the project's drawers (section
+11.6). The counter is an XSPICE model in the bench.
 
 The converter runs from the pad supply (VIN of lysro_rosc, 1.62 to 1.98 V).
 VREG is for observation only and carries the ring's switching current, and on
@@ -1605,7 +1606,7 @@ The ramp moves one LSB of the input span (0.512 V / 256) in one clock of
 255 before the ramp reaches the top of the span, so no code is lost at the top
 end. The ramp starts at VSS, 100 mV below the lowest input, which is more than
 the slope times the worst comparator delay plus three sigma of the
-comparator's offset (39.2 mV), and the counter starts when the lowest input's
+comparator's offset (40.9 mV), and the counter starts when the lowest input's
 trip falls in code 0, so no code is lost at the bottom end.
 
 11.2 Ports
@@ -1640,13 +1641,17 @@ The ports of lysro_adc are listed in netlist order.
 ----------
 
 ``python -m lysro size designs/adc8.toml`` sizes the converter at TT, 27 C and
-1.8 V from the design file's targets, and gives Table 24 on this tree, whose
-sizes are those of commit baff7ba. The slope is the ramp source's current at the middle of the
-range over the measured capacitance. The delays are those of the comparator
-alone on an ideal ramp of that slope, from VSS, to the time OUT passes half
-the supply. The tail count is the least of 2, 4, 6 and 8 units whose delay
-varies by less than half a clock from the lowest input to the top of the
-codes. The offset is taken from the kit's mismatch terms of the pair and the
+1.8 V from the design file's targets, and gives Table 24 on this tree. The
+slope is the ramp source's current at the middle of the range over the
+measured capacitance of the MIM units and the ramp's wiring, which the design
+file's wiring table gives from the extraction (section 11.6). The delays are
+those of the comparator alone on an ideal ramp of that slope, from VSS, to the
+time OUT passes half the supply, with the design file's wiring on O1, O2, D1,
+TAIL and OUT, each as a capacitor to VSS. The tail count is the least of 2, 4,
+6, 8, 10, 12 and 16 units whose delay varies by less than half a clock from
+the lowest input to the top of the codes. Without the wiring, 6 units met
+that rule (1.753 ns at commit bd7d31d); with it the spread was 2.37 ns at 6
+units, 2.19 ns at 8, 2.04 ns at 10 and 1.89 ns at 12, so the sizer takes 12. The offset is taken from the kit's mismatch terms of the pair and the
 mirror, the mirror's referred to the input through its gm ratio.
 
 .. list-table:: Table 24  Sizes and predicted figures of lysro_adc at TT
@@ -1656,43 +1661,47 @@ mirror, the mirror's referred to the input through its gm ratio.
    * - Figure
      - Value
    * - ramp capacitor
-     - 2.001 pF, two MIM units of side 22.215 um
+     - 2.134 pF, two MIM units of side 22.215 um (2.001 pF) and 133.1 fF of
+       wiring
    * - ramp source
-     - W 4.43 um, L 1 um, cascode W 2 um L 1 um, 0.803 uA (bias unit
+     - W 4.855 um, L 1 um, cascode W 2 um L 1 um, 0.854 uA (bias unit
        1.137 uA)
    * - comparator
-     - 6 tail units, 3 load units, pair W 8 um L 1 um, mirror W 2 um
+     - 12 tail units, 6 load units, pair W 8 um L 1 um, mirror W 2 um
        L 0.5 um
    * - ramp slope
-     - 0.4014 V/us (0.4000 V/us for one LSB in 5 ns), 0.2070 V/us at
-       ss_cold and 0.7846 V/us at ff_hot, each with its own supply and
+     - 0.4001 V/us (0.4000 V/us for one LSB in 5 ns), 0.2070 V/us at
+       ss_cold and 0.7836 V/us at ff_hot, each with its own supply and
        capacitor corner
    * - LSB
-     - 1.538 mV at 261 MHz, 2.007 mV at 5 ns
+     - 1.533 mV at 261 MHz, 2.000 mV at 5 ns
    * - codes 0 to 255
-     - 0.100 to 0.494 V at 261 MHz
+     - 0.100 to 0.492 V at 261 MHz
    * - comparator delay
-     - 10.34 ns at 0.100 V, 11.44 ns at 0.297 V, 12.09 ns at 0.494 V
+     - 13.76 ns at 0.100 V, 14.87 ns at 0.296 V, 15.65 ns at 0.492 V
    * - delay spread
-     - 1.753 ns, under half a clock (1.916 ns)
+     - 1.893 ns, under half a clock (1.916 ns)
    * - offset
-     - 11.4 mV sigma
+     - 11.5 mV sigma
    * - ramp start
-     - 100 mV below the lowest input, 39.2 mV needed
+     - 100 mV below the lowest input, 40.9 mV needed
    * - conversion
-     - 348 clocks (1.333 us), counter started 68 clocks after the release
+     - 349 clocks (1.337 us), counter started 69 clocks after the release
 
-The delay grows by 1.75 ns from the bottom to the top of the codes, nearly in
+The delay grows by 1.89 ns from the bottom to the top of the codes, nearly in
 proportion to the input, so it acts as a gain error of about 0.5 % and
 leaves the code widths alone. The offset shifts the whole transfer and is
 held by the ramp's start.
 
 tests/test_adc.py compares the sizer with a transient of the cell itself at
-TT, with its own ramp source, reset switch and bias. On the sizes of Table 24
-the cell's ramp rose 0.8 % slower than predicted (0.3983 against
-0.4014 V/us), and its delays were 10.26 ns at the lowest input and 12.00 ns at
-the top of the codes, 0.8 % under the predicted ones. The test allows 3 % on
-the slope and 10 % on the delays.
+TT, with its own ramp source, reset switch and bias, and the design file's
+wiring added to the cell as capacitors to VSS. On the sizes of Table 24 the
+cell's ramp rose 0.9 % slower than predicted (0.3966 against 0.4001 V/us),
+and its delays were 13.62 ns at the lowest input and 15.49 ns at the top of
+the codes, 1.0 % under the predicted ones (a run of the test's transient on
+this tree). The test allows 3 % on the slope and 10 % on the delays.
+tests/test_adc_layout.py runs the same transient on the extracted cell and
+holds its slope to the same 3 %; section 11.8 gives its figures.
 
 11.4 Conversion bench
 ---------------------
@@ -1702,7 +1711,7 @@ The conversion bench (benches/conversion.sp) is generated with the cell by
 rebuilt check holds the committed deck to the built one. An XSPICE clock at
 261 MHz, the TT frequency of the extracted lysro_rosc (freq_tt in ``signoff
 run signoff/rosc.toml`` at commit 710a0a9), drives every part of it. Each
-conversion is one frame of 348 clocks, counted on the clock's falling edges.
+conversion is one frame of 349 clocks, counted on the clock's falling edges.
 
 .. list-table:: Table 25  One conversion of the bench
    :header-rows: 1
@@ -1714,11 +1723,11 @@ conversion is one frame of 348 clocks, counted on the clock's falling edges.
      - RST high, the ramp held at VSS and the counter cleared
    * - 16
      - RST falls on a falling edge and the ramp is released
-   * - 84
-     - the last stage of a 68-stage shift register rises, and the counter
+   * - 85
+     - the last stage of a 69-stage shift register rises, and the counter
        counts each rising edge from then on until the comparator's trip,
        holding at 255
-   * - 347
+   * - 348
      - the code is latched into the output register, a clock before the
        next frame
 
@@ -1733,38 +1742,64 @@ the first and last transitions, and is the running sum of the DNL. The end
 codes collect every input beyond the range, so they count for missing codes
 only. The analog step is at most 1 ns.
 
-Table 26 gives ``signoff run signoff/adc.toml`` at commit bd7d31d, on the
-schematic at TT. adc_convert is met on the schematic and stays open on the
-pending list until lysro_adc is laid out.
+Table 26 gives the conversion at TT on the extracted lysro_adc, which the
+specification judges, from ``signoff run signoff/adc.toml`` on this tree,
+beside the schematic of the same sizes (``signoff sim signoff/adc.toml
+conversion --schematic --corner tt`` on this tree) and the schematic of the
+sizes before the layout (``signoff run`` at commit bd7d31d, 6 tail units, no
+wiring in the sizer). The sizes of Table 24 are those of the drawn cell: the
+source is sized for the capacitor and 133 fF of wiring that the schematic
+lacks, so the schematic's ramp rises 5.7 % faster than the sizer's (0.4228
+against 0.4001 V/us, a transient of the schematic cell at TT), the sweep ends
+at code 242 on it, and codes 243 to 255 are missed there. The DNL and INL of
+that column take the missed codes in.
 
-.. list-table:: Table 26  Conversion of the schematic lysro_adc at TT
+.. list-table:: Table 26  Conversion of lysro_adc at TT
    :header-rows: 1
-   :widths: 24 14 14 20
+   :widths: 18 10 18 18 18 14
 
    * - Figure
      - Limit
-     - Value
+     - Extracted
+     - Schematic, same sizes
+     - Schematic, bd7d31d
      - Row
    * - missing codes
      - 0
      - 0
-     - adc_convert, met on the schematic
+     - 13 (243 to 255)
+     - 0
+     - adc_convert
    * - DNL
      - 0.5 LSB
+     - 0.179 LSB (code 3)
+     - 1 LSB (code 243)
      - 0.347 LSB (code 138)
      - adc_dnl, stretch
    * - INL, end points
      - none
+     - 0.447 LSB (code 197)
+     - 12.7 LSB (code 241)
      - 0.336 LSB (code 238)
      - adc_inl, stretch
    * - conversions
      -
      - 1584
+     - 1584
+     - 1584
      -
    * - analysis
      -
+     - 12.7 core-minutes
+     - 10.4 core-minutes
      - 6.5 core-minutes
      -
+
+adc_convert is met on the extracted cell at TT, so its row has left the
+pending list. The extracted cell's run shared 8 cores with other runs, and an
+earlier run of the same bench on an earlier drawing, with the reset row 1.4 um
+further from the capacitor, took 10.3 core-minutes and gave no missing code, a
+DNL of 0.180 LSB and an INL of 0.488 LSB.
 
 With 6 conversions to a code width, a code of exact width gets 5 to 7 of
 them, so the DNL of a perfect converter would read up to 0.167 LSB. The
@@ -1776,12 +1811,18 @@ count was lowered to keep a 2-core CI under 60 minutes (section 9).
 11.5 Checks of the bench
 ------------------------
 
-Every frame of the bench, the first after the operating point too, reads a
-settled converter. tests/test_adc.py runs the deck with AIN held near the
-bottom of the range for five conversions at TT and at ss_cold, where the
-ramp is slowest, and the first conversion gave the same code as the four after
-it at both corners (21 at TT, 103 at ss_cold). The residual error of the
-bench's first frame is therefore below one code.
+Every counted frame of the bench reads a settled converter.
+tests/test_adc.py runs the deck on the schematic with AIN held near the bottom
+of the range for five conversions at TT and at ss_cold, where the ramp is
+slowest, and measures the time from each release to the comparator's trip. On
+the sizes of Table 24 the second to fifth conversions tripped within 0.2 ns
+(0.05 clock) of each other at both corners, and the first 1.45 ns (0.38 clock)
+earlier at TT and 1.34 ns earlier at ss_cold. From the operating point the
+comparator starts as if it had never tripped, while in the later frames it
+recovers from the last frame's trip during the 16 clocks of reset. The first
+frame is one of the bench's two lead frames, whose codes are not counted, so
+the counted frames read the converter with a residual error of 0.05 clock.
+The test holds every frame after the first within 0.1 clock of the last.
 
 The analog step of 1 ns was compared with shorter ones. The deck of commit
 baff7ba, with 8 conversions to a code width and only its step changed, run by
@@ -1829,16 +1870,204 @@ commit baff7ba the ring ran at 347.9 MHz (the schematic ring has no wiring),
 and both conversions gave code 196. The check allows one code, because the
 ring's phase at the ramp's release is not the digital clock's.
 
-11.6 Caveats
+``make check-ring-clock-extracted`` runs the same comparison with the
+extracted lysro_rosc and the extracted lysro_adc, outside CI. The extracted
+ring starts later than the digital clock and runs about 1 % slower, so its
+second frame begins about 0.3 us later, and the check reads the ring's second
+code where RST rises for its third frame and runs on for half a frame past the
+digital deck's end. A first run, on an earlier drawing of lysro_adc, read
+the code at the digital deck's frame time, which with the slower extracted
+ring still held the first frame's code, and reported 133 against 129; the
+read at the ring's own frame replaced it. On
+this tree the extracted ring ran at 258.6 MHz (3.8675 ns) over the count, and
+one conversion of 0.2962 V gave code 129 clocked by the ring and code 129 on
+a digital clock of the same period (RING CLOCK PASS, 8.0 minutes of wall time
+on one core).
+
+11.6 Layout
+-----------
+
+The converter placer (``python -m lysro layout designs/adc8.toml``, run by
+``make adc``) draws lysro_adc from the design file and the sizes with the
+regulator's drawers: lvt MOS rows with their taps, the res_xhigh_po unit, MIM
+units and the channel router. make writes build/gds/lysro_adc.gds, and its
+SPICE, LEF and symbol views are committed in cells/, lef/ and symbols/ with
+their generator. From the bottom the rows are
+
+* the beta multiplier's resistor between p+ taps,
+* the bias nfets: the beta multiplier's pair, the start-up's sense and kick
+  devices and the ramp's reset switch, which ends the row on the capacitor's
+  side, 4.4 um from the capacitor's edge,
+* the bias pfets: the beta multiplier's, the cascode bias, the start-up's
+  pull-up (L 20 um), the ramp source and its cascode,
+* inside a p+ guard ring tied to VSS, the comparator's nfets: the mirror in
+  halves in A B B A order with a dummy finger at each end, the second stage
+  in halves and the output inverter's nfet,
+* and its pfets: the input pair in halves in A B B A order with a dummy finger
+  at each end, the ramp on the outer fingers, then the tail units, the second
+  stage's load units and the output inverter's pfet.
+
+The ramp capacitor's two MIM units stand in one column right of the rows,
+beside them and never over them (capm.10), with their met4 straps below.
+Every net that leaves its row runs on a met3 trunk at the left, and the ports
+VDD, VSS, AIN, RST and OUT are met3 pins on their trunks at the bottom edge.
+The cell measures 77.225 x 63.765 um, 4924.3 um2 (lysro_adc.area_um2 in
+``signoff run signoff/adc.toml`` on this tree).
+
+The comparator's first stage output O1 drives the second stage, so a
+capacitance from O1 to O2 is multiplied by the second stage's gain. In the
+first drawing the router put the nets of a row on its tracks in the order of
+their first pins, so O1 and O2 lay on neighbouring met2 tracks (4.9 fF), and
+RST lay beside the ramp along the bias row (4.6 fF). The extracted comparator
+took 28.3 ns to trip at the lowest input against 10.3 ns on the schematic, and
+the fall of RST pulled the released ramp 2.9 mV below VSS (a transient of
+both cells at TT). The placer now puts the quiet nets (O1, D1, TAIL, RAMP,
+AIN) on the lowest tracks of a channel and the switching nets (O2, OUT, RST)
+on the highest, with the supplies and bias nets between them, and orders the
+trunks so that no switching net lies beside a quiet one. That brought O1 to O2
+down to 0.2 fF and RST to the ramp to 0.6 fF.
+
+The wiring that remains is back-annotated into the sizer. The design file's
+wiring table gives each net's sum of the extracted wiring capacitors, taken as
+to VSS, and the sizer sizes the ramp source for the capacitor and the ramp's
+wiring and loads the comparator's nets with the rest in its delay benches.
+Table 28 gives the entries and ``signoff extract signoff/adc.toml lysro_adc``
+on this tree. The entries for O2, TAIL and OUT were extracted from the layout
+with 16 tail units, which the sizer took before they were entered, and the
+layout with 12 units carries less, so the sizer's delays bound the drawn
+cell's from above on those nets. tests/test_adc_layout.py extracts the drawn
+cell and holds the ramp's entry within 3 % of the extraction and each
+comparator entry between the extraction and 1/0.6 times it.
+
+.. list-table:: Table 28  Wiring of lysro_adc, design file and extraction
+   :header-rows: 1
+   :widths: 12 18 18
+
+   * - Net
+     - Design file (fF)
+     - Extracted (fF)
+   * - RAMP
+     - 133.1
+     - 131.2
+   * - O1
+     - 9.5
+     - 9.5
+   * - O2
+     - 24.7
+     - 21.5
+   * - D1
+     - 15.4
+     - 15.4
+   * - TAIL
+     - 17.1
+     - 13.9
+   * - OUT
+     - 22.3
+     - 21.2
+
+Of the ramp's 131.2 fF, 107.9 fF lies between the ramp and VSS, and most of
+it is Magic's overlap capacitance of the met4 sheet over the met3 bottom
+plate: 84.03 aF/um2 in the kit's Magic tech file over the 1020 um2 of the
+sheet gives 85.7 fF, which tests/test_adc_layout.py holds as a lower bound of
+the extracted figure. The capm top plate lies between the two sheets, so that
+part is likely counted twice, and on silicon the ramp would rise about 4 %
+faster than in the extracted cell, a gain error that the sizer's figure, taken
+from the extraction, leaves in.
+
+``signoff run signoff/adc.toml`` on this tree passes drc with both decks, lvs,
+pex, the LEF check and the rebuilt views. ``make check-antenna`` finds no
+antenna violation in the 50 transistors of lysro_adc, and ``make check-capm``
+finds no nwell, diffusion, tap, poly, li or met1 shape across an edge of its
+2 capm plates (both on this tree). The fault ramp_plate_cut, a patch that leaves out the met4 strap from
+the top plates' tab to the RAMP trunk, must fail lvs, and the run catches it
+(faults passed). tests/test_adc_layout.py checks that the patched placer
+leaves the top plates off the RAMP trunk.
+
+11.7 Corners
+------------
+
+The specification judges the conversion at TT only. ``make adc-corners``
+runs the conversion bench on the extracted lysro_adc at ss_cold and ff_hot,
+the other corners of the converter's specification file, outside CI, in two
+ways: with the sign-off's deck, whose sweep is placed from the TT slope, and
+with a deck swept at the slope that the sizer predicts for the corner (Table
+24), from 16 codes below code 0 to 16 above code 255 there, with code 0 placed
+where the ramp stands at the counter's first counted edge (``python -m lysro
+corners`` writes it, signoff/adc_corners.toml runs it). Table 29 gives both on
+this tree.
+
+.. list-table:: Table 29  Conversion of the extracted lysro_adc at ss_cold and ff_hot
+   :header-rows: 1
+   :widths: 14 22 12 18 18 12
+
+   * - Corner
+     - Sweep
+     - Missing codes
+     - DNL (LSB)
+     - INL (LSB)
+     - Core-minutes
+   * - ss_cold
+     - TT, 0.094 to 0.498 V
+     - 58
+     - 1 (code 1)
+     - 57.2 (code 59)
+     - 12.1
+   * - ss_cold
+     - own, 0.042 to 0.270 V
+     - 0
+     - 0.176 (code 2)
+     - 0.427 (code 180)
+     - 13.5
+   * - ff_hot
+     - TT, 0.094 to 0.498 V
+     - 152
+     - 1.80 (code 7)
+     - 151.4 (code 103)
+     - 12.9
+   * - ff_hot
+     - own, 0.158 to 1.022 V
+     - 0
+     - 0.184 (code 2)
+     - 0.563 (code 78)
+     - 13.6
+
+Neither corner stops converting: swept at its own slope each gives every
+code, with a DNL and INL near those of TT. With the TT sweep the ramp at
+ss_cold rises at 0.52 times the TT slope, so code 0 moves down to about
+0.055 V and the codes below the sweep's start at 0.094 V are missed (58), and
+at ff_hot the ramp rises at 1.96 times the TT slope, so code 0 moves up to
+about 0.21 V and the sweep ends near code 100 (152 missed). The converter's input range
+follows the ramp's current and the MIM capacitance, which nothing trims in
+this release; it is listed as lysro:miss:adc_corner_range. The corner runs
+shared 8 cores with each other and with a sign-off run, so their analysis
+times read high.
+
+11.8 Caveats
 ------------
 
 The ramp current follows the beta multiplier, whose current falls at ss_cold
 and rises at ff_hot, and the MIM capacitance moves against it, so the slope is
-0.52 times the TT slope at ss_cold and 1.95 times at ff_hot (Table 24). The
+0.52 times the TT slope at ss_cold and 1.96 times at ff_hot (Table 24). The
 clock follows the ring, so the converter's LSB changes with the corner. The
 bench's sweep is placed from the TT prediction, so it judges TT only, which is
-the corner the specification names. A bandgap reference in
-the next release could set the ramp current instead. The comparator's offset
-of 11.4 mV sigma is larger than one LSB, and shifts the transfer of each die
-by that much. The counter's level shifter from the pad supply to VREG is not
-drawn.
+the corner the specification names, and at the other corners the input range
+moves (section 11.7). A bandgap reference in the next release could set the
+ramp current instead. The comparator's offset of 11.5 mV sigma is larger than
+one LSB, and shifts the transfer of each die by that much. The counter's level
+shifter from the pad supply to VREG is not drawn.
+
+The sizer takes the comparator's wiring as capacitance to VSS, and the
+extraction couples those nets to each other and to the supplies. The
+extracted comparator's delay rose from 13.42 ns at the lowest input to
+16.44 ns at the top of the codes, a spread of 3.02 ns against the sizer's
+1.89 ns and its rule of half a clock (1.92 ns), in a transient of the
+extracted cell at TT (tests/test_adc_layout.py on this tree). The spread is
+nearly in proportion to the input, so it acts as a gain error and the INL on
+the extracted cell stays at 0.45 LSB, but the sizer's rule is not met after
+extraction, which is listed as lysro:miss:adc_delay_spread.
+
+About 108 fF of the ramp's wiring is Magic's overlap of the met4 sheet over
+the met3 bottom plate, through the capm top plate that lies between them
+(section 11.6). The sizer takes the extracted figure, so if that part is
+counted twice, the ramp on silicon rises about 4 % faster than in the
+extracted cell, which moves the top codes as a gain error.

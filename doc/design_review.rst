@@ -34,9 +34,8 @@ the plan and the test or run that covers it in this release. Each row
 condenses the finding of the same number in Design review of the first plan.
 DR12 and DR13 were found later by a schematic probe, and DR14 by a Monte Carlo
 probe of the landed schematic, and they are given in the same table. In this
-release DR1 to DR3, DR6 and DR8 to DR14 are covered, DR3 and DR14 with the
-limitation of the mc bench's window (M2 in section 8), DR5 is covered on the
-converter's schematic, and DR4 and DR7 wait for parts that are not built yet.
+release DR1 to DR3 and DR6 to DR14 are covered, DR3 and DR14 with the
+limitation of the mc bench's window (M2 in section 8), and DR4 waits for the ripple bench, which is not built yet.
 
 .. list-table:: Table 1  Findings of the first review
    :header-rows: 1
@@ -150,18 +149,23 @@ converter's schematic, and DR4 and DR7 wait for parts that are not built yet.
        current is chosen for the slowest clock that freq_tt admits (5 ns), the
        counter stops at 255, and the conversion bench covers every code
        (LYSRO architecture, section 10 Converter).
-     - Covered on the schematic. ``python -m lysro size designs/adc8.toml``
-       sizes the ramp for one LSB of 2.007 mV in 5 ns (0.4014 V/us), starts
-       the ramp at VSS 100 mV below the lowest input against the 39.2 mV of
-       the slope times the worst delay (12.09 ns) plus three sigma of offset,
-       and starts the counter 68 clocks after the ramp's release, so that the
-       lowest input trips in code 0. The counter of the conversion bench holds
-       at 255. ``signoff run signoff/adc.toml`` at commit bd7d31d converted a
-       slow ramp from 4 codes below code 0 to 4 codes above code 255 on a
-       261 MHz clock at TT with no missing code, a DNL of 0.347 LSB and an
-       INL of 0.336 LSB, and ``make check-ring-clock`` at commit baff7ba gave
-       the same code with the schematic lysro_rosc as the clock as with a
-       digital clock at its period. tests/test_adc.py holds the predicted
+     - Covered on the extracted cell. ``python -m lysro size
+       designs/adc8.toml`` sizes the ramp for one LSB of 2.000 mV in 5 ns
+       (0.4001 V/us) with the ramp's wiring, starts the ramp at VSS 100 mV
+       below the lowest input against the 40.9 mV of the slope times the
+       worst delay (15.65 ns with the comparator's wiring) plus three sigma
+       of offset, and starts the counter 69 clocks after the ramp's release,
+       so that the lowest input trips in code 0. The counter of the
+       conversion bench holds at 255. ``signoff run signoff/adc.toml`` on
+       this tree converted a slow ramp from 4 codes below code 0 to 4 codes
+       above code 255 on a 261 MHz clock at TT on the extracted lysro_adc
+       with no missing code, a DNL of 0.179 LSB and an INL of 0.447 LSB (at
+       commit bd7d31d, on the schematic of the sizes before the layout: none
+       missing, 0.347 and 0.336 LSB). ``make check-ring-clock`` at commit
+       baff7ba gave the same code with the schematic lysro_rosc as the clock
+       as with a digital clock at its period, and ``make
+       check-ring-clock-extracted`` did the same with the extracted cells on
+       this tree. tests/test_adc.py holds the predicted
        slope and delay to a transient of the cell, and tests/test_conversion.py
        the missing codes, DNL and INL to small transfers worked out in the test
        (lysro_rosc regulated ring oscillator, section 11).
@@ -197,7 +201,14 @@ converter's schematic, and DR4 and DR7 wait for parts that are not built yet.
        release (ramp source, reset switch, ramp capacitor, comparator). In the
        bench the counter remains an XSPICE model (LYSRO architecture,
        section 10 Converter).
-     - Not built yet: the converter placer and the layout of lysro_adc.
+     - The converter placer draws lysro_adc (lysro_rosc regulated ring
+       oscillator, section 11.6). ``signoff run signoff/adc.toml`` on this
+       tree passes drc, lvs, pex and the LEF check for lysro_adc, catches the
+       fault ramp_plate_cut as lvs, and holds adc_convert on the extracted
+       cell at TT: no missing code, a DNL of 0.179 LSB and an INL of
+       0.447 LSB in 1584 conversions. ``make check-ring-clock-extracted``
+       gave code 129 with the extracted ring and with a digital clock of its
+       period (section 11.5).
    * - DR8
      - medium
      - When a patch changed the design file, the netlists and GDS in signoff's

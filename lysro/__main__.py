@@ -71,25 +71,26 @@ def run_netlist(design, build):
         print(f"wrote {path}")
 
 
-def run_layout(design, build):
+def _write_gds(layout, cell, build):
     import klayout.db as db
-
-    from .layout import ldo, ring, rosc
 
     # No time stamps, so that the same design gives the same bytes
     options = db.SaveLayoutOptions()
     options.gds2_write_timestamps = False
-
     folder = build / "gds"
     folder.mkdir(parents=True, exist_ok=True)
-    drawers = [(ring.draw_stage, "lysro_inv"), (ring.draw_ring, design.ring.cell),
-               (ldo.draw, netlist.LDO_CELL), (rosc.draw, netlist.ROSC_CELL)]
-    drawers += [(draw, name) for name, draw, _ in _proofs()]
-    for draw, name in drawers:
-        layout, cell = draw(design)
-        path = folder / f"{name}.gds"
-        layout.write(str(path), options)
-        print(f"wrote {path} ({cell.dbbox().width():.3f} x {cell.dbbox().height():.3f} um)")
+    path = folder / f"{cell.name}.gds"
+    layout.write(str(path), options)
+    print(f"wrote {path} ({cell.dbbox().width():.3f} x {cell.dbbox().height():.3f} um)")
+
+
+def run_layout(design, build):
+    from .layout import ldo, ring, rosc
+
+    drawers = [ring.draw_stage, ring.draw_ring, ldo.draw, rosc.draw]
+    drawers += [draw for _, draw, _ in _proofs()]
+    for draw in drawers:
+        _write_gds(*draw(design), build)
 
 
 def run_views(design, build):
@@ -148,16 +149,37 @@ def converter_netlist(converter, build):
     print(f"wrote {adc_bench.write(converter, build / 'benches', slope)}")
 
 
+def converter_corners(converter, build):
+    """Bench decks at the slopes that the sizer predicts for the corners other
+    than tt, for runs outside the sign-off."""
+    corners = adc_sizer.read_record(converter, build)["predicted"]["slope_corners_v_us"]
+    for name, slope in corners.items():
+        if name != "tt":
+            print(f"wrote {adc_bench.write_corner(converter, build / 'benches', name, slope * 1e6)}")
+
+
+def converter_layout(converter, build):
+    from .layout import adc
+
+    _write_gds(*adc.draw(converter), build)
+
+
 def converter_views(converter, build):
+    from .views.lef import write_lef
     from .views.symbol import write_symbol
 
+    generator = "python -m lysro views"
+    lef = build / "lef" / f"{converter.cell}.lef"
+    write_lef(build / "gds" / f"{converter.cell}.gds", converter.cell, adc_netlist.PORTS, lef,
+              generator)
+    print(f"wrote {lef}")
     symbol = build / "symbols" / f"{converter.cell}.sym"
-    write_symbol(converter.cell, adc_netlist.PORTS, symbol, "python -m lysro views")
+    write_symbol(converter.cell, adc_netlist.PORTS, symbol, generator)
     print(f"wrote {symbol}")
 
 
 def converter_publish(converter, build):
-    for folder, name in (("cells", f"{converter.cell}.spice"),
+    for folder, name in (("cells", f"{converter.cell}.spice"), ("lef", f"{converter.cell}.lef"),
                          ("symbols", f"{converter.cell}.sym"), ("benches", adc_bench.DECK)):
         _publish(build, folder, name)
 
@@ -165,9 +187,11 @@ def converter_publish(converter, build):
 CONVERTER_STEPS = {
     "size":    [converter_size],
     "netlist": [converter_netlist],
-    "views":   [converter_views],
-    "build":   [converter_netlist, converter_views],
+    "layout":  [converter_layout],
+    "views":   [converter_layout, converter_views],
+    "build":   [converter_netlist, converter_layout, converter_views],
     "publish": [converter_publish],
+    "corners": [converter_corners],
 }
 
 
@@ -204,7 +228,7 @@ SIZED = ("netlist", "layout", "views", "build", "simulate")
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m lysro")
-    parser.add_argument("step", choices=sorted(STEPS))
+    parser.add_argument("step", choices=sorted(set(STEPS) | set(CONVERTER_STEPS)))
     parser.add_argument("design", nargs="?", default=DEFAULT_DESIGN)
     parser.add_argument("--build", default="build", help="build folder (default build)")
     args = parser.parse_args(argv)
@@ -213,6 +237,10 @@ def main(argv=None):
     if adc_design.is_converter(args.design):
         return converter_main(args.step, args.design, build)
 
+    if args.step not in STEPS:
+        print(f"lysro: the step '{args.step}' is a converter's only; the ring takes "
+              f"{', '.join(sorted(STEPS))}", file=sys.stderr)
+        return 2
     try:
         design = design_file.load(args.design)
     except design_file.DesignError as error:

@@ -63,6 +63,24 @@ class Bench:
 
 
 @dataclass(frozen=True)
+class Wiring:
+    """Wiring capacitance of the drawn cell's nets, in fF, that the sizer adds
+    to the devices' own: the ramp's to VSS, and the comparator's nets',
+    each taken as to VSS."""
+    ramp_ff: float
+    o1_ff:   float
+    o2_ff:   float
+    d1_ff:   float
+    tail_ff: float
+    out_ff:  float
+
+    def nets(self):
+        """Net and capacitance in F of each comparator net."""
+        return {"O1": self.o1_ff * 1e-15, "O2": self.o2_ff * 1e-15, "D1": self.d1_ff * 1e-15,
+                "TAIL": self.tail_ff * 1e-15, "OUT": self.out_ff * 1e-15}
+
+
+@dataclass(frozen=True)
 class AdcSizes:
     """Sizes that the sizer derives."""
     source_w:       float    # ramp source width, um
@@ -88,6 +106,7 @@ class Converter:
     ramp:       Ramp
     comparator: Comparator
     bench:      Bench
+    wiring:     Wiring
     sizes:      AdcSizes = None
 
     @property
@@ -156,6 +175,15 @@ def _bench(data, where):
     return Bench(*(_count(table, key, "[bench]") for key in keys))
 
 
+WIRING_KEYS = ("ramp_ff", "o1_ff", "o2_ff", "d1_ff", "tail_ff", "out_ff")
+
+
+def _wiring(data, where):
+    table = _table(data, "wiring", where)
+    _no_extra(table, WIRING_KEYS, "[wiring]")
+    return Wiring(*(_number(table, key, "[wiring]", zero=True) for key in WIRING_KEYS))
+
+
 # ------------------------------------------------------------------------------
 # Reader
 # ------------------------------------------------------------------------------
@@ -172,7 +200,8 @@ def is_converter(path):
 def load(path):
     path = Path(path)
     data = read_toml(path)
-    _no_extra(data, ("target", "bias", "startup", "ramp", "comparator", "bench"), str(path))
+    _no_extra(data, ("target", "bias", "startup", "ramp", "comparator", "bench", "wiring"),
+              str(path))
     return Converter(
         name=path.stem,
         path=path,
@@ -182,4 +211,5 @@ def load(path):
         ramp=_ramp(data, str(path)),
         comparator=_comparator(data, str(path)),
         bench=_bench(data, str(path)),
+        wiring=_wiring(data, str(path)),
     )

@@ -45,6 +45,13 @@ def _rails(vdd):
     return [f"Vdd VDD 0 {vdd:g}", "Vss VSS 0 0"]
 
 
+def wiring_lines(converter):
+    """The drawn cell's wiring capacitance on the comparator's nets, which the
+    sizer's delay benches add to the schematic."""
+    return [f"Cwire_{net} {net} VSS {value:.6g}"
+            for net, value in converter.wiring.nets().items()]
+
+
 def _model(instance, model):
     return f"@m.{instance.lower()}.m{model}"
 
@@ -80,6 +87,7 @@ def delay_run(converter, tail, slope, level, name="delay"):
     body += bias_lines(converter.bias, "VDD")
     body += startup_lines(converter.startup, "VDD")
     body += comparator_lines(converter, tail)
+    body += wiring_lines(converter)
     body += [f".tran {STEP:g} {stop:.6g} 0 {STEP:g}",
              ".control", "run",
              f"meas tran t_out when v(out)={vdd / 2:g} rise=1",
@@ -91,6 +99,18 @@ def delay_run(converter, tail, slope, level, name="delay"):
 # ------------------------------------------------------------------------------
 # Sizing
 # ------------------------------------------------------------------------------
+
+def next_width(tried, current):
+    """The next source width for current from the (width, current) pairs
+    tried: in proportion after the first, then along the line through the
+    last two, since the current is not proportional to the width."""
+    width, carried = tried[-1]
+    if len(tried) > 1:
+        before, carried_before = tried[-2]
+        if carried != carried_before:
+            return width + (current - carried) * (width - before) / (carried - carried_before)
+    return width * current / carried
+
 
 def range_levels(target, slope):
     """Lowest input, middle and top of the codes at the bench's clock."""
@@ -155,14 +175,17 @@ def size(converter, folder):
     folder = Path(folder)
     needed = equations.slope_for(target.input_span, target.bits, target.slow_period)
 
-    # Ramp capacitor, then the source width for its current
+    # Ramp capacitor, then the source width for its current into the
+    # capacitor and the ramp's wiring
+    wiring = converter.wiring.ramp_ff * 1e-15
     side = passives.mim_side(ramp.capacitance_pf * 1e-12 / ramp.capacitors, ngspice.TT,
                              folder / "capacitor")
     capacitance = ramp.capacitors * passives.mim_capacitance(side, ngspice.TT,
-                                                             folder / "capacitor_sized")
+                                                             folder / "capacitor_sized") + wiring
     current = capacitance * needed
     middle = range_levels(target, needed)["middle"]
     source_w = converter.bias.pfet.w
+    tried = []
     for step in range(WIDTH_STEPS):
         sized = ngspice.run(operating_run(converter, source_w, comparator.tails[0], middle,
                                           f"operating_source_{step}"), folder)
@@ -170,7 +193,8 @@ def size(converter, folder):
             raise SizingError(f"the ramp source carries no current at W {source_w:g} um")
         if abs(sized["i_source"] / current - 1) < CURRENT_TOLERANCE:
             break
-        source_w = _width(source_w * current / sized["i_source"])
+        tried.append((source_w, sized["i_source"]))
+        source_w = _width(next_width(tried, current))
         if source_w < LVT_MIN_WIDTH:
             raise SizingError(f"the ramp needs a source of W {source_w:g} um, under the lvt "
                               f"minimum of {LVT_MIN_WIDTH} um, so the ramp capacitor is too "
@@ -214,7 +238,7 @@ def size(converter, folder):
     results = ngspice.run_all(jobs.values(), folder)
     corner_slopes = {
         name: results[job.name]["i_source"] / (ramp.capacitors * passives.mim_capacitance(
-            side, corners[name][0], folder / f"capacitor_{name}"))
+            side, corners[name][0], folder / f"capacitor_{name}") + wiring)
         for name, job in jobs.items()}
 
     start = start_clocks(target.input_low / slope + delays["low"], target.period)
@@ -224,6 +248,7 @@ def size(converter, folder):
     return {
         "sizes":            sizes,
         "capacitance_pf":   capacitance * 1e12,
+        "wiring_pf":        wiring * 1e12,
         "unit_ua":          sized["i_unit"] * 1e6,
         "current_ua":       sized["i_source"] * 1e6,
         "slope_v_us":       slope * 1e-6,
@@ -311,7 +336,7 @@ def report(converter, figures):
         f"Converter {converter.name}, {target.bits} bits from a {target.vdd:g} V supply, "
         f"clock {target.clock_mhz:g} MHz (slowest {target.slow_clock_ns:g} ns)",
         f"  ramp capacitor     {figures['capacitance_pf']:8.3f} pF, {ramp.capacitors} MIM units "
-        f"of side {sizes.capacitor_side:g} um",
+        f"of side {sizes.capacitor_side:g} um and {figures['wiring_pf'] * 1e3:.1f} fF of wiring",
         f"  ramp source        W {sizes.source_w:g} um L {ramp.source_l:g} um, "
         f"{figures['current_ua']:.3f} uA (bias unit {figures['unit_ua']:.3f} uA)",
         f"  comparator         {sizes.tail} tail units, {sizes.load} load units, pair "

@@ -96,3 +96,18 @@ def sized_build(tmp_path_factory):
                              "--build", str(build)], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     return build, result.stdout
+
+
+def drawn_twice(draw, folder):
+    """GDS bytes of two drawings by draw(), written without timestamps."""
+    import klayout.db as db
+
+    written = []
+    for name in ("first", "second"):
+        layout, _ = draw()
+        path = folder / f"{name}.gds"
+        options = db.SaveLayoutOptions()
+        options.gds2_write_timestamps = False
+        layout.write(str(path), options)
+        written.append(path.read_bytes())
+    return written

@@ -7,6 +7,7 @@ import json
 import re
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 
@@ -19,8 +20,8 @@ from lysro.design import DesignError
 ADC_DESIGN = ROOT / "designs" / "adc8.toml"
 
 # Sizes for tests of the netlister and the bench, which need no sizing run
-SIZES = AdcSizes(source_w=4.43, capacitor_side=22.215, tail=6, start_clocks=68,
-                 frame_clocks=348)
+SIZES = AdcSizes(source_w=4.855, capacitor_side=22.215, tail=12, start_clocks=69,
+                 frame_clocks=349)
 SLOPE = 0.4e6
 
 # Largest error of the sizer's figures against a transient of the cell at TT
@@ -67,7 +68,8 @@ def test_default_design_reads():
     converter = adc_design.load(ADC_DESIGN)
     assert converter.target.codes == 256
     assert converter.target.period == pytest.approx(1 / 261e6)
-    assert converter.comparator.tails == (2, 4, 6, 8)
+    assert converter.comparator.tails == (2, 4, 6, 8, 10, 12, 16)
+    assert converter.wiring.nets()["O1"] == pytest.approx(9.5e-15)
     assert adc_design.is_converter(ADC_DESIGN)
     assert not adc_design.is_converter(ROOT / "designs" / "rosc7.toml")
 
@@ -78,9 +80,13 @@ def test_default_design_reads():
     ("bits          = 8", "bits          = 8.0", "'bits' must be a whole number"),
     ("input_span    = 0.512", "input_span    = 1.8", "above the supply"),
     ("clock_mhz     = 261.0", "clock_mhz     = 199.0", "slower than the slowest clock"),
-    ("tails  = [2, 4, 6, 8]", "tails  = [2, 3]", "must be even counts"),
-    ("tails  = [2, 4, 6, 8]", "tails  = [4, 2]", "must be even counts"),
-    ("tails  = [2, 4, 6, 8]", "tails  = []", "'tails' must be a list"),
+    ("tails  = [2, 4, 6, 8, 10, 12, 16]", "tails  = [2, 3]", "must be even counts"),
+    ("tails  = [2, 4, 6, 8, 10, 12, 16]", "tails  = [4, 2]", "must be even counts"),
+    ("tails  = [2, 4, 6, 8, 10, 12, 16]", "tails  = []", "'tails' must be a list"),
+    ("o1_ff   = 9.5", "o1_ff   = -0.1", "'o1_ff' must be zero or more"),
+    ("ramp_ff = 133.1", "ramp_ff = \"133\"", "'ramp_ff' must be a number"),
+    ("out_ff  = 22.3", "out_ff  = 22.3\nbus_ff  = 1.0", "unknown key(s) bus_ff"),
+    ("[wiring]", "[wires]", "unknown key(s) wires"),
     ("capacitors     = 2", "capacitors     = 0", "'capacitors' must be at least 1"),
     ("reset          = {w = 1.0, l = 0.35}", "reset          = {w = 1.0, l = 0.3}",
      "outside the lvt models"),
@@ -102,10 +108,16 @@ def test_bad_design_file_exits_with_one_line_and_writes_nothing(write_adc, tmp_p
     assert not (tmp_path / "build").exists()
 
 
-def test_converter_takes_no_layout_step(tmp_path):
-    result = run_lysro("layout", ADC_DESIGN, "--build", tmp_path / "build")
+def test_converter_takes_no_simulate_step(tmp_path):
+    result = run_lysro("simulate", ADC_DESIGN, "--build", tmp_path / "build")
     assert result.returncode == 2
     assert "nothing to build for a converter" in result.stderr
+
+
+def test_ring_takes_no_corners_step(tmp_path):
+    result = run_lysro("corners", ROOT / "designs" / "rosc7.toml", "--build", tmp_path / "build")
+    assert result.returncode == 2
+    assert "the step 'corners' is a converter's only" in result.stderr
 
 
 def test_sizes_file_of_another_version_is_refused(adc_sized, write_adc, tmp_path):
@@ -132,10 +144,10 @@ def test_cell_holds_kit_devices_only(converter):
 
 def test_cell_counts_follow_the_sizes(converter):
     text = "\n".join(adc_netlist.cell_lines(converter))
-    assert len(re.findall(r"^XTL\d+ TAIL PB VDD VDD", text, re.MULTILINE)) == 6
-    assert len(re.findall(r"^XGP\d+ O2 PB VDD VDD", text, re.MULTILINE)) == 3
+    assert len(re.findall(r"^XTL\d+ TAIL PB VDD VDD", text, re.MULTILINE)) == 12
+    assert len(re.findall(r"^XGP\d+ O2 PB VDD VDD", text, re.MULTILINE)) == 6
     assert len(re.findall(r"^XRC\d+ RAMP VSS .* W=22.215 L=22.215", text, re.MULTILINE)) == 2
-    assert re.search(r"^XRS1 RX PB VDD VDD \S+ W=4.43 L=1 ", text, re.MULTILINE)
+    assert re.search(r"^XRS1 RX PB VDD VDD \S+ W=4.855 L=1 ", text, re.MULTILINE)
     assert re.search(r"^XRR1 RAMP RST VSS VSS ", text, re.MULTILINE)
     for start_up in ("XSP1 SU VSS VDD VDD", "XSS1 SU NB VSS VSS", "XSK1 PB SU VSS VSS"):
         assert start_up in text
@@ -184,6 +196,31 @@ def test_plan_sweeps_past_both_ends(converter):
     assert timing.stop == pytest.approx(timing.end + timing.frame)
 
 
+def test_corner_sweep_by_hand(converter):
+    low, high = adc_bench.corner_sweep(converter, SLOPE)
+    width = SLOPE / 261e6
+    zero_top = SLOPE * (SIZES.start_clocks + 0.5) / 261e6
+    assert zero_top == pytest.approx(0.106513, rel=1e-5)
+    assert low == pytest.approx(zero_top - 17 * width)
+    assert high - low == pytest.approx(288 * width)
+    # At the TT slope, code 0 ends within a comparator delay of the sizer's
+    # placement, the lowest input and one code width
+    top_tt = converter.target.input_low + width
+    assert 0 < zero_top - top_tt < SLOPE * 20e-9
+    # Half the slope halves the sweep's levels
+    slow = adc_bench.corner_sweep(converter, SLOPE / 2)
+    assert slow == pytest.approx((low / 2, high / 2))
+
+
+def test_corner_deck_names_its_corner(converter, tmp_path):
+    path = adc_bench.write_corner(converter, tmp_path, "ss_cold", 0.2e6)
+    text = path.read_text()
+    assert path.name == "conversion_ss_cold.sp"
+    assert text.startswith("* conversion_ss_cold.sp: lysro_adc at the slope of ss_cold")
+    assert "generated by python -m lysro corners" in text
+    assert "over 1728 conversions" in text
+
+
 def test_deck_follows_the_design(converter):
     text = "\n".join(adc_bench.deck_lines(converter, adc_bench.plan(converter, SLOPE)))
     assert text.splitlines()[0].startswith("* conversion.sp")
@@ -218,8 +255,9 @@ def test_sizer_prints_its_figures(adc_sized):
     assert corners["ss_cold"] < corners["tt"] < corners["ff_hot"]
 
 
-def _cell_transient(converter, low, top, folder):
-    """Slope of the ramp and the delay at two inputs, from the cell itself."""
+def _cell_transient(converter, low, top, folder, extracted=None):
+    """Slope of the ramp and the delay at two inputs, from the cell itself:
+    the schematic with the design file's wiring, or an extracted netlist."""
     vdd = converter.target.vdd
     stop = top / SLOPE + 400e-9
     body = "\n".join([
@@ -241,7 +279,15 @@ def _cell_transient(converter, low, top, folder):
         "let delay_top = out_top - cross_top",
         "print slope delay_low delay_top", ".endc"])
     cell = folder / "lysro_adc.spice"
-    cell.write_text("\n".join(adc_netlist.cell_lines(converter)))
+    if extracted is None:
+        # The schematic with the design file's wiring, as the sizer takes it
+        lines = adc_netlist.cell_lines(converter)
+        end = lines.index(".ends")
+        wiring = [f"Cwire_RAMP RAMP VSS {converter.wiring.ramp_ff * 1e-15:.6g}",
+                  *adc_sizer.wiring_lines(converter)]
+        cell.write_text("\n".join(lines[:end] + wiring + lines[end:]))
+    else:
+        cell.write_text(Path(extracted).read_text())
     job = ngspice.Run("cell", body, ("slope", "delay_low", "delay_top"), includes=(cell,))
     return ngspice.run(job, folder)
 
@@ -258,6 +304,36 @@ def test_sizer_slope_and_delay_against_the_cell(adc_sized, tmp_path):
                                                         rel=DELAY_TOLERANCE)
     assert measured["delay_top"] * 1e9 == pytest.approx(predicted["delay_ns"]["top"],
                                                         rel=DELAY_TOLERANCE)
+
+
+def test_sizer_takes_the_wiring_into_the_ramp(adc_sized):
+    _, record, printed = adc_sized
+    predicted = record["predicted"]
+    converter = adc_design.load(ADC_DESIGN)
+    assert predicted["wiring_pf"] == pytest.approx(converter.wiring.ramp_ff * 1e-3)
+    # The capacitors give the design's 2 pF within the MIM side's grid step,
+    # and the wiring comes on top
+    mim = predicted["capacitance_pf"] - predicted["wiring_pf"]
+    assert mim == pytest.approx(converter.ramp.capacitance_pf, rel=0.005)
+    assert "133.1 fF of wiring" in printed
+
+
+def test_delay_bench_loads_the_comparator_nets(converter):
+    text = adc_sizer.delay_run(converter, 12, SLOPE, 0.3).body
+    for net, value in (("O1", 9.5e-15), ("O2", 24.7e-15), ("OUT", 22.3e-15)):
+        assert f"Cwire_{net} {net} VSS {value:.6g}" in text
+
+
+def test_next_width_in_proportion_then_along_the_line():
+    assert adc_sizer.next_width([(4.0, 1.0e-6)], 2.0e-6) == pytest.approx(8.0)
+    # Line through the last two, in either order of the widths
+    assert adc_sizer.next_width([(4.0, 1.0e-6), (5.0, 1.2e-6)], 1.3e-6) == pytest.approx(5.5)
+    assert adc_sizer.next_width([(5.0, 1.2e-6), (4.0, 1.0e-6)], 1.3e-6) == pytest.approx(5.5)
+    # Only the last two count
+    assert adc_sizer.next_width([(1.0, 9e-6), (4.0, 1.0e-6), (5.0, 1.2e-6)],
+                                1.3e-6) == pytest.approx(5.5)
+    # Equal currents give no line, so the step is in proportion
+    assert adc_sizer.next_width([(4.0, 1.0e-6), (5.0, 1.0e-6)], 1.1e-6) == pytest.approx(5.5)
 
 
 def test_start_below_the_lowest_input_at_its_limit():
@@ -295,7 +371,7 @@ def test_least_tail_refuses_when_none_fits():
 
 
 def test_sizer_refuses_a_comparator_too_slow_for_the_range(write_adc, tmp_path):
-    path = write_adc(("tails  = [2, 4, 6, 8]", "tails  = [2]"))
+    path = write_adc(("tails  = [2, 4, 6, 8, 10, 12, 16]", "tails  = [2]"))
     result = run_lysro("size", path, "--build", tmp_path / "build")
     assert result.returncode == 2
     assert "delay varies by" in result.stderr and "with 2 tail units" in result.stderr
@@ -308,20 +384,32 @@ def test_sizer_refuses_a_comparator_too_slow_for_the_range(write_adc, tmp_path):
 
 @pytest.mark.parametrize("corner, vdd", [(ngspice.TT, 1.8), (SS_COLD, 1.62)])
 def test_first_conversion_is_settled(converter, tmp_path, corner, vdd):
-    """Five conversions of one input from the operating point give one code,
-    so the bench's first frame reads as the later ones do."""
+    """Of five conversions of one input from the operating point, those after
+    the first trip the comparator at one time after their release, within a
+    tenth of a clock. The first starts from the operating point, where the
+    comparator has not recovered from a trip in the reset, and trips about
+    0.4 clock early at TT (a run of this deck at the sizes of the design
+    file), so it is one of the bench's lead frames, which are not counted."""
     # Near the bottom of the range, which the slower ramp at ss_cold reaches too
     level = converter.target.input_low + 20 * equations.code_width(SLOPE, 1 / 261e6)
     timing = adc_bench.plan(converter, SLOPE, low=level, high=level, conversions=3)
-    lines = adc_bench.deck_lines(converter, timing)
+    frames = 5
+    measures = [f"meas tran trip{frame} when v(out)={vdd / 2:g} rise={frame}"
+                for frame in range(1, frames + 1)]
+    measures += [f"let late{frame} = trip{frame} - "
+                 f"{timing.reset + (frame - 1) * timing.frame:.9g}"
+                 for frame in range(1, frames + 1)]
+    measures.append(f"meas tran code find v(code) at={timing.stop - timing.period:.9g}")
+    measures.append("print " + " ".join(f"late{frame}" for frame in range(1, frames + 1)))
+    lines = adc_bench.deck_lines(converter, timing, saved=("v(out)",), measures=measures,
+                                 rows=False)
     body = "\n".join([f".param vdd={vdd:g}", *(line for line in lines[1:] if line != ".end")])
     cell = tmp_path / "lysro_adc.spice"
     cell.write_text("\n".join(adc_netlist.cell_lines(converter)))
-    job = ngspice.Run("settled", body, (), corner, includes=(cell,))
-    ngspice.run(job, tmp_path)
-    rows = [line.split() for line in (tmp_path / "settled" / "codes.txt").read_text()
-            .splitlines() if line.strip()]
-    codes = [float(row[1]) for row in rows[1:timing.conversions + 3]]
-    assert len(codes) == 5
-    assert 10 < codes[0] < 245
-    assert codes == [codes[0]] * 5
+    figures = ("code", *(f"late{frame}" for frame in range(1, frames + 1)))
+    job = ngspice.Run("settled", body, figures, corner, includes=(cell,))
+    late = ngspice.run(job, tmp_path)
+    assert converter.bench.lead_frames >= 1
+    for frame in range(2, frames):
+        assert abs(late[f"late{frame}"] - late[f"late{frames}"]) < 0.1 * timing.period, late
+    assert 10 < late["code"] < 245

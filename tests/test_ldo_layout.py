@@ -5,7 +5,7 @@
 import klayout.db as db
 import pytest
 
-from conftest import sized_load
+from conftest import drawn_twice, sized_load
 from lysro.layout import block, layers, ldo
 from lysro.layout.canvas import Canvas
 from lysro.layout.router import (Channel, Placed, RouteError, Router, STRAP_HALF,
@@ -125,15 +125,8 @@ def test_guard_ring_is_closed_around_the_amplifier(drawn):
 
 
 def test_same_design_same_gds(tmp_path, default_design):
-    written = []
-    for name in ("first", "second"):
-        layout, _ = ldo.draw(default_design)
-        path = tmp_path / f"{name}.gds"
-        options = db.SaveLayoutOptions()
-        options.gds2_write_timestamps = False
-        layout.write(str(path), options)
-        written.append(path.read_bytes())
-    assert written[0] == written[1]
+    first, second = drawn_twice(lambda: ldo.draw(default_design), tmp_path)
+    assert first == second
 
 
 # ------------------------------------------------------------------------------

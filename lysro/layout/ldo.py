@@ -58,13 +58,14 @@ def chain_nets(start, end, count, prefix):
 
 
 class Drawer:
-    def __init__(self, layout):
+    def __init__(self, layout, cell=CELL):
         self.layout = layout
+        self.cell = cell
         self.count = 0
 
     def name(self):
         self.count += 1
-        return f"{CELL}_b{self.count:02d}"
+        return f"{self.cell}_b{self.count:02d}"
 
     def mos(self, kind, device, columns, gates):
         return blocks.check(mos.block(self.layout, self.name(), kind, device.w, device.l,
@@ -192,7 +193,29 @@ def _channel(placed):
     return Channel(snap(max(item.top for item in placed) + CHANNEL_GAP), channel_nets(placed))
 
 
-def _trunk_nets(row_nets, capacitor_nets):
+def place_ringed(canvas, rows, left, ring_bottom, channel_of=_channel):
+    """Rows of groups placed from a guard ring's bottom edge up: the placed
+    rows, their channels and the ring's top edge."""
+    placed_rows, channels = [], []
+    y = snap(ring_bottom + RING_SPACE)
+    for groups in rows:
+        placed = place_row(canvas, groups, left, y)
+        channel = channel_of(placed)
+        placed_rows.append(placed)
+        channels.append(channel)
+        y = snap(channel.top + ROW_GAP)
+    return placed_rows, channels, snap(channels[-1].top + RING_SPACE - ROW_GAP)
+
+
+def route_rows(router, trunk_nets, rows, channels):
+    """Trunks from the left edge in the given order, and every row's stubs."""
+    for index, net in enumerate(trunk_nets):
+        router.trunk(net, snap(TRUNK_HALF + index * TRUNK_PITCH))
+    for placed, channel in zip(rows, channels):
+        router.row(placed, channel)
+
+
+def _trunk_nets(row_nets, capacitor_nets, ports=PORTS):
     """Nets that leave their row's channel, ports first."""
     rows = {}
     for index, nets in enumerate(row_nets):
@@ -200,7 +223,7 @@ def _trunk_nets(row_nets, capacitor_nets):
             rows.setdefault(net, set()).add(index)
     nets = {net for net, where in rows.items() if len(where) > 1}
     nets |= set(capacitor_nets)
-    return list(PORTS) + sorted(nets - set(PORTS))
+    return list(ports) + sorted(nets - set(ports))
 
 
 def draw(design):
@@ -242,21 +265,13 @@ def draw(design):
     channels.append(channel)
 
     ring_bottom = snap(channel.top + ROW_GAP + tap.RING_WIDTH)
-    y = snap(ring_bottom + RING_SPACE)
-    for group in (nfets, pfets):
-        placed = place_row(top, [group], rows_left, y)
-        channel = _channel(placed)
-        rows.append(placed)
-        channels.append(channel)
-        y = snap(channel.top + ROW_GAP)
-    ring_top = snap(channels[-1].top + RING_SPACE - ROW_GAP)
+    ringed, ringed_channels, ring_top = place_ringed(top, [[nfets], [pfets]], rows_left,
+                                                     ring_bottom)
+    rows += ringed
+    channels += ringed_channels
 
     # Trunks at the left, ports first
-    for index, net in enumerate(trunk_nets):
-        router.trunk(net, snap(TRUNK_HALF + index * TRUNK_PITCH))
-
-    for placed, channel in zip(rows, channels):
-        router.row(placed, channel)
+    route_rows(router, trunk_nets, rows, channels)
 
     # Guard ring around the amplifier rows, tied to VSS where the VSS tracks cross it
     right = max(item.right for placed in rows[1:] for item in placed)

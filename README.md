@@ -11,10 +11,10 @@ regulator lysro_ldo and the top cell lysro_rosc. They are laid out and
 extracted with wire resistance. The supply benches and the Monte Carlo bench
 run on the extracted top cell, and `signoff run signoff/rosc.toml` at commit
 710a0a9 meets every binding row and ends in SIGNOFF PASS. The neighbour that
-proves the sizer, the 8-bit single-slope converter lysro_adc, is sized and
-simulated on its schematic (section 7). It is not laid out yet, so `signoff
-run signoff/adc.toml` ends in SIGNOFF OPEN and the project is not signed off.
-Every figure that waits for it is listed in signoff/pending.
+proves the sizer, the 8-bit single-slope converter lysro_adc, is sized, laid
+out and extracted too (section 7), and `signoff run signoff/adc.toml` judges
+its conversion on the extracted cell. Every figure and known miss that is not
+met yet is listed in signoff/pending.
 
 ## 1 Cells
 
@@ -30,7 +30,7 @@ following cells are built.
 | lysro_ring7 | dummy stage, seven interleaved stages, output buffer, dummy stage, p+ guard ring tied to VSS | SPICE, GDS, LEF, xschem symbol |
 | lysro_ldo   | error amplifier, bias with start-up, native follower, divider, standing sink, filter, Miller and decoupling capacitors (section 4) | SPICE, GDS, LEF, xschem symbol |
 | lysro_rosc  | lysro_ldo with lysro_ring7 in the corner above its amplifier, VREG and VSS strapped over the ring's rails, SENSE taken from the middle of the ring's supply rail (section 6) | SPICE, GDS, LEF, xschem symbol |
-| lysro_adc   | bias with start-up, cascoded ramp source, ramp capacitor, reset switch and comparator of the single-slope converter (section 7), sized from designs/adc8.toml | SPICE, xschem symbol |
+| lysro_adc   | bias with start-up, cascoded ramp source, ramp capacitor, reset switch and comparator of the single-slope converter in a p+ guard ring (section 7), sized from designs/adc8.toml | SPICE, GDS, LEF, xschem symbol |
 
 Every stage drives an identical tap-off inverter. On the stage at the row end
 (stage 4 of 7) it is the first buffer stage, and on the others it is the
@@ -67,8 +67,12 @@ against 60 Monte Carlo samples of lysro_ldo alone), `make check-mc` (at least
 38 of the 40 mc samples of the last rosc run within 15 % of their mean),
 `make budget` (core-minutes of ngspice analysis in the last rosc and adc runs,
 against the 90 of the budget), `make adc` (sizes of the converter, its cell,
-conversion deck and symbol), `make check-ring-clock` (one conversion clocked
-by the schematic lysro_rosc, outside CI, section 7), `make settling` (VREG and VF after the VIN ramp at
+layout, conversion deck, LEF and symbol), `make check-ring-clock` (one
+conversion clocked by the schematic lysro_rosc, outside CI, section 7),
+`make check-ring-clock-extracted` (the same with the extracted lysro_rosc and
+lysro_adc, outside CI), `make adc-corners` (the conversion bench on the
+extracted lysro_adc at ss_cold and ff_hot, as the sign-off sweeps it and at
+each corner's own slope, outside CI), `make settling` (VREG and VF after the VIN ramp at
 ss_cold and tt, outside CI), `make sizer-corners` (a score at every corner,
 outside CI), `make check-psrr` (the AC rejection at 1 MHz against a transient
 sine, section 5), `make crossings` (osc, line, psrr and loop on the extracted
@@ -96,8 +100,8 @@ designing, `signoff sim signoff/rosc.toml BENCH` runs one of the benches ring,
 osc, line, psrr, loop, startup and mc at every corner of its rows, on the
 extracted cells (`--schematic` takes the schematics), and `signoff sim
 signoff/mc_long.toml mc_long --corner ss_cold --samples 40` runs the mc bench
-to 3 us, outside CI. `signoff sim signoff/adc.toml conversion --schematic`
-runs the conversion bench.
+to 3 us, outside CI. `signoff sim signoff/adc.toml conversion` runs the
+conversion bench on the extracted lysro_adc (`--schematic` on its schematic).
 
 The project needs these tools on the machine: `signoff` (the sign-off command),
 Magic, Netgen, ngspice 45, KLayout, xschem and python3 (3.11) with the PyPI
@@ -106,8 +110,7 @@ sky130A under PDK_ROOT, and the sizer runs ngspice with the kit's combined
 sky130.lib.spice. ngspice runs the converter's bench with its XSPICE digital
 models (d_osc, d_fdiv, flip-flops and gates), which ngspice 45 builds in. Only
 a `signoff run` whose last line is SIGNOFF PASS is signed off. signoff/pending
-lists every row, part and known miss that is not met yet, and the adc run ends
-in SIGNOFF OPEN until the converter is laid out.
+lists every row, part and known miss that is not met yet.
 
 ## 3 Sizer
 
@@ -464,8 +467,8 @@ three sigma of offset. The sizer derives the following.
 | Size                | Derived from                                                                       |
 |---------------------|------------------------------------------------------------------------------------|
 | ramp capacitor side | the capacitance of the design file over its MIM units, from two MIM runs           |
-| ramp source width   | the current C x slope, from operating points of the source at the middle of the range, repeated because the kit's models are binned in width |
-| comparator tail     | the least of the design file's tail counts whose delay on an ideal ramp varies by under half a clock between the lowest input, the middle and the top of the codes |
+| ramp source width   | the current C x slope, C being the MIM units and the ramp's wiring from the design file, from operating points of the source at the middle of the range, repeated along the line through the last two widths because the kit's models are binned in width |
+| comparator tail     | the least of the design file's tail counts whose delay on an ideal ramp, with the design file's wiring on the comparator's nets, varies by under half a clock between the lowest input, the middle and the top of the codes |
 | counter start       | floor(1/2 + (input_low / slope + delay at input_low) / T), with the ramp released on a falling edge |
 | frame               | reset, counter start, 256 counts and 8 clocks before the code is latched            |
 
@@ -473,17 +476,17 @@ three sigma of offset. The sizer derives the following.
 
 | Figure                | Value                                                         |
 |-----------------------|---------------------------------------------------------------|
-| ramp capacitor        | 2.001 pF, two MIM units of side 22.215 um                     |
-| ramp source           | W 4.43 um, L 1 um, 0.803 uA (bias unit 1.137 uA)              |
-| comparator            | 6 tail units, 3 load units, pair W 8 L 1 um, mirror W 2 L 0.5 um |
-| ramp slope            | 0.4014 V/us (0.4000 V/us needed), 0.2070 V/us at ss_cold and 0.7846 V/us at ff_hot |
-| LSB                   | 1.538 mV at 261 MHz, 2.007 mV at 5 ns                         |
-| codes 0 to 255        | 0.100 to 0.494 V at 261 MHz                                   |
-| comparator delay      | 10.34 ns at 0.100 V, 11.44 ns at 0.297 V, 12.09 ns at 0.494 V |
-| delay spread          | 1.753 ns, under half a clock (1.916 ns)                       |
-| offset                | 11.4 mV sigma from the kit's mismatch terms                   |
-| ramp start            | 100 mV below the lowest input, 39.2 mV needed                 |
-| conversion            | 348 clocks, 1.333 us, with the count started 68 clocks after the release |
+| ramp capacitor        | 2.134 pF, two MIM units of side 22.215 um and 133.1 fF of wiring |
+| ramp source           | W 4.855 um, L 1 um, 0.854 uA (bias unit 1.137 uA)             |
+| comparator            | 12 tail units, 6 load units, pair W 8 L 1 um, mirror W 2 L 0.5 um |
+| ramp slope            | 0.4001 V/us (0.4000 V/us needed), 0.2070 V/us at ss_cold and 0.7836 V/us at ff_hot |
+| LSB                   | 1.533 mV at 261 MHz, 2.000 mV at 5 ns                         |
+| codes 0 to 255        | 0.100 to 0.492 V at 261 MHz                                   |
+| comparator delay      | 13.76 ns at 0.100 V, 14.87 ns at 0.296 V, 15.65 ns at 0.492 V |
+| delay spread          | 1.893 ns, under half a clock (1.916 ns)                       |
+| offset                | 11.5 mV sigma from the kit's mismatch terms                   |
+| ramp start            | 100 mV below the lowest input, 40.9 mV needed                 |
+| conversion            | 349 clocks, 1.337 us, with the count started 69 clocks after the release |
 
 The conversion bench (benches/conversion.sp) is generated with the cell by
 `python -m lysro netlist designs/adc8.toml` and committed, and signoff checks
@@ -496,14 +499,28 @@ slow ramp on AIN runs from 4 codes below code 0 to 4 codes above code 255 in
 conversion. `python -m lysro.checks.conversion`, the bench's post script,
 counts the codes that never occur, the DNL of codes 1 to 254 (hits over the
 average, less one) and the INL against the end points (the straight line
-through the first and last transitions). `signoff run signoff/adc.toml` at
-commit bd7d31d gave 0 missing codes, a DNL of 0.347 LSB (code 138) and an INL
-of 0.336 LSB (code 238) at TT, on the schematic, in 6.5 core-minutes of
-analysis. make test starts the adc run beside the checks, so that on a 2-core
-machine it runs mostly on the core that pytest and the psrr comparison leave
-free.
-`make check-ring-clock` at commit baff7ba converted 0.297 V once with the
-schematic lysro_rosc as the clock (347.9 MHz, the schematic ring having no
-wiring) and once with a digital clock at the ring's measured period, and both
-gave code 196. The figures and checks are described in lysro_rosc regulated
-ring oscillator, section 11.
+through the first and last transitions). make test starts the adc run beside
+the checks, so that on a 2-core machine it runs mostly on the core that pytest
+and the psrr comparison leave free.
+
+The converter placer (lysro/layout/adc.py) draws lysro_adc from the same
+design file with the regulator's drawers: the bias and ramp rows, then the
+comparator in a p+ guard ring tied to VSS, its input pair and mirror in
+A B B A order with dummy fingers, the reset switch at the end of its row next
+to the ramp capacitor, and the capacitor's two MIM units beside the rows. The
+router keeps the comparator's quiet nets (O1, D1, TAIL, RAMP, AIN) on other
+tracks and trunks than the switching ones (O2, OUT, RST). The cell measures
+77.225 x 63.765 um (4924.3 um2). The design file's wiring table carries each
+sensitive net's extracted wiring capacitance back into the sizer, and
+tests/test_adc_layout.py holds it to a fresh extraction. `signoff run
+signoff/adc.toml` on this tree passes drc, lvs, pex, the LEF check and the
+rebuilt views, catches the fault ramp_plate_cut (the ramp capacitor's top
+plate cut from the ramp) as lvs, and converts on the extracted cell at TT with
+no missing code, a DNL of 0.179 LSB (code 3) and an INL of 0.447 LSB (code
+197), in 10.3 to 12.7 core-minutes of analysis. At ss_cold and ff_hot the
+converter gives every code when swept at the corner's own slope, but the TT
+sweep misses 58 and 152 codes, because nothing trims the slope
+(lysro:miss:adc_corner_range). `make check-ring-clock-extracted` converted
+0.2962 V with the extracted lysro_rosc as the clock (258.6 MHz) and with a
+digital clock at its period, and both gave code 129. The figures and checks
+are described in lysro_rosc regulated ring oscillator, section 11.
