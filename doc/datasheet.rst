@@ -1552,6 +1552,18 @@ run (commit f9c2b4c, while an ngspice run of section 11.5 used a third core)
 and 3425 s with it beside the checks (commit 6665002). The analysis times of
 runs that share the cores read high, as above.
 
+With the conversion on the extracted lysro_adc, .ci/run on a clean clone
+limited to 2 cores took 3729 s at commit b3b405b, over the 60 minutes that CI
+is allowed. The rosc run took 3260 s of it, and the adc run ended 4.6 minutes
+after the rosc run had started. The same conversion deck ran 19 % longer on
+the extracted cell than on the schematic (34.7 against 29.2 s of analysis for
+80 frames, one core each), and the schematic deck of commit 913d97c took as
+long as the schematic deck of this tree, so the machine of this run was
+slower than that of the earlier runs, about 0.37 s of analysis a frame on the
+schematic against 0.25 s at commit bd7d31d. On this machine the rosc run alone
+takes about 52 minutes on 2 cores, so CI has no room for the converter's run
+there. This is listed as lysro:miss:ci_two_cores.
+
 10 Caveats
 ==========
 
@@ -1867,8 +1879,9 @@ register, and one conversion of 0.297 V (the middle of the codes) is read
 after the first frame. The ring's mean period over that conversion's count is
 then given to the digital clock, and the same input is converted again. At
 commit baff7ba the ring ran at 347.9 MHz (the schematic ring has no wiring),
-and both conversions gave code 196. The check allows one code, because the
-ring's phase at the ramp's release is not the digital clock's.
+and both conversions gave code 196, and on this tree, with the sizes of
+Table 24, both gave code 179. The check allows one code, because the ring's
+phase at the ramp's release is not the digital clock's.
 
 ``make check-ring-clock-extracted`` runs the same comparison with the
 extracted lysro_rosc and the extracted lysro_adc, outside CI. The extracted

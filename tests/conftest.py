@@ -111,3 +111,15 @@ def drawn_twice(draw, folder):
         layout.write(str(path), options)
         written.append(path.read_bytes())
     return written
+
+
+@pytest.fixture(scope="session")
+def adc_sized(tmp_path_factory):
+    """One size step of the converter: its build folder, sizes file and printout."""
+    build = tmp_path_factory.mktemp("adc_sized")
+    result = subprocess.run([sys.executable, "-m", "lysro", "size",
+                             str(ROOT / "designs" / "adc8.toml"), "--build", str(build)],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    record = json.loads((build / "adc8" / "sizes.json").read_text())
+    return build, record, result.stdout

@@ -3,7 +3,6 @@
 # ==============================================================================
 
 import dataclasses
-import json
 import re
 import subprocess
 import sys
@@ -42,17 +41,6 @@ def write_adc(tmp_path):
 @pytest.fixture
 def converter():
     return dataclasses.replace(adc_design.load(ADC_DESIGN), sizes=SIZES)
-
-
-@pytest.fixture(scope="session")
-def adc_sized(tmp_path_factory):
-    """One size step of the converter: its build folder, sizes file and printout."""
-    build = tmp_path_factory.mktemp("adc_sized")
-    result = subprocess.run([sys.executable, "-m", "lysro", "size", str(ADC_DESIGN),
-                             "--build", str(build)], cwd=ROOT, capture_output=True, text=True)
-    assert result.returncode == 0, result.stderr
-    record = json.loads((build / "adc8" / "sizes.json").read_text())
-    return build, record, result.stdout
 
 
 def run_lysro(*arguments):

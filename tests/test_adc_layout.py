@@ -11,7 +11,7 @@ import klayout.db as db
 import pytest
 
 from conftest import ROOT, drawn_twice
-from test_adc import ADC_DESIGN, SIZES, SLOPE_TOLERANCE, _cell_transient, adc_sized  # noqa: F401
+from test_adc import ADC_DESIGN, SIZES, SLOPE_TOLERANCE, _cell_transient
 from test_startup import pending_keys
 
 from lysro import adc_design, adc_netlist, adc_sizer
