@@ -25,7 +25,8 @@ pex, the LEF check and every binding row of the specification, catches every
 fault and ends in SIGNOFF PASS. Section 4 gives the schematic figures and
 section 6 the figures of the extracted top cell at every corner, which are the
 ones the specification judges. Section 11 gives the converter lysro_adc, laid
-out and judged on its extracted cell by ``signoff run signoff/adc.toml``.
+out and judged on its extracted cell by ``signoff run signoff/adc.toml``, which
+ended in SIGNOFF PASS in .ci/run at commit 3ce48fd, as the rosc run did.
 
 2 Ports
 =======
@@ -1562,7 +1563,10 @@ long as the schematic deck of this tree, so the machine of this run was
 slower than that of the earlier runs, about 0.37 s of analysis a frame on the
 schematic against 0.25 s at commit bd7d31d. On this machine the rosc run alone
 takes about 52 minutes on 2 cores, so CI has no room for the converter's run
-there. This is listed as lysro:miss:ci_two_cores.
+there. This is listed as lysro:miss:ci_two_cores. On 8 cores .ci/run at
+commit 3ce48fd took 1629 s, and its benches read 117.7 core-minutes, the
+conversion 11.0 of them, because the runs that share the machine slow each
+other.
 
 10 Caveats
 ==========
@@ -1663,8 +1667,9 @@ TAIL and OUT, each as a capacitor to VSS. The tail count is the least of 2, 4,
 6, 8, 10, 12 and 16 units whose delay varies by less than half a clock from
 the lowest input to the top of the codes. Without the wiring, 6 units met
 that rule (1.753 ns at commit bd7d31d); with it the spread was 2.37 ns at 6
-units, 2.19 ns at 8, 2.04 ns at 10 and 1.89 ns at 12, so the sizer takes 12. The offset is taken from the kit's mismatch terms of the pair and the
-mirror, the mirror's referred to the input through its gm ratio.
+units, 2.19 ns at 8, 2.04 ns at 10 and 1.89 ns at 12, so the sizer takes 12.
+The offset is taken from the kit's mismatch terms of the pair and the mirror,
+the mirror's referred to the input through its gm ratio.
 
 .. list-table:: Table 24  Sizes and predicted figures of lysro_adc at TT
    :header-rows: 1
@@ -1990,11 +1995,11 @@ from the extraction, leaves in.
 ``signoff run signoff/adc.toml`` on this tree passes drc with both decks, lvs,
 pex, the LEF check and the rebuilt views. ``make check-antenna`` finds no
 antenna violation in the 50 transistors of lysro_adc, and ``make check-capm``
-finds no nwell, diffusion, tap, poly, li or met1 shape across an edge of its
-2 capm plates (both on this tree). The fault ramp_plate_cut, a patch that leaves out the met4 strap from
-the top plates' tab to the RAMP trunk, must fail lvs, and the run catches it
-(faults passed). tests/test_adc_layout.py checks that the patched placer
-leaves the top plates off the RAMP trunk.
+finds no nwell, diffusion, tap, poly, li or met1 shape across an edge of its 2
+capm plates (both on this tree). The fault ramp_plate_cut, a patch that leaves
+out the met4 strap from the top plates' tab to the RAMP trunk, must fail lvs,
+and the run catches it (faults passed). tests/test_adc_layout.py checks that
+the patched placer leaves the top plates off the RAMP trunk.
 
 11.7 Corners
 ------------
@@ -2044,12 +2049,12 @@ this tree.
      - 0.563 (code 78)
      - 13.6
 
-Neither corner stops converting: swept at its own slope each gives every
-code, with a DNL and INL near those of TT. With the TT sweep the ramp at
-ss_cold rises at 0.52 times the TT slope, so code 0 moves down to about
-0.055 V and the codes below the sweep's start at 0.094 V are missed (58), and
-at ff_hot the ramp rises at 1.96 times the TT slope, so code 0 moves up to
-about 0.21 V and the sweep ends near code 100 (152 missed). The converter's input range
+Neither corner stops converting: swept at its own slope each gives every code,
+with a DNL and INL near those of TT. With the TT sweep the ramp at ss_cold
+rises at 0.52 times the TT slope, so code 0 moves down to about 0.055 V and
+the codes below the sweep's start at 0.094 V are missed (58), and at ff_hot
+the ramp rises at 1.96 times the TT slope, so code 0 moves up to about 0.21 V
+and the sweep ends near code 100 (152 missed). The converter's input range
 follows the ramp's current and the MIM capacitance, which nothing trims in
 this release; it is listed as lysro:miss:adc_corner_range. The corner runs
 shared 8 cores with each other and with a sign-off run, so their analysis

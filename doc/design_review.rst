@@ -35,7 +35,8 @@ condenses the finding of the same number in Design review of the first plan.
 DR12 and DR13 were found later by a schematic probe, and DR14 by a Monte Carlo
 probe of the landed schematic, and they are given in the same table. In this
 release DR1 to DR3 and DR6 to DR14 are covered, DR3 and DR14 with the
-limitation of the mc bench's window (M2 in section 8), and DR4 waits for the ripple bench, which is not built yet.
+limitation of the mc bench's window (M2 in section 8), and DR4 waits for the
+ripple bench, which is not built yet.
 
 .. list-table:: Table 1  Findings of the first review
    :header-rows: 1

@@ -13,8 +13,10 @@ run on the extracted top cell, and `signoff run signoff/rosc.toml` at commit
 710a0a9 meets every binding row and ends in SIGNOFF PASS. The neighbour that
 proves the sizer, the 8-bit single-slope converter lysro_adc, is sized, laid
 out and extracted too (section 7), and `signoff run signoff/adc.toml` judges
-its conversion on the extracted cell. Every figure and known miss that is not
-met yet is listed in signoff/pending.
+its conversion on the extracted cell. In .ci/run at commit 3ce48fd both runs
+ended in SIGNOFF PASS. Every figure and known miss that is not met yet is
+listed in signoff/pending, and the project cuts no release while it holds a
+row.
 
 ## 1 Cells
 
@@ -72,8 +74,8 @@ conversion clocked by the schematic lysro_rosc, outside CI, section 7),
 `make check-ring-clock-extracted` (the same with the extracted lysro_rosc and
 lysro_adc, outside CI), `make adc-corners` (the conversion bench on the
 extracted lysro_adc at ss_cold and ff_hot, as the sign-off sweeps it and at
-each corner's own slope, outside CI), `make settling` (VREG and VF after the VIN ramp at
-ss_cold and tt, outside CI), `make sizer-corners` (a score at every corner,
+each corner's own slope, outside CI), `make settling` (VREG and VF after the
+VIN ramp at ss_cold and tt, outside CI), `make sizer-corners` (a score at every corner,
 outside CI), `make check-psrr` (the AC rejection at 1 MHz against a transient
 sine, section 5), `make crossings` (osc, line, psrr and loop on the extracted
 netlists at the crossings of signoff/crossings.toml, outside CI;
