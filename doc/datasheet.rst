@@ -1833,13 +1833,15 @@ tests/test_adc.py runs the deck on the schematic with AIN held near the bottom
 of the range for five conversions at TT and at ss_cold, where the ramp is
 slowest, and measures the time from each release to the comparator's trip. On
 the sizes of Table 24 the second to fifth conversions tripped within 0.2 ns
-(0.05 clock) of each other at both corners, and the first 1.45 ns (0.38 clock)
-earlier at TT and 1.34 ns earlier at ss_cold. From the operating point the
-comparator starts as if it had never tripped, while in the later frames it
-recovers from the last frame's trip during the 16 clocks of reset. The first
-frame is one of the bench's two lead frames, whose codes are not counted, so
-the counted frames read the converter with a residual error of 0.05 clock.
-The test holds every frame after the first within 0.1 clock of the last.
+(0.05 clock) of each other at both corners, and the first 0.34 clock
+(1.31 ns) earlier than the fifth at TT and 0.40 clock (1.54 ns) earlier at
+ss_cold. From the operating point the comparator starts as if it had never
+tripped, while in the later frames it recovers from the last frame's trip
+during the 16 clocks of reset. The first frame is one of the bench's two lead
+frames, whose codes are not counted, so the counted frames read the converter
+with a residual error of 0.05 clock. The test holds every frame after the
+first within 0.1 clock of the last, and holds the first to the same bound,
+which it misses, so lysro:miss:adc_first_frame is listed.
 
 The analog step of 1 ns was compared with shorter ones. The deck of commit
 baff7ba, with 8 conversions to a code width and only its step changed, run by

@@ -11,6 +11,7 @@ from pathlib import Path
 import pytest
 
 from conftest import ROOT, replaced_copy
+from test_startup import pending_keys
 
 from lysro import adc_bench, adc_design, adc_netlist, adc_sizer, equations, ngspice
 from lysro.adc_design import AdcSizes
@@ -28,6 +29,8 @@ SLOPE_TOLERANCE = 0.03
 DELAY_TOLERANCE = 0.10
 
 SS_COLD = ngspice.Corner("ss", -40.0, "high", "high")
+
+FIRST_FRAME_MISS = "lysro:miss:adc_first_frame"
 
 
 @pytest.fixture
@@ -372,12 +375,12 @@ def test_sizer_refuses_a_comparator_too_slow_for_the_range(write_adc, tmp_path):
 
 @pytest.mark.parametrize("corner, vdd", [(ngspice.TT, 1.8), (SS_COLD, 1.62)])
 def test_first_conversion_is_settled(converter, tmp_path, corner, vdd):
-    """Of five conversions of one input from the operating point, those after
-    the first trip the comparator at one time after their release, within a
-    tenth of a clock. The first starts from the operating point, where the
-    comparator has not recovered from a trip in the reset, and trips about
-    0.4 clock early at TT (a run of this deck at the sizes of the design
-    file), so it is one of the bench's lead frames, which are not counted."""
+    """Five conversions of one input from the operating point trip the
+    comparator at one time after their release, within a tenth of a clock.
+    The first starts from the operating point, where the comparator has not
+    tripped before, and trips early; it is one of the bench's lead frames,
+    which are not counted, and while it misses the check the miss stays
+    listed."""
     # Near the bottom of the range, which the slower ramp at ss_cold reaches too
     level = converter.target.input_low + 20 * equations.code_width(SLOPE, 1 / 261e6)
     timing = adc_bench.plan(converter, SLOPE, low=level, high=level, conversions=3)
@@ -400,4 +403,12 @@ def test_first_conversion_is_settled(converter, tmp_path, corner, vdd):
     assert converter.bench.lead_frames >= 1
     for frame in range(2, frames):
         assert abs(late[f"late{frame}"] - late[f"late{frames}"]) < 0.1 * timing.period, late
+    early = (late[f"late{frames}"] - late["late1"]) / timing.period
+    print(f"first frame {early:.2f} clock early")
+    if abs(early) < 0.1:
+        assert FIRST_FRAME_MISS not in pending_keys(), (f"the first frame is settled, so "
+                                                         f"{FIRST_FRAME_MISS} must go")
+    else:
+        assert FIRST_FRAME_MISS in pending_keys(), (f"the first frame trips {early:.2f} clock "
+                                                     f"early and {FIRST_FRAME_MISS} is not listed")
     assert 10 < late["code"] < 245

@@ -139,16 +139,6 @@ def trunk_order(nets):
     return [net for net in TRUNK_ORDER if net in nets]
 
 
-def _width(groups):
-    """Width of a row as place_row lays it out."""
-    width = 0.0
-    for group in groups:
-        for item in group:
-            width = snap(width + item.width)
-        width = snap(width + ldo.KIND_GAP)
-    return snap(width - ldo.KIND_GAP)
-
-
 def draw(converter):
     """lysro_adc: the bias, start-up and ramp rows, then the comparator inside
     a p+ guard ring, with the ramp capacitor beside them."""
@@ -173,24 +163,19 @@ def draw(converter):
     trunk_nets = trunk_order(ldo._trunk_nets(row_nets, capacitor_nets, PORTS))
     rows_left = snap(len(trunk_nets) * TRUNK_PITCH + tap.RING_WIDTH + RING_SPACE + MARGIN)
 
-    # The row of the reset switch ends flush with the widest row or the guard
-    # ring, whichever reaches further, so that the switch faces the capacitor
-    widths = [_width(groups) for groups in open_rows + ringed_rows]
-    ring_right = snap(snap_up(rows_left + max(widths[len(open_rows):]) + RING_SPACE)
-                      + tap.RING_WIDTH)
-    edge = max(snap(rows_left + max(widths[:len(open_rows)])), ring_right)
-    flush = snap(edge - widths[RESET_ROW])
+    # The guard ring's inner right edge, and the row of the reset switch ending
+    # flush with the widest open row or the ring, whichever reaches further,
+    # so that the switch faces the capacitor
+    widths = [ldo.row_offsets(groups)[1] for groups in open_rows + ringed_rows]
+    ring_right = snap_up(snap(rows_left + max(widths[len(open_rows):])) + RING_SPACE)
+    edge = max(snap(rows_left + max(widths[:len(open_rows)])),
+               snap(ring_right + tap.RING_WIDTH))
+    lefts = [rows_left] * len(open_rows)
+    lefts[RESET_ROW] = snap(edge - widths[RESET_ROW])
 
     base = snap(MARGIN + len(ramp.pins) * ldo.STRAP_PITCH + STRAP_SPACE)
     router = Router(top)
-    channels, rows = [], []
-    y = base
-    for index, groups in enumerate(open_rows):
-        placed = ldo.place_row(top, groups, flush if index == RESET_ROW else rows_left, y)
-        channel = _channel(placed)
-        rows.append(placed)
-        channels.append(channel)
-        y = snap(channel.top + ROW_GAP)
+    rows, channels = ldo.place_rows(top, open_rows, lefts, base, _channel)
 
     ring_bottom = snap(channels[-1].top + ROW_GAP + tap.RING_WIDTH)
     ringed, ringed_channels, ring_top = ldo.place_ringed(top, ringed_rows, rows_left,
@@ -200,12 +185,10 @@ def draw(converter):
     ldo.route_rows(router, trunk_nets, rows, channels)
 
     # Guard ring around the comparator, tied to VSS where its VSS tracks cross it
-    ringed = len(ringed_rows)
-    right = max(item.right for placed in rows[-ringed:] for item in placed)
-    inner = (snap(rows_left - RING_SPACE), ring_bottom, snap_up(right + RING_SPACE), ring_top)
+    inner = (snap(rows_left - RING_SPACE), ring_bottom, ring_right, ring_top)
     outer = tap.guard_ring(top, *inner)
     ring_x = snap((outer[0] + inner[0]) / 2)
-    for channel in channels[-ringed:]:
+    for channel in ringed_channels:
         if "VSS" in channel.nets:
             ldo._tie(top, router, ring_x, channel.track("VSS"))
 

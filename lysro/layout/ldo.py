@@ -170,15 +170,25 @@ def passive_row(draw, design):
 # Placement
 # ------------------------------------------------------------------------------
 
-def place_row(canvas, groups, x, y):
-    """Blocks edge to edge within a group, KIND_GAP between groups."""
-    placed = []
+def row_offsets(groups):
+    """Offset of each block from the row's left edge, edge to edge within a
+    group and KIND_GAP between groups, and the row's width."""
+    offsets, x = [], 0.0
     for group in groups:
         for item in group:
-            placed.append(Placed(item, x, y))
-            canvas.place(item.cell, x, y)
+            offsets.append((item, x))
             x = snap(x + item.width)
         x = snap(x + KIND_GAP)
+    return offsets, snap(x - KIND_GAP)
+
+
+def place_row(canvas, groups, x, y):
+    """Blocks at their row_offsets from x."""
+    placed = []
+    for item, offset in row_offsets(groups)[0]:
+        left = snap(x + offset)
+        placed.append(Placed(item, left, y))
+        canvas.place(item.cell, left, y)
 
     pins = sorted(((net, stub) for item in placed for net, stub, _ in item.pins()),
                   key=lambda pin: pin[1])
@@ -193,17 +203,24 @@ def _channel(placed):
     return Channel(snap(max(item.top for item in placed) + CHANNEL_GAP), channel_nets(placed))
 
 
-def place_ringed(canvas, rows, left, ring_bottom, channel_of=_channel):
-    """Rows of groups placed from a guard ring's bottom edge up: the placed
-    rows, their channels and the ring's top edge."""
+def place_rows(canvas, rows, lefts, y, channel_of=_channel):
+    """Rows of groups placed from y up, each from its own left edge, with its
+    channel above it: the placed rows and their channels."""
     placed_rows, channels = [], []
-    y = snap(ring_bottom + RING_SPACE)
-    for groups in rows:
+    for groups, left in zip(rows, lefts):
         placed = place_row(canvas, groups, left, y)
         channel = channel_of(placed)
         placed_rows.append(placed)
         channels.append(channel)
         y = snap(channel.top + ROW_GAP)
+    return placed_rows, channels
+
+
+def place_ringed(canvas, rows, left, ring_bottom, channel_of=_channel):
+    """Rows placed from a guard ring's bottom edge up: the placed rows, their
+    channels and the ring's top edge."""
+    placed_rows, channels = place_rows(canvas, rows, [left] * len(rows),
+                                       snap(ring_bottom + RING_SPACE), channel_of)
     return placed_rows, channels, snap(channels[-1].top + RING_SPACE - ROW_GAP)
 
 
@@ -255,16 +272,10 @@ def draw(design):
     # Rows from the bottom: passives, then the amplifier inside its guard ring.
     # They and the first capacitor row start above that row's straps.
     base = snap(MARGIN + _tab_count(capacitor_rows[0]) * STRAP_PITCH + STRAP_SPACE)
-    y = base
     router = Router(top)
-    channels, rows = [], []
+    rows, channels = place_rows(top, [passive], [rows_left], base)
 
-    placed = place_row(top, passive, rows_left, y)
-    channel = _channel(placed)
-    rows.append(placed)
-    channels.append(channel)
-
-    ring_bottom = snap(channel.top + ROW_GAP + tap.RING_WIDTH)
+    ring_bottom = snap(channels[-1].top + ROW_GAP + tap.RING_WIDTH)
     ringed, ringed_channels, ring_top = place_ringed(top, [[nfets], [pfets]], rows_left,
                                                      ring_bottom)
     rows += ringed
